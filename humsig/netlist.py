@@ -1,0 +1,19 @@
+from . import plan as plans
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def caps_subcircuit(plan):
+    side = f"{plan.side_um:.2f}"
+    lines = [f".subckt {plan.cell} {' '.join(plans.PORTS)}"]
+    # one instance a unit, top plate first, so that LVS compares unit by unit
+    for index, unit in enumerate(plan.units):
+        lines.append(f"XC{index} {unit.top} {unit.bottom} {MIM} w={side} l={side}")
+    lines.append(f".ends {plan.cell}")
+    return "\n".join(lines) + "\n"
+
+
+def write(plan, path):
+    text = f"* {plan.cell}: written by humsig.netlist from the placement plan\n" + caps_subcircuit(plan)
+    with open(path, "w") as handle:
+        handle.write(text)
