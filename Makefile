@@ -1,0 +1,46 @@
+DESIGN ?= designs/reference.toml
+BUILD ?= build
+CELL := int1_caps
+
+# a fault copy made by signoff inherits VENV, so it reuses this environment
+VENV ?= $(CURDIR)/.venv
+export VENV
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+
+SOURCES := $(wildcard humsig/*.py) $(DESIGN)
+ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
+
+.PHONY: all gds setup ringcheck test signoff check clean
+
+all: gds
+
+setup: | $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+
+gds: $(ARRAY)
+
+$(ARRAY) &: $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m humsig caps $(DESIGN) --out $(BUILD)
+
+ringcheck: $(BUILD)/gds/$(CELL).gds
+	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
+
+test: | $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds
+	signoff run signoff/integrator1.toml
+
+check:
+	@for step in gds ringcheck test signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "step $$step: $$(( $$(date +%s) - start )) s wall"; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The architecture of integrator1 was reviewed before design work began, from the requirements and the architecture alone, by working concrete cases at the worst corner. A second reading of the plan and the specification added cases S1 to S3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At -3 dBFS x1 reaches +/-1.46 V differential, 65 mV from each rail at 1.6 V, where a class-A second stage gives only 4 dB to 6 dB. A loop with 84 dB at mid-swing and 51 dB at the edge reads 87.8 dB, so sndr fails at ss_hot while ota_gain (held over +/-0.71 V) passes.
+     - high
+     - The OTA is sized for at least 60 dB at +/-1.46 V and 1.6 V, with at least 55 dB from the first stage. The gain bench measures gain against output out to +/-1.5 V at every corner and the model takes the whole curve. The ota_gain row is unchanged.
+     - Not built yet: ``integrator1:spec:ota_gain``, ``integrator1:spec:sndr`` and ``integrator1:spec:sndr_fit``.
+   * - R2
+     - A Hann-windowed PSD of 2^17 clocks holds 39.32 periods of 300 Hz. The leakage of a bare tone caps the in-band figure between 43.7 dB and 82.5 dB, so sndr fails for any design and the two SNDR methods disagree.
+     - high
+     - The record is 100 000 clocks after 2 000 start-up clocks (30 periods), and the spectrum code refuses a record that is not a whole number of periods.
+     - Not built yet: ``integrator1:spec:sndr``. The spectrum test with a 2^17 record comes with the behavioural loop.
+   * - R3
+     - A single-stage slew model understated settling. A Miller stage slews at I/Cc, and the C1f kick adds about 0.53 V the wrong way, so the slow side slews about 0.94 V. With a 55 ns time constant a macro-model settles in 448 ns to 516 ns.
+     - high
+     - The OTA targets about 10 MHz at the load, a time constant of at most 43 ns and at least 65 degrees of phase margin, with the pull-up sized for (C_L + Cc) times the slew rate.
+     - Not built yet: ``integrator1:spec:settling`` and the stability bench of the OTA.
+   * - R4
+     - Halving the input-pair width at fixed current costs 6 % to 29 % of gm1, so gain falls at most 3 dB and settling grows less than the 20 % margin. A fault entry names one row, so it cannot name either.
+     - high
+     - The OTA sizing predicts both rows with the halved pair at every CI corner. The fault names the row the prediction moves past its limit, or stays in as a listed miss with its figures. The margins are not trimmed.
+     - Not built yet: ``release:fault_half_input_pair``.
+   * - R5
+     - Cin is shared, so dropping C1f units scales a1 and b1 together. Dropping 2 to 34 of 68 units without a swing limit reads 98.2 dB to 98.9 dB. With a limit, 8 units read 98.0 dB and 10 read 89.9 dB.
+     - medium
+     - The fault drops the count that the model predicts to fail with room at every CI corner, and the catch comes through the swing limit. The datasheet prints SNDR against units dropped.
+     - Not built yet: ``release:fault_dropped_c1f_units``.
+   * - R6
+     - ss at -40 C and 1.6 V was no CI corner. The 4/8 um input gate has 268 kohm at 0.9 V there (355 ns with Cin), so a gate eight times too small passed CI. An input pair at 0.35 V leaves its tail 35 mV at sf, -40 C and 1.6 V.
+     - high
+     - ss_cold is a locked corner, and sf and fs at -40 C and ff at 125 C, all at 1.6 V, are crossings. The input gate is sized for R times Cin of at most 45 ns at every corner, and the input pair for a source-gate voltage of at most 1.10 V at sf, -40 C.
+     - ss_cold runs in every signoff run. The ratio bench of int1_caps runs there today. The rest is not built yet: ``release:crossings``.
+   * - R7
+     - The loop_dc mean is set by b1/a1, which is 1 by construction. Halving C1f or C2in or doubling C2dac moves it by at most 0.001 against the 0.005 limit.
+     - medium
+     - loop_dc reports the absolute difference of the means, and the loop_states row holds the rms of x1 and x2 within 15 % of the model.
+     - Not built yet: ``integrator1:spec:loop_dc`` and ``integrator1:spec:loop_states``.
+   * - R8
+     - CI did not close on 2 cores. Forty samples twenty deep took 32 minutes, benches about 20, faults at least 24 and serial steps 13, about 97 minutes against 60.
+     - medium
+     - The budget is kept in core-minutes from measured step times, with a short mismatch deck, faults that rebuild only the cell they touch, and the wall time of each step printed by CI.
+     - CI prints the wall time of each step. The budget can only close once the benches exist.
+   * - R9
+     - The ideal loop reaches 102.0 dB and the kT/C noise of 1.325 pF gives 100 dB, together 97.9 dB at 27 C and 97.3 dB at 125 C before OTA noise. The 98 dB stretch row has no margin.
+     - low
+     - None, because Cin and the coefficients are fixed. OTA noise is budgeted against the 90 dB row and the stretch row is printed as measured.
+     - Not built yet: ``release:sndr_stretch``.
+   * - S1
+     - Settling measured against the end of p2 cannot fail. With a 100 ns time constant the output is still 0.82 % from its true final value at 480 ns, but it enters the 0.1 % band of its own 480 ns value at 468 ns, inside the 500 ns limit. The settling half of mc_yield and the half_input_pair fault are blind in the same way.
+     - high
+     - The settling and mismatch benches hold p2 for at least 2 us, take the final value from its end and report the time from the start of p2 to the 0.1 % band.
+     - Not built yet: ``integrator1:spec:settling`` and ``integrator1:spec:mc_yield``, whose pending reasons carry the rule.
+   * - S2
+     - The summing node is driven below vss at the start of p2. The largest bottom-plate step is 0.85 V per side, and charge sharing over Cin, C1f and 0.2 pF of parasitics moves the summing node by 0.26 V from the bottom plate alone and by 0.61 V with the 0.53 V output kick, so one side falls from 0.3 V to -0.31 V. The off switches to vcm_in and the input chopper then conduct, and 11 nA for 100 ns already loses 0.1 % of the packet. No row sees it.
+     - high
+     - The summing nodes must stay above vss on the largest step, by the choice of vcm_in, the input stage and the p2 switching. A bench compares the transferred charge with Cin/C1f over the input range, at ff and 125 C among other corners.
+     - Not built yet: ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``, whose pending reasons carry the rule.
+   * - S3
+     - Settling is not measured at the swing edge. At the signal peak x1 averages 0.89 V, so the largest step ends near 1.30 V to 1.47 V, where the second stage gives 4 dB to 6 dB and the Miller bandwidth falls to 0.61 to 0.67 of its mid-swing value. The 43 ns time constant becomes 65 ns to 70 ns and 0.1 % takes 450 ns to 480 ns before slewing.
+     - high
+     - The settling bench also steps into +1.46 V and -1.46 V differential, the row is held to the slowest step, and the model takes settling as a function of x1.
+     - Not built yet: ``integrator1:spec:settling``, whose pending reason carries the rule.
+
+Checked and found to close
+--------------------------
+
+The current budget (about 60 uA against 80 uA), the MIM pitch rules of the KLayout deck, the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 11 070 um2 (``make``, the report of ``humsig caps``).

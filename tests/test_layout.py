@@ -1,0 +1,64 @@
+import klayout.db as db
+import pytest
+
+from humsig import capacitors, design, layout, plan
+from conftest import REFERENCE
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    placement = plan.common_centroid(capacitors.choose_units(design.load(REFERENCE)))
+    path = tmp_path_factory.mktemp("gds") / "int1_caps.gds"
+    layout.write(placement, path)
+    loaded = db.Layout()
+    loaded.read(str(path))
+    return placement, loaded
+
+
+def region(loaded, name):
+    return db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*layout.LAYERS[name])))
+
+
+def test_one_capm_a_unit(drawn):
+    placement, loaded = drawn
+    capm = region(loaded, "capm").merged()
+    assert capm.count() == len(placement.units)
+    side = round(placement.side_um * 1000)
+    assert all(box.width() == side and box.height() == side for box in (p.bbox() for p in capm.each()))
+
+
+def test_pitch_meets_bottom_plate_spacing(drawn):
+    placement, loaded = drawn
+    geometry = layout.Geometry(placement)
+    assert geometry.pitch_y - geometry.plate >= 1.2
+    assert geometry.pitch_x - geometry.plate - layout.TAB_LENGTH >= 1.2
+
+
+def test_every_port_is_labelled_on_metal(drawn):
+    _, loaded = drawn
+    labels = {}
+    for name in ("met3.pin", "met4.pin"):
+        for shape in loaded.top_cell().shapes(loaded.layer(*layout.LAYERS[name])).each():
+            if shape.is_text():
+                labels[shape.text_string] = name
+    assert set(labels) == set(plan.PORTS)
+
+
+def test_one_bottom_via_a_unit(drawn):
+    placement, loaded = drawn
+    via2 = region(loaded, "via2")
+    met3 = region(loaded, "met3").merged()
+    plates = met3.interacting(region(loaded, "capm"))
+    assert plates.count() == len(placement.units)
+    for plate in plates.each():
+        assert via2.interacting(db.Region(plate)).count() == 1
+
+
+def test_reference_array_has_its_ring(tmp_path):
+    from humsig import ringcheck
+    placement = plan.common_centroid(capacitors.choose_units(design.load(REFERENCE)))
+    path = tmp_path / "int1_caps.gds"
+    layout.write(placement, path)
+    result = ringcheck.check(path, "int1_caps")
+    assert result.passed
+    assert (result.units, result.dummies) == (273, 71)

@@ -1,0 +1,30 @@
+# Humsig
+
+Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
+
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and signed off today. The OTA, the switches and the assembled integrator are open items in `signoff/pending`.
+
+## On a fresh machine
+
+    make            # sizes the reference design and builds its netlists and GDS into build/
+    make check      # runs the tests and signs off the built cells
+
+`make` creates a Python environment in `.venv` from `requirements.txt` on its first run. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step.
+
+## Tools
+
+The machine must provide ngspice, Magic, Netgen, KLayout, GNU Make, Python 3.11 or newer and the SKY130 process kit under `$PDK_ROOT` (`$PDK` defaults to sky130A). The Python packages are numpy, klayout and pytest.
+
+Sign-off is the command `signoff`, which the project needs and does not ship. It runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches on the extracted netlists over the corners of `signoff/integrator1.limits.toml` and plants the faults of `signoff/integrator1.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `designs/` | design files |
+| `humsig/` | the sizing tool, netlister, tiler, dummy-ring check and testbenches |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | datasheets, studies and the design review |
+
+The locked limits in `signoff/` are a copy of the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
