@@ -7,7 +7,6 @@ class KitError(RuntimeError):
     pass
 
 
-GRID_UM = 0.005
 
 
 def pdk_root():
