@@ -106,4 +106,4 @@ The ratio bench (``humsig.benches.ratio``) measures the charge into each summing
 
 The worst error, 0.076 % at ff_cold, meets the 0.1 % stretch row. The extraction adds 1855 fF of wiring capacitance in all, and the cell is 147.72 um by 74.94 um (11 070 um2).
 
-The bench on the schematic netlist gives 33/68 at every corner, which the hand calculation of the unit counts confirms (``tests/test_ratio_bench.py``).
+On a netlist of the counted units alone the bench gives 33/68 at tt, equal to the hand calculation of the unit counts (``tests/test_ratio_bench.py``).
