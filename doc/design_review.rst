@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the plan and the specification added cases S1 to S3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------

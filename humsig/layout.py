@@ -18,13 +18,15 @@ LAYERS = {
 # unit cell rules, um
 PLATE_ENCLOSURE = 0.14
 PLATE_GAP = 1.24          # capm.2b asks 1.2 between bottom plates; Magic counts from capm, 1.34
+ROW_GAP = 1.84            # room to keep the summing-node buses 1 um from the other side's pads
 TAB_LENGTH = 0.8
 TAB_WIDTH = 0.4
 CUT = 0.2
 CUT_SPACE = 0.2
-BUS_WIDTH = 0.4
+BUS_WIDTH = 0.3
 BUS_PITCH = 0.9
-TOP_BUS_WIDTH = 0.6
+TOP_BUS_WIDTH = 0.4
+PAD_MARGIN = 0.07         # met4 pad just covers the via3 array
 STUB_WIDTH = 1.0
 TRUNK_WIDTH = 1.0
 TRUNK_SPACE = 0.5
@@ -43,7 +45,7 @@ class Geometry:
         self.side = plan.side_um
         self.plate = self.side + 2 * PLATE_ENCLOSURE
         self.pitch_x = self.plate + TAB_LENGTH + PLATE_GAP
-        self.pitch_y = self.plate + PLATE_GAP
+        self.pitch_y = self.plate + ROW_GAP
         self.rows = plan.rows
         self.cols = plan.cols
 
@@ -93,6 +95,7 @@ class Tiler:
         for i in range(count_x):
             for j in range(count_y):
                 self.cut(layer, start_x + i * pitch, start_y + j * pitch)
+        return (count_x - 1) * pitch + CUT, (count_y - 1) * pitch + CUT
 
     def label(self, layer, net, x, y, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
@@ -107,8 +110,10 @@ class Tiler:
         self.box("capm", x, y, x + side, y + side)
         self.box("met3", x - PLATE_ENCLOSURE, y - PLATE_ENCLOSURE, x + side + PLATE_ENCLOSURE, y + side + PLATE_ENCLOSURE)
         margin = PLATE_ENCLOSURE + 0.01
-        self.cut_array("via3", x + margin, y + margin, x + side - margin, y + side - margin)
-        self.box("met4", x, y, x + side, y + side)
+        extent_x, extent_y = self.cut_array("via3", x + margin, y + margin, x + side - margin, y + side - margin)
+        inset_x = (side - extent_x) / 2 - PAD_MARGIN
+        inset_y = (side - extent_y) / 2 - PAD_MARGIN
+        self.box("met4", x + inset_x, y + inset_y, x + side - inset_x, y + side - inset_y)
 
         # bottom plate tab down to its met2 bus
         tab_x = x + side + PLATE_ENCLOSURE
@@ -127,9 +132,9 @@ class Tiler:
         centre = x + side / 2
         half_gap = (self.geometry.pitch_y - side) / 2
         if self.geometry.gap_net(gap_above) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, y + side - 0.01, centre + STUB_WIDTH / 2, y + side + half_gap)
+            self.box("met4", centre - STUB_WIDTH / 2, y + side / 2, centre + STUB_WIDTH / 2, y + side + half_gap)
         elif self.geometry.gap_net(gap_below) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, y - half_gap, centre + STUB_WIDTH / 2, y + 0.01)
+            self.box("met4", centre - STUB_WIDTH / 2, y - half_gap, centre + STUB_WIDTH / 2, y + side / 2)
         else:
             raise plans.PlanError(f"unit at row {unit.row} col {unit.col} reaches no {unit.top} bus")
 
