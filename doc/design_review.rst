@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, and building the capacitor array added B1 and B2. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -75,8 +75,18 @@ Findings
      - high
      - The settling bench also steps into +1.46 V and -1.46 V differential, the row is held to the slowest step, and the model takes settling as a function of x1.
      - Not built yet: ``integrator1:spec:settling``, whose pending reason carries the rule.
+   * - B1
+     - Found while building int1_caps. The planned 5.82 um pitch holds only the KLayout deck's 1.2 um between bottom plates. Magic's rules ask 1.34 um from capm to unrelated met3, and a summing-node bus on met4 between rows needs its own room beside the pads of the other side.
+     - medium
+     - The units sit on 6.66 um by 6.46 um. With its trunks the cell measures 12 134 um2, where 13 by 21 units on the planned pitch take 9 250 um2 without trunks. The cell takes about a tenth of the 120 000 um2 that the area row allows the whole integrator.
+     - drc of int1_caps in ``signoff run``; the whole cell is still pending under ``integrator1:spec:area``.
+   * - B2
+     - Found in the extraction of int1_caps at tt. Each summing node carries 56 fF to vss and substrate and 70 fF to the other summing node, about 0.2 pF in the differential half circuit, which uses all of the 0.2 pF of input parasitics allowed for in the feedback factor before the input pair and the switches add theirs. Each OTA output carries about 0.46 pF of array wiring.
+     - medium
+     - None in the array, whose buses are already at minimum width. The OTA is sized with these extracted loads added to its own input and switch capacitance, so the feedback factor falls below 0.64 and the loop time constant is taken at the lower value.
+     - Not built yet: ``integrator1:spec:settling``, held on the extracted array once the OTA and integrator1 exist.
 
 Checked and found to close
 --------------------------
 
-The current budget (about 60 uA against 80 uA), the MIM pitch rules of the KLayout deck, the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 11 070 um2 (``make``, the report of ``humsig caps``).
+The current budget (about 60 uA against 80 uA), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).

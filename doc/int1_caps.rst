@@ -64,16 +64,16 @@ Ports
 Layout
 ------
 
-Each unit places capm on its met3 bottom plate, with a via3 array under a met4 pad for the top plate. The units sit on a 6.66 um by 5.86 um pitch, which keeps the 1.2 um bottom-plate spacing of the KLayout deck and the 1.34 um capm spacing to unrelated met3 of Magic's rules.
+Each unit places capm on its met3 bottom plate, with a via3 array under a met4 pad for the top plate. The units sit on a 6.66 um by 6.46 um pitch. Across a column the 1.24 um gap keeps the 1.2 um bottom-plate spacing of the KLayout deck and the 1.34 um capm spacing to unrelated met3 of Magic's rules; between rows the 1.84 um gap makes room for the summing-node bus. The met4 pad of each unit just covers its via3 array, so that a summing-node bus passes the pads of the other side at 1 um or more.
 
 Bottom plates connect through a met3 tab and a via2 to one of five met2 buses that run under each row, and the buses end on met3 trunks at the left (vss, outp, drvp) and right (outn, drvn) edges. Summing-node buses run on met4 in the gaps between rows, alternating sumn and sump, so every unit reaches both summing nodes with a straight stub. The sump trunk sits just left of the array and the sumn trunk just right of it, inside the met3 trunks, so that no summing node crosses a driven trunk.
 
-The met2 buses couple to the summing-node buses by about 10 fF for each net, row by row and independent of the unit count. With the differential drive that the integrator applies, this coupling cancels between the sides and the extracted ratio stays within 0.08 % of a1. A single-ended drive would not cancel it.
+Each summing node couples to the driven nets of the other side by about 7 fF for each net, row by row and independent of the unit count. With the differential drive that the integrator applies, this coupling subtracts from both Cin and C1f of a side, and the extracted ratio stays within 0.07 % of a1. A single-ended drive would not cancel it.
 
 Extracted figures
 -----------------
 
-The ratio bench (``humsig.benches.ratio``) measures the charge into each summing node of the extracted array, with drvp and drvn driven differentially and then outp and outn. The figures below are from ``make check`` (``signoff run signoff/integrator1.toml``) on the layout of this release.
+The ratio bench (``humsig.benches.ratio``) measures the charge into each summing node of the extracted array, with drvp and drvn driven differentially and then outp and outn. The figures below are from ``make check`` (``signoff run signoff/integrator1.toml``, the logs of its ratio bench) on the layout of this release. The error is the signed error of Cin/C1f against a1; the row ratio_error takes the larger magnitude of the two sides.
 
 .. list-table::
    :header-rows: 1
@@ -84,26 +84,49 @@ The ratio bench (``humsig.benches.ratio``) measures the charge into each summing
      - Cin/C1f, p / n
      - error against a1, p / n
    * - tt
-     - 1389.5 / 1389.6 fF
-     - 2863.9 / 2865.8 fF
-     - 0.485172 / 0.484895
-     - -0.006 % / -0.063 %
+     - 1387.7 / 1387.9 fF
+     - 2859.8 / 2861.9 fF
+     - 0.485260 / 0.484954
+     - +0.012 % / -0.051 %
    * - ss_hot
-     - 1605.9 / 1606.1 fF
-     - 3309.9 / 3311.9 fF
-     - 0.485188 / 0.484949
-     - -0.002 % / -0.052 %
+     - 1604.2 / 1604.3 fF
+     - 3305.8 / 3307.9 fF
+     - 0.485265 / 0.484999
+     - +0.013 % / -0.041 %
    * - ss_cold
-     - 1605.9 / 1606.1 fF
-     - 3309.9 / 3311.9 fF
-     - 0.485188 / 0.484949
-     - -0.002 % / -0.052 %
+     - 1604.2 / 1604.3 fF
+     - 3305.8 / 3307.9 fF
+     - 0.485265 / 0.484999
+     - +0.013 % / -0.041 %
    * - ff_cold
-     - 1193.5 / 1193.7 fF
-     - 2460.1 / 2462.1 fF
-     - 0.485152 / 0.484829
-     - -0.010 % / -0.076 %
+     - 1191.8 / 1191.9 fF
+     - 2456.0 / 2458.1 fF
+     - 0.485255 / 0.484898
+     - +0.011 % / -0.062 %
 
-The worst error, 0.076 % at ff_cold, meets the 0.1 % stretch row. The extraction adds 1855 fF of wiring capacitance in all, and the cell is 147.72 um by 74.94 um (11 070 um2).
+The worst error, 0.062 % at ff_cold on the n side, meets the 0.1 % stretch row. The kit's MIM model carries no temperature term, so ss_hot and ss_cold read the same. The extraction took 1 s (DRC 7 s, LVS 1 s in the same run). The extracted wiring capacitance is 1711 fF in all, and the cell is 147.72 um by 82.14 um (12 134 um2).
 
-On a netlist of the counted units alone the bench gives 33/68 at tt, equal to the hand calculation of the unit counts (``tests/test_ratio_bench.py``).
+Two hand calculations check the bench. On a netlist of the counted units alone it gives 33/68 at tt, equal to the ratio of the unit counts (``tests/test_ratio_bench.py``). On the extracted array at tt, the drawn 1330.6 fF of Cin plus the 63.9 fF from sump to drvp less the 6.7 fF from sump to drvn gives 1387.8 fF, against 1387.7 fF from the bench, and the drawn 2741.8 fF of C1f plus 125.8 fF to outp less 7.8 fF to outn gives 2859.8 fF, against 2859.8 fF.
+
+Loads for the OTA
+-----------------
+
+The extracted array at tt (the netlist of the same run) loads the OTA as follows, per side. In the differential half circuit a capacitance between the two sides counts twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - to vss and substrate
+     - to the other side
+     - to a switched node
+   * - sump / sumn
+     - 56.3 / 51.6 fF
+     - 70.0 fF (140 fF in the half circuit)
+     - 6.7 / 6.8 fF to the other side's drive
+   * - outp / outn
+     - 187.7 / 181.6 fF
+     - 67.6 fF (135 fF in the half circuit)
+     - 139.2 / 137.5 fF to its own drive
+
+The summing node alone thus carries about 0.2 pF in the half circuit, all of the 0.2 pF of input parasitics that the architecture's feedback factor allows (section Settling and current budget), before the input pair and the switches add theirs. Each output carries about 0.46 pF of array wiring. The OTA sizing must take these loads; the settling row, which is still pending, is where they count.
