@@ -159,6 +159,19 @@ def test_netlist_without_cell(tmp_path):
     assert "error_pct" not in result.stdout
 
 
+@pytest.mark.parametrize(
+    "ports",
+    ["sumn sump drvp drvn outp outn vss", "sump sumn drvp drvn outp outn", "sump sumn drvp drvn outp outn vss sub"],
+    ids=["swapped", "one short", "one more"],
+)
+def test_netlist_with_other_ports(tmp_path, ports):
+    text = caps_netlist().replace("sump sumn drvp drvn outp outn vss", ports, 1)
+    result = run_bench(tmp_path, text)
+    assert result.returncode != 0
+    assert "expected sump sumn drvp drvn outp outn vss in this order" in result.stderr
+    assert "error_pct" not in result.stdout
+
+
 def test_garbled_netlist(tmp_path):
     text = caps_netlist(extra=["cbroken sump", "xlost drvp sump no_such_cell"])
     result = run_bench(tmp_path, text)

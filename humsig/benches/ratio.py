@@ -88,10 +88,11 @@ def measure():
     ports = subckt_ports(netlist, CELL)
     if ports is None:
         raise BenchError(f"{netlist_path} holds no .subckt {CELL}")
-    if len(ports) != len(PORTS):
+    # the deck connects the ports by position, so their names must come in this order
+    if [port.lower() for port in ports] != list(PORTS):
         raise BenchError(
-            f"{netlist_path}: .subckt {CELL} has {len(ports)} ports ({' '.join(ports)}), "
-            f"expected {len(PORTS)} ({' '.join(PORTS)})"
+            f"{netlist_path}: .subckt {CELL} has the ports {' '.join(ports)}, "
+            f"expected {' '.join(PORTS)} in this order"
         )
 
     try:
