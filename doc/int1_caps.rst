@@ -68,7 +68,7 @@ Each unit places capm on its met3 bottom plate, with a via3 array under a met4 p
 
 Bottom plates connect through a met3 tab and a via2 to one of five met2 buses that run under each row, and the buses end on met3 trunks at the left (vss, outp, drvp) and right (outn, drvn) edges. Summing-node buses run on met4 in the gaps between rows, alternating sumn and sump, so every unit reaches both summing nodes with a straight stub. The sump trunk sits just left of the array and the sumn trunk just right of it, inside the met3 trunks, so that no summing node crosses a driven trunk.
 
-Each summing node couples to the driven nets of the other side by about 7 fF for each net, row by row and independent of the unit count. With the differential drive that the integrator applies, this coupling subtracts from both Cin and C1f of a side, and the extracted ratio stays within 0.07 % of a1. A single-ended drive would not cancel it.
+In the extraction of ``make check`` (``signoff run signoff/integrator1.toml``), each summing node couples to the driven nets of the other side by about 7 fF for each net, row by row and independent of the unit count. With the differential drive that the integrator applies, this coupling subtracts from both Cin and C1f of a side, and the extracted ratio stays within 0.07 % of a1. A single-ended drive would not cancel it.
 
 Extracted figures
 -----------------

@@ -15,6 +15,8 @@ LAYERS = {
     "met4.pin": (71, 16),
 }
 
+DBU = 0.001               # um per database unit
+
 # unit cell rules, um
 PLATE_ENCLOSURE = 0.14
 PLATE_GAP = 1.24          # capm.2b asks 1.2 between bottom plates; Magic counts from capm, 1.34
@@ -73,14 +75,13 @@ class Tiler:
         self.plan = plan
         self.geometry = Geometry(plan)
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU
         self.cell = self.layout.create_cell(plan.cell)
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
-        dbu = 1000
         self.cell.shapes(self.index[layer]).insert(
-            db.Box(round(min(x1, x2) * dbu), round(min(y1, y2) * dbu), round(max(x1, x2) * dbu), round(max(y1, y2) * dbu))
+            db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU), round(max(x1, x2) / DBU), round(max(y1, y2) / DBU))
         )
 
     def cut(self, layer, x, y):
@@ -100,7 +101,7 @@ class Tiler:
     def label(self, layer, net, x, y, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
         for purpose in (".pin", ".label"):
-            self.cell.shapes(self.index[layer + purpose]).insert(db.Text(net, db.Trans(round(x * 1000), round(y * 1000))))
+            self.cell.shapes(self.index[layer + purpose]).insert(db.Text(net, db.Trans(round(x / DBU), round(y / DBU))))
 
     def unit(self, unit):
         side = self.geometry.side

@@ -2,11 +2,11 @@ import os
 import sys
 from pathlib import Path
 
-from .. import design
+from .. import design, plan
 from . import BenchError, print_figures, read_input, read_values, run_ngspice, setting
 
 CELL = "int1_caps"
-PORTS = ("sump", "sumn", "drvp", "drvn", "outp", "outn", "vss")
+PORTS = plan.PORTS
 FREQUENCY_HZ = 1e6
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "reference.toml"
 
@@ -89,7 +89,7 @@ def measure():
     if ports is None:
         raise BenchError(f"{netlist_path} holds no .subckt {CELL}")
     # the deck connects the ports by position, so their names must come in this order
-    if [port.lower() for port in ports] != list(PORTS):
+    if [port.lower() for port in ports] != PORTS:
         raise BenchError(
             f"{netlist_path}: .subckt {CELL} has the ports {' '.join(ports)}, "
             f"expected {' '.join(PORTS)} in this order"

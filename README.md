@@ -2,7 +2,7 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and signed off today. The OTA, the switches and the assembled integrator are open items in `signoff/pending`.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`; integrator1 is not signed off, because the OTA, the switches and the assembled integrator are not built yet and stand as open items in `signoff/pending`.
 
 ## On a fresh machine
 
