@@ -53,6 +53,7 @@ class Design:
     b: list
     c: list
     g: float
+    h_inf: float
     fs_hz: float
     osr: int
     full_scale_v: float
@@ -63,6 +64,10 @@ class Design:
     unit_min_f: float
     unit_max_f: float
     ratio_tolerance_pct: float
+    input_hz: float
+    start_clocks: int
+    record_clocks: int
+    seed: int
 
     @property
     def bandwidth_hz(self):
@@ -83,6 +88,7 @@ def load(path):
     loop = _section(data, "loop")
     noise = _section(data, "noise")
     caps = _section(data, "capacitors")
+    record = _section(data, "record")
 
     order = loop.get("order")
     if order != 2 or isinstance(order, bool):
@@ -90,6 +96,12 @@ def load(path):
     osr = loop.get("osr")
     if isinstance(osr, bool) or not isinstance(osr, int) or osr < 2:
         raise DesignError("[loop]: key 'osr' must be an integer of at least 2")
+    counts = {}
+    for key, least in (("start_clocks", 0), ("record_clocks", 2), ("seed", 0)):
+        value = record.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise DesignError(f"[record]: key '{key}' must be an integer of at least {least}")
+        counts[key] = value
 
     design = Design(
         name=path.stem,
@@ -97,6 +109,7 @@ def load(path):
         b=_vector(loop, "b", "[loop]", order + 1),
         c=_vector(loop, "c", "[loop]", order),
         g=_number(loop, "g", "[loop]"),
+        h_inf=_positive(loop, "h_inf", "[loop]"),
         fs_hz=_positive(loop, "fs_hz", "[loop]"),
         osr=osr,
         full_scale_v=_positive(loop, "full_scale_v", "[loop]"),
@@ -107,6 +120,8 @@ def load(path):
         unit_min_f=_positive(caps, "unit_min_f", "[capacitors]"),
         unit_max_f=_positive(caps, "unit_max_f", "[capacitors]"),
         ratio_tolerance_pct=_positive(caps, "ratio_tolerance_pct", "[capacitors]"),
+        input_hz=_positive(record, "input_hz", "[record]"),
+        **counts,
     )
     if design.a[0] <= 0 or design.c[0] <= 0 or design.a[1] <= 0:
         raise DesignError("[loop]: a1, a2 and c1 must be positive to give capacitors")
@@ -114,4 +129,6 @@ def load(path):
         raise DesignError("[capacitors]: unit_min_f must be below unit_max_f")
     if design.input_amplitude > 1:
         raise DesignError("[noise]: input_amplitude is a fraction of full scale and must not exceed 1")
+    if design.input_hz >= design.bandwidth_hz:
+        raise DesignError(f"[record]: input_hz {design.input_hz:g} Hz lies outside the {design.bandwidth_hz:g} Hz band")
     return design

@@ -1,0 +1,339 @@
+import math
+from dataclasses import replace
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from humsig import capacitors, design, loop, model, spectrum
+from humsig.capacitors import BOLTZMANN
+from conftest import REFERENCE
+
+NAMES = ("cin_f", "c1f_f", "c2in_f", "c2f_f", "c2dac_f")
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return design.load(REFERENCE)
+
+
+@pytest.fixture(scope="module")
+def sized(reference):
+    return capacitors.size(reference)
+
+
+def clocks_of(reference):
+    return reference.start_clocks + reference.record_clocks
+
+
+def figures(reference, run):
+    return spectrum.sndr(run.v[:, reference.start_clocks:], reference.input_hz, reference.fs_hz, reference.osr)
+
+
+def scaled(caps, factor, runs=1):
+    return SimpleNamespace(**{name: np.full(runs, getattr(caps, name) * factor) for name in NAMES})
+
+
+@pytest.fixture(scope="module")
+def ideal(reference, sized):
+    return model.simulate(reference, sized, model.sine(reference, clocks_of(reference)))
+
+
+# published figures of the reference design
+
+def test_ideal_loop_against_the_reference(reference, ideal):
+    # "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim",
+    # section C: 102 dB, limited by a third harmonic at -102.3 dB below the tone
+    result = figures(reference, ideal)[0]
+    print(result)
+    assert result.sndr_psd_db == pytest.approx(102.0, abs=0.5)
+    assert result.hd3_dbc == pytest.approx(-102.3, abs=1.0)
+    assert abs(result.sndr_psd_db - result.sndr_fit_db) < 1.0
+
+
+def test_ideal_states(reference, ideal):
+    x1 = np.abs(ideal.x1[0, reference.start_clocks:])
+    x2 = np.abs(ideal.x2[0, reference.start_clocks:])
+    print(x1.max(), x2.max(), np.mean(x1 > 0.71), np.mean(x1 > 1.1))
+    assert x1.max() == pytest.approx(1.46, abs=0.02)
+    assert x2.max() == pytest.approx(0.84, abs=0.02)
+    assert np.mean(x1 > 0.71) == pytest.approx(0.37, abs=0.02)
+    assert np.mean(x1 > 1.1) == pytest.approx(0.10, abs=0.01)
+
+
+@pytest.fixture(scope="module")
+def noisy(reference, sized):
+    # eight seeds at the design's 300 K, and eight with every capacitor a hundred times smaller,
+    # where kT/C swamps the loop's own in-band error
+    runs = 8
+    caps = SimpleNamespace(**{name: np.concatenate([np.full(runs, getattr(sized, name)),
+                                                    np.full(runs, getattr(sized, name) / 100)]) for name in NAMES})
+    conditions = model.Conditions(temp_k=reference.temp_k)
+    run = model.simulate(reference, caps, model.sine(reference, clocks_of(reference), runs=2 * runs), conditions)
+    return figures(reference, run)[:runs], figures(reference, run)[runs:]
+
+
+def test_ktc_against_the_reference(noisy):
+    # the ideal loop's 102 dB and kT/C's 100 dB together give 97.9 dB; CppSim read 98.4 dB
+    design_caps, _ = noisy
+    mean = np.mean([result.sndr_psd_db for result in design_caps])
+    print(mean, [round(result.sndr_psd_db, 2) for result in design_caps])
+    assert mean == pytest.approx(97.9, abs=0.6)
+
+
+def test_ktc_hand_calculation(reference, sized, noisy):
+    # in-band noise 4kT/(Cin OSR) with Cin / 100
+    _, small = noisy
+    expected = 4 * BOLTZMANN * reference.temp_k / (sized.cin_f / 100 * reference.osr)
+    measured = np.mean([result.inband_noise_v2 for result in small])
+    print(measured, expected)
+    assert measured == pytest.approx(expected, rel=0.10)
+
+
+def test_ota_noise_hand_calculation(reference, sized):
+    # 1 mV rms a clock at the input is 1e-6 / 500 V2 in band, far above the loop's own error
+    runs = 8
+    conditions = model.Conditions(ota_noise_v=1e-3)
+    run = model.simulate(reference, sized, model.sine(reference, clocks_of(reference), runs=runs), conditions)
+    measured = np.mean([result.inband_noise_v2 for result in figures(reference, run)])
+    print(measured)
+    assert measured == pytest.approx(1e-6 / reference.osr, rel=0.10)
+
+
+def test_noise_sigmas(sized):
+    conditions = model.Conditions(temp_k=300.0, ota_noise_v=30e-6)
+    first, second = model.noise_sigmas(sized, conditions, 1)
+    kt = BOLTZMANN * 300.0
+    assert first[0] == pytest.approx(math.sqrt(4 * kt / sized.cin_f + 30e-6 ** 2), rel=1e-12)
+    # charge noise of C2in and C2dac onto C2f
+    assert second[0] == pytest.approx(math.sqrt(4 * kt * (sized.c2in_f + sized.c2dac_f)) / sized.c2f_f, rel=1e-12)
+    assert second[0] == pytest.approx(5.87e-4, rel=0.01)
+
+
+# the measured transfer table
+
+def clipped_integrator(limit, a1):
+    def change(start, step):
+        return min(max(start + a1 * step, -limit), limit) - start
+    return change
+
+
+ENDS = (-1.6, -1.46, -1.4, -1.2, -0.73, 0.0, 0.73, 1.2, 1.4, 1.46, 1.6)
+STEPS = (-1.75, -1.2, -0.71, -0.29, 0.0, 0.29, 0.71, 1.2, 1.75)
+
+
+def test_ideal_integrator_through_the_table(reference, sized, ideal):
+    # an integrator clipped at 1.5 V, just beyond the loop's reach, must read the ideal loop's figure
+    a1 = reference.a[0]
+    reach = 1.5, 1.4
+    tables = [model.TransferTable.measure(clipped_integrator(limit, a1), ENDS, STEPS, a1, 1.46) for limit in reach]
+    results = []
+    for table in tables:
+        run = model.simulate(reference, sized, model.sine(reference, clocks_of(reference)), model.Conditions(table=table))
+        results.append(figures(reference, run)[0].sndr_psd_db)
+    print(results)
+    assert results[0] == pytest.approx(figures(reference, ideal)[0].sndr_psd_db, abs=0.5)
+    # a clip inside the loop's reach must show
+    assert results[1] < 90
+
+
+def test_table_takes_the_nearest_measured_entry():
+    ends = (-1.0, 0.0, 0.4, 1.0)
+    deviation = np.array([[np.nan, 1.0], [2.0, np.nan], [3.0, 4.0], [np.nan, 5.0]])
+    table = model.TransferTable(ends, (-1.0, 1.0), deviation)
+    # -1.0 is nearer 0.0 than 0.4, 1.0 nearer 0.4 than 0.0, and 0.0 nearer 0.4 than -1.0
+    assert table.deviation_v[:, 0].tolist() == [2.0, 2.0, 3.0, 3.0]
+    assert table.deviation_v[:, 1].tolist() == [1.0, 4.0, 4.0, 5.0]
+    assert table.deviation(np.array([0.2]), np.array([0.0]))[0] == pytest.approx((2.0 + 3.0 + 4.0 + 4.0) / 4)
+
+
+def test_table_refusals():
+    with pytest.raises(model.ModelError, match="no measured entry"):
+        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[np.nan, 1.0], [np.nan, 2.0]])
+    with pytest.raises(model.ModelError, match="rise strictly"):
+        model.TransferTable((1.0, -1.0), (-1.0, 1.0), [[0.0, 0.0], [0.0, 0.0]])
+    with pytest.raises(model.ModelError, match="entries"):
+        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[0.0, 0.0]])
+
+
+# one point of each nonideality against a hand calculation
+
+def stage(integrator, input_ratio=0.4852):
+    return model.Stage(integrator, input_ratio, 1, 480e-9)
+
+
+def test_finite_gain_pole_and_gain_error():
+    # A = 1000, Cin/C1f = 0.4852, Cp/C1f = 0.1
+    gain, ratio, parasitic = 1000.0, 0.4852, 0.1
+    integrator = stage(model.Integrator(gain=model.GainCurve.flat(60.0), parasitic_ratio=parasitic), ratio)
+    beta = (1 + (1 + parasitic) / gain) / (1 + (1 + ratio + parasitic) / gain)
+    alpha = 1 / (1 + (1 + ratio + parasitic) / gain)
+    assert integrator.step(np.array([0.5]), np.array([0.0]))[0] == pytest.approx(0.5 * beta, abs=1e-9)
+    assert integrator.step(np.array([0.0]), np.array([0.2]))[0] == pytest.approx(0.2 * alpha, abs=1e-9)
+    # the leak of 0.5 V is 0.24 mV a clock
+    assert 0.5 - 0.5 * beta == pytest.approx(2.42e-4, rel=0.01)
+
+
+def test_summing_error_hand_integral():
+    # 80 dB to 0.5 V, falling 80 dB a volt to 40 dB at 1 V:
+    # e(1 V) = 0.5e-4 + 1e-4 (10^2 - 1) / (4 ln 10)
+    curve = model.GainCurve((-1.0, -0.5, 0.5, 1.0), (40.0, 80.0, 80.0, 40.0))
+    grid = np.arange(-1000, 1001) * 1e-3
+    error = curve.summing_error(grid)
+    expected = 0.5e-4 + 1e-4 * 99 / (4 * math.log(10))
+    assert error[-1] == pytest.approx(expected, rel=1e-3)
+    assert error[0] == pytest.approx(-expected, rel=1e-3)
+
+
+def test_soft_limit_starts_at_the_measured_edge():
+    # flat 60 dB out to 1.5 V: a step that lands just inside follows the finite-gain formula,
+    # one that lands past the edge is held back
+    integrator = stage(model.Integrator(gain=model.GainCurve((-1.5, 1.5), (60.0, 60.0))), 0.4852)
+    alpha = 1 / (1 + 1.4852 / 1000)
+    beta = (1 + 1 / 1000) / (1 + 1.4852 / 1000)
+    inside = integrator.step(np.array([1.2]), np.array([0.29]))[0]
+    assert inside == pytest.approx(1.2 * beta + 0.29 * alpha, abs=1e-9)
+    assert inside < 1.5
+    past = integrator.step(np.array([1.2]), np.array([0.35]))[0]
+    assert 1.5 < past < 1.2 * beta + 0.35 * alpha - 0.01
+    far = integrator.step(np.array([1.2]), np.array([2.0]))[0]
+    assert 1.5 < far < 1.56
+
+
+def test_linear_settling():
+    # tau 200 ns over 480 ns leaves exp(-2.4) of the step
+    integrator = stage(model.Integrator(tau_s=200e-9))
+    assert integrator.step(np.array([0.1]), np.array([0.4]))[0] == pytest.approx(0.1 + 0.4 * (1 - math.exp(-2.4)))
+
+
+@pytest.mark.parametrize("slew, expected", [
+    # still slewing at the end: 1 V/us for 480 ns
+    (1e6, 0.48),
+    # slewing ends at 0.8/4 - 0.04 = 0.16 us, then exp(-(0.48 - 0.16)/0.04) of SR tau remains
+    (4e6, 0.8 - 4e6 * 40e-9 * math.exp(-8)),
+    # SR tau above the step: linear
+    (40e6, 0.8 * (1 - math.exp(-12))),
+])
+def test_slewing(slew, expected):
+    integrator = stage(model.Integrator(tau_s=40e-9, slew_v_per_s=slew))
+    assert integrator.step(np.array([0.0]), np.array([0.8]))[0] == pytest.approx(expected, rel=1e-9)
+    assert integrator.step(np.array([0.0]), np.array([-0.8]))[0] == pytest.approx(-expected, rel=1e-9)
+
+
+def test_incomplete_sampling(reference, sized):
+    # 100 kohm with Cin: 0.3 V sampled from the previous +1 V bottom-plate level
+    tau = 100e3 * sized.cin_f
+    sampled = 0.3 + (1.0 - 0.3) * math.exp(-480e-9 / tau)
+    run = model.simulate(reference, sized, np.full((1, 3), 0.3), model.Conditions(switch_ohm=100e3))
+    assert run.x1[0, 0] == pytest.approx(reference.a[0] * (sampled - 1.0), rel=1e-9)
+
+
+def test_mismatch_follows_the_abcd_matrix(reference, sized):
+    # Cin 1 % high and C2dac 2 % low: each ideal clock must follow the ABCD matrix of the realised coefficients
+    caps = SimpleNamespace(cin_f=sized.cin_f * 1.01, c1f_f=sized.c1f_f, c2in_f=sized.c2in_f, c2f_f=sized.c2f_f,
+                           c2dac_f=sized.c2dac_f * 0.98)
+    u = model.sine(reference, 400, amplitude=0.5, frequency_hz=3000.0)
+    run = model.simulate(reference, caps, u)
+    a1 = reference.a[0] * 1.01
+    realised = replace(reference, a=[a1, reference.a[1] * 0.98], b=[a1, 0.0, 0.0])
+    matrix = loop.build(realised).abcd[:2]
+    states = np.vstack([np.zeros((1, 2)), np.column_stack([run.x1[0], run.x2[0]])[:-1]])
+    expected = (matrix @ np.column_stack([states, u[0], run.v[0]]).T).T
+    assert np.allclose(np.column_stack([run.x1[0], run.x2[0]]), expected, atol=1e-12)
+
+
+@pytest.mark.parametrize("level, previous, expected", [
+    (0.011, -1.0, 1.0),
+    (0.009, -1.0, -1.0),
+    (-0.009, 1.0, 1.0),
+    (-0.011, 1.0, -1.0),
+    (0.0, 1.0, 1.0),
+    (0.0, -1.0, -1.0),
+])
+def test_hysteresis(level, previous, expected):
+    # 20 mV of hysteresis: the decision changes only past +/-10 mV
+    assert model.decide(np.array([level]), np.array([previous]), 0.01)[0] == expected
+
+
+def test_comparator_offset_moves_x2(reference, sized):
+    # the loop holds x2 about the comparator's threshold, so 50 mV of offset moves its mean by 50 mV
+    u = np.full((2, 20000), 0.1)
+    conditions = model.Conditions(comparator=model.Comparator(offset_v=np.array([0.0, 0.05])))
+    run = model.simulate(reference, sized, u, conditions)
+    shift = run.x2[1, 2000:].mean() - run.x2[0, 2000:].mean()
+    print(shift)
+    assert shift == pytest.approx(0.05, abs=0.005)
+
+
+def test_small_input_is_measured(reference, sized):
+    # at -40 dBFS the shaped noise near fs/2 passes the tone, which must not stop the in-band figure
+    u = model.sine(reference, clocks_of(reference), amplitude=0.01)
+    result = figures(reference, model.simulate(reference, sized, u))[0]
+    print(result)
+    assert result.signal_dbfs == pytest.approx(-40.0, abs=0.01)
+    assert 60 < result.sndr_psd_db < 90
+
+
+def test_batch_equals_single_runs(reference, sized):
+    # a run must read the same alone as in any batch
+    caps = scaled(sized, 1.0, 3)
+    caps.c1f_f = caps.c1f_f * np.array([1.0, 1.02, 0.97])
+    u = model.sine(reference, 3000, amplitude=np.array([0.7, 0.3, 0.5]), frequency_hz=1000.0, runs=3)
+    curves = [model.GainCurve((-1.5, 0.0, 1.5), (50.0, 84.0, 50.0)), model.GainCurve((-1.4, 1.6), (60.0, 70.0)),
+              model.GainCurve.flat(70.0)]
+    first = model.Integrator(gain=curves, parasitic_ratio=0.1, tau_s=np.array([30e-9, 60e-9, 90e-9]))
+    conditions = model.Conditions(first=first, temp_k=np.array([300.0, 250.0, 400.0]),
+                                  switch_ohm=np.array([1e3, 2e3, 5e3]))
+    seeds = np.array([7, 8, 9])
+    batch = model.simulate(reference, caps, u, conditions, seeds=seeds)
+    for run in range(3):
+        alone_caps = SimpleNamespace(**{name: getattr(caps, name)[run] for name in NAMES})
+        alone_first = model.Integrator(gain=curves[run], parasitic_ratio=0.1, tau_s=first.tau_s[run])
+        alone_conditions = model.Conditions(first=alone_first, temp_k=conditions.temp_k[run],
+                                            switch_ohm=conditions.switch_ohm[run])
+        alone = model.simulate(reference, alone_caps, u[run:run + 1], alone_conditions, seeds=seeds[run:run + 1])
+        assert np.array_equal(alone.v[0], batch.v[run])
+        assert np.array_equal(alone.x1[0], batch.x1[run])
+
+
+# bad input
+
+@pytest.mark.parametrize("vout, gain, message", [
+    ((-1.0, 0.5, 0.2, 1.0), (60, 60, 60, 60), "rise strictly"),
+    ((-1.0, 1.0), (60, float("nan")), "not a finite number"),
+    ((0.1, 1.0), (60, 60), "0 V inside"),
+    ((-1.0, 1.0), (60,), "one gain each"),
+])
+def test_bad_gain_curve(vout, gain, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.GainCurve(vout, gain)
+
+
+def test_negative_capacitance(reference, sized):
+    caps = SimpleNamespace(**{name: getattr(sized, name) for name in NAMES})
+    caps.c2f_f = -caps.c2f_f
+    with pytest.raises(model.ModelError, match="c2f_f must be a positive"):
+        model.simulate(reference, caps, np.zeros((1, 10)))
+
+
+@pytest.mark.parametrize("u, conditions, message", [
+    (np.zeros(10), model.Conditions(), "runs by clocks"),
+    (np.full((1, 10), np.nan), model.Conditions(), "not a finite number"),
+    (np.zeros((2, 10)), model.Conditions(temp_k=np.array([300.0, 300.0, 300.0])), "3 values for 2 runs"),
+    (np.zeros((1, 10)), model.Conditions(first=model.Integrator(slew_v_per_s=1e7)), "slew rate needs"),
+    (np.zeros((1, 10)), model.Conditions(first=model.Integrator(tau_s=0.0)), "above 0"),
+    (np.zeros((1, 10)), model.Conditions(temp_k=-1.0), "temperature must be above 0"),
+    (np.zeros((1, 10)), model.Conditions(table=[[0.0]]), "TransferTable"),
+])
+def test_bad_input(reference, sized, u, conditions, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.simulate(reference, sized, u, conditions)
+
+
+def test_circuit_structure(reference, sized):
+    with pytest.raises(model.ModelError, match="no resonator"):
+        model.simulate(replace(reference, g=0.01), sized, np.zeros((1, 10)))
+    with pytest.raises(model.ModelError, match="no resonator"):
+        model.simulate(replace(reference, b=[0.4852, 0.3807, 0.0]), sized, np.zeros((1, 10)))
+    with pytest.raises(model.ModelError, match="c2 only scales"):
+        model.simulate(replace(reference, c=[0.3039, -1.4671]), sized, np.zeros((1, 10)))
