@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds setup ringcheck test signoff check clean
+.PHONY: all gds loop studies setup ringcheck test signoff check clean
 
-all: gds
+all: gds loop
 
 setup: | $(PYTHON)
 
@@ -25,6 +25,14 @@ gds: $(ARRAY)
 
 $(ARRAY) &: $(SOURCES) | $(PYTHON)
 	$(PYTHON) -m humsig caps $(DESIGN) --out $(BUILD)
+
+loop: | $(PYTHON)
+	$(PYTHON) -m humsig loop $(DESIGN) --out $(BUILD)
+
+# the tables in doc/studies are written here and committed
+studies: | $(PYTHON)
+	$(PYTHON) -m humsig study edge-gain $(DESIGN) --out doc/studies/edge_gain.rst
+	$(PYTHON) -m humsig study c1f-drop $(DESIGN) --out doc/studies/c1f_drop.rst
 
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, and building the capacitor array added B1 and B2. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, and building the capacitor array added B1 and B2. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -19,12 +19,12 @@ Findings
      - At -3 dBFS x1 reaches +/-1.46 V differential, 65 mV from each rail at 1.6 V, where a class-A second stage gives only 4 dB to 6 dB. A loop with 84 dB at mid-swing and 51 dB at the edge reads 87.8 dB, so sndr fails at ss_hot while ota_gain (held over +/-0.71 V) passes.
      - high
      - The OTA is sized for at least 60 dB at +/-1.46 V and 1.6 V, with at least 55 dB from the first stage. The gain bench measures gain against output out to +/-1.5 V at every corner and the model takes the whole curve. The ota_gain row is unchanged.
-     - Not built yet: ``integrator1:spec:ota_gain``, ``integrator1:spec:sndr`` and ``integrator1:spec:sndr_fit``.
+     - The behavioural loop takes a gain curve with a soft limit past its ends. Its study (``make studies``, in ``doc/loop_model.rst``) reads 88.0 dB with 40 dB at the edge and 95.8 dB with 51 dB, so the figure hangs on the shape of the measured curve. Not built yet: ``integrator1:spec:ota_gain``, ``integrator1:spec:sndr`` and ``integrator1:spec:sndr_fit``.
    * - R2
      - A Hann-windowed PSD of 2^17 clocks holds 39.32 periods of 300 Hz. The leakage of a bare tone caps the in-band figure between 43.7 dB and 82.5 dB, so sndr fails for any design and the two SNDR methods disagree.
      - high
      - The record is 100 000 clocks after 2 000 start-up clocks (30 periods), and the spectrum code refuses a record that is not a whole number of periods.
-     - Not built yet: ``integrator1:spec:sndr``. The spectrum test with a 2^17 record comes with the behavioural loop.
+     - ``tests/test_spectrum.py`` refuses a record of 2^17 clocks and one of 100 001 clocks, and reads a bare tone above 200 dB. ``tests/test_model.py`` reads the ideal loop at 101.8 dB on the 100 000-clock record, PSD and sine fit within 1 dB. The sndr rows themselves are still pending (``integrator1:spec:sndr``).
    * - R3
      - A single-stage slew model understated settling. A Miller stage slews at I/Cc, and the C1f kick adds about 0.53 V the wrong way, so the slow side slews about 0.94 V. With a 55 ns time constant a macro-model settles in 448 ns to 516 ns.
      - high
@@ -39,7 +39,7 @@ Findings
      - Cin is shared, so dropping C1f units scales a1 and b1 together. Dropping 2 to 34 of 68 units without a swing limit reads 98.2 dB to 98.9 dB. With a limit, 8 units read 98.0 dB and 10 read 89.9 dB.
      - medium
      - The fault drops the count that the model predicts to fail with room at every CI corner, and the catch comes through the swing limit. The datasheet prints SNDR against units dropped.
-     - Not built yet: ``release:fault_dropped_c1f_units``.
+     - The study of units dropped (``make studies``, in ``doc/loop_model.rst``) reads 97.2 dB at 8 units, 89.9 dB at 10 and 83.6 dB at 12 on a curve with 60 dB at the edge. Not built yet: ``release:fault_dropped_c1f_units``, which waits for the measured curves at every CI corner.
    * - R6
      - ss at -40 C and 1.6 V was no CI corner. The 4/8 um input gate has 268 kohm at 0.9 V there (355 ns with Cin), so a gate eight times too small passed CI. An input pair at 0.35 V leaves its tail 35 mV at sf, -40 C and 1.6 V.
      - high
@@ -59,7 +59,7 @@ Findings
      - The ideal loop reaches 102.0 dB and the kT/C noise of 1.325 pF gives 100 dB, together 97.9 dB at 27 C and 97.3 dB at 125 C before OTA noise. The 98 dB stretch row has no margin.
      - low
      - None, because Cin and the coefficients are fixed. OTA noise is budgeted against the 90 dB row and the stretch row is printed as measured.
-     - Not built yet: ``release:sndr_stretch``.
+     - The behavioural loop reads the ideal loop at 101.8 dB (third harmonic 102.1 dB below the tone) and with kT/C of Cin at 97.85 dB, the mean of eight seeds at 300 K (``tests/test_model.py``). Not built yet: ``release:sndr_stretch``.
    * - S1
      - Settling measured against the end of p2 cannot fail. With a 100 ns time constant the output is still 0.82 % from its true final value at 480 ns, but it enters the 0.1 % band of its own 480 ns value at 468 ns, inside the 500 ns limit. The settling half of mc_yield and the half_input_pair fault are blind in the same way.
      - high
@@ -68,17 +68,42 @@ Findings
    * - S2
      - The summing node is driven below vss at the start of p2. The largest bottom-plate step is 0.85 V per side, and charge sharing over Cin, C1f and 0.2 pF of parasitics moves the summing node by 0.26 V from the bottom plate alone and by 0.61 V with the 0.53 V output kick, so one side falls from 0.3 V to -0.31 V. The off switches to vcm_in and the input chopper then conduct, and 11 nA for 100 ns already loses 0.1 % of the packet. No row sees it.
      - high
-     - The summing nodes must stay above vss on the largest step, by the choice of vcm_in, the input stage and the p2 switching. A bench compares the transferred charge with Cin/C1f over the input range, at ff and 125 C among other corners.
-     - Not built yet: ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``, whose pending reasons carry the rule.
+     - The first fix, keeping the node above vss by a fixed vcm_in, cannot work, since holding the dip to 0.3 V would need more than 13 pF on each output. vcm_in now comes from a replica of the input pair (VDD less its source-gate voltage less 0.2 V), which keeps the dipping node at +0.16 V at ss_hot and +0.19 V at ff, 125 C and 1.6 V. At -40 C it still dips to about -0.2 V, where an off switch carries 2 pA to 8 pA. Only NMOS devices touch the summing nodes and Cin top plates, and the first integrator enters the model as a transfer table measured on the extracted integrator, so that charge lost reaches the sndr rows.
+     - The model takes the table (``model.TransferTable``, see T1). Not built yet: the replica, the switches and the sndr bench that measures the table, ``integrator1:spec:sndr``, ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``.
    * - S3
      - Settling is not measured at the swing edge. At the signal peak x1 averages 0.89 V, so the largest step ends near 1.30 V to 1.47 V, where the second stage gives 4 dB to 6 dB and the Miller bandwidth falls to 0.61 to 0.67 of its mid-swing value. The 43 ns time constant becomes 65 ns to 70 ns and 0.1 % takes 450 ns to 480 ns before slewing.
      - high
-     - The settling bench also steps into +1.46 V and -1.46 V differential, the row is held to the slowest step, and the model takes settling as a function of x1.
+     - The OTA is sized for a loop time constant of at most 43 ns on a step that ends at +/-1.46 V differential, about 1.6 times the mid-swing gm1/Cc. The settling bench also steps into +1.46 V and -1.46 V, the row is held to the slowest step, and the transfer table carries settling against x1 into the model.
      - Not built yet: ``integrator1:spec:settling``, whose pending reason carries the rule.
+   * - T1
+     - A table of the first integrator's output change on a 5 by 7 grid holds entries the loop never reaches, and interpolation spreads them over 18 % of the clocks. An ideal integrator clipped at 1.5 V reads 102.2 dB stepped directly and 50.5 dB through such a table.
+     - high
+     - The table holds the deviation from the ideal change a1 s, indexed by the ideal end output and the step, measured only where the start lies within the loop's reach, and the other entries take the nearest measured deviation.
+     - ``test_ideal_integrator_through_the_table`` in ``tests/test_model.py``: an ideal integrator clipped at 1.5 V reads 101.82 dB through the table, the ideal loop's figure (limit 0.5 dB), and one clipped at 1.4 V reads 70.9 dB. The sndr bench that measures the table is not built yet (``integrator1:spec:sndr``).
+   * - T2
+     - rst shorted C1f, so the summing nodes sat at vcm_out = 0.8 V. At ss, -40 C and 1.6 V the pair then carries 36 nA of its 19 uA, the common mode returns to vcm_in by only 30 % a clock, and the first p2 after reset cannot settle.
+     - high
+     - rst ties the summing nodes to vcm_in through NMOS switches and the outputs to vcm_out through transmission gates, with no switch across C1f. The benches print the summing-node common mode at the start of each measured p2 and fail beyond 20 mV from vcm_in.
+     - Not built yet: ``integrator1:spec:settling`` (the step from reset).
+   * - T3
+     - The new runs were not budgeted. At about 22 s a simulated clock, a 5 by 7 table at four corners costs 50 core-minutes, the 2 us p2 raises mismatch to about 75, and dropped_c1f_units reruns the table, about 245 core-minutes against 60 minutes on 2 cores.
+     - high
+     - The clock time of the extracted integrator1 is measured first and the budget redone from it. The table holds only reachable cells started from initial conditions, at most 40 a corner, and is thinned before any sample or fault is dropped.
+     - Not built yet: the budget is redone when integrator1 is assembled. CI prints the wall time of each step.
+   * - T4
+     - A band of 0.1 % of the final value is 0.18 % of a step from 0.63 V into 1.46 V. An edge step with 160 ns of slewing and a 52 ns time constant reaches 0.1 % of its step at 519 ns but enters that band at 490 ns, and passes.
+     - medium
+     - The band is 0.1 % of the step, the output at the end of the 2 us p2 less the output at its start.
+     - Not built yet: ``integrator1:spec:settling`` and the bench test with a step that starts away from zero.
+   * - T5
+     - In fs the pfet is fast and the nfet slow, so vcm_in reaches 1.06 V at 125 C and 1.95 V (0.28 V at sf, -40 C, 1.6 V). A 1/0.15 NMOS passing it has 26.6 kohm there and, as the p2 switch, puts a pole at 6.4 MHz beside the 6 MHz crossover. No corner or crossing held fs at 125 C.
+     - medium
+     - The switches are sized over 0.28 V to 1.06 V, the p2 switch for a pole above 30 MHz there, and fs at 125 C at 1.6 V and 1.95 V joins the crossings.
+     - Not built yet: the switch bench over the vcm_in range and ``release:crossings``.
    * - B1
      - Found while building int1_caps. The planned 5.82 um pitch holds only the KLayout deck's 1.2 um between bottom plates. Magic's rules ask 1.34 um from capm to unrelated met3, and a summing-node bus on met4 between rows needs its own room beside the pads of the other side.
      - medium
-     - The units sit on 6.66 um by 6.46 um. With its trunks the cell measures 12 134 um2 (the report of ``humsig caps`` in ``make``), where 13 by 21 units on the planned pitch take 9 250 um2 without trunks (by hand, 21 x 5.82 um by 13 x 5.82 um). The cell takes about a tenth of the 120 000 um2 that the area row allows the whole integrator.
+     - The units sit on 6.66 um by 6.46 um. With its trunks the cell measures 12 134 um2 (the report of ``humsig caps`` in ``make``), where 13 by 21 units on the planned pitch take 9 250 um2 without trunks (a hand calculation, 21 x 5.82 um by 13 x 5.82 um). The cell takes about a tenth of the 120 000 um2 that the area row allows the whole integrator.
      - drc of int1_caps in ``signoff run``; the whole cell is still pending under ``integrator1:spec:area``.
    * - B2
      - Found in the extraction of int1_caps at tt, in the signoff run of ``make check``. Each summing node carries 56 fF to vss and substrate and 70 fF to the other summing node, about 0.2 pF in the differential half circuit, which uses all of the 0.2 pF of input parasitics allowed for in the feedback factor before the input pair and the switches add theirs. Each OTA output carries about 0.46 pF of array wiring.

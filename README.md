@@ -2,18 +2,29 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`; integrator1 is not signed off, because the OTA, the switches and the assembled integrator are not built yet and stand as open items in `signoff/pending`.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`; integrator1 is not signed off, because the OTA, the switches and the assembled integrator are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
 
 ## On a fresh machine
 
-    make            # sizes the reference design and builds its netlists and GDS into build/
+    make            # sizes the reference design, builds its netlists and GDS and runs its loop, into build/
     make check      # runs the tests and signs off the built cells
 
 `make` creates a Python environment in `.venv` from `requirements.txt` on its first run. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step.
 
+## Commands
+
+| command | does |
+|---|---|
+| `humsig caps DESIGN` | sizes the capacitors and builds the int1_caps netlist and GDS |
+| `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
+| `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables in `doc/studies/` |
+| `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
+
+Each runs as `.venv/bin/python -m humsig ...` from the project root.
+
 ## Tools
 
-The machine must provide ngspice, Magic, Netgen, KLayout, GNU Make, Python 3.11 or newer and the SKY130 process kit under `$PDK_ROOT` (`$PDK` defaults to sky130A). The Python packages are numpy, klayout and pytest.
+The machine must provide ngspice, Magic, Netgen, KLayout, GNU Make, Python 3.11 or newer and the SKY130 process kit under `$PDK_ROOT` (`$PDK` defaults to sky130A). The Python packages are numpy, klayout, matplotlib (for the PSD plot) and pytest.
 
 Sign-off is the command `signoff`, which the project needs and does not ship. It runs the kit's DRC and LVS, extracts parasitics, runs the project's testbenches on the extracted netlists over the corners of `signoff/integrator1.limits.toml` and plants the faults of `signoff/integrator1.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -22,9 +33,9 @@ Sign-off is the command `signoff`, which the project needs and does not ship. It
 | path | contents |
 |---|---|
 | `designs/` | design files |
-| `humsig/` | the sizing tool, netlister, tiler, dummy-ring check and testbenches |
+| `humsig/` | the sizing tool, netlister, tiler, dummy-ring check, behavioural loop, spectrum and testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | datasheets, studies and the design review |
+| `doc/` | datasheets, the behavioural loop and its studies, and the design review |
 
 The locked limits in `signoff/` are a copy of the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
