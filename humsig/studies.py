@@ -35,10 +35,13 @@ def _run(design, caps, conditions, rows):
     seeds = np.tile(design.seed + np.arange(SEEDS), rows)
     result = model.simulate(design, caps, model.sine(design, clocks, runs=rows * SEEDS), conditions, seeds=seeds)
     figures = spectrum.sndr(result.v[:, design.start_clocks:], design.input_hz, design.fs_hz, design.osr)
-    psd = np.array([item.sndr_psd_db for item in figures]).reshape(rows, SEEDS)
-    fit = np.array([item.sndr_fit_db for item in figures]).reshape(rows, SEEDS)
-    hd3 = np.array([item.hd3_dbc for item in figures]).reshape(rows, SEEDS)
-    peaks = result.peaks(design.start_clocks)[0].reshape(rows, SEEDS)
+    return summary([[getattr(item, name) for item in figures] for name in ("sndr_psd_db", "sndr_fit_db", "hd3_dbc")]
+                   + [result.peaks(design.start_clocks)[0]], rows)
+
+
+def summary(columns, rows):
+    """Mean and least PSD figure, mean fit figure, mean HD3 and greatest peak of each row of seeds."""
+    psd, fit, hd3, peaks = (np.asarray(column, dtype=float).reshape(rows, -1) for column in columns)
     return psd.mean(axis=1), psd.min(axis=1), fit.mean(axis=1), hd3.mean(axis=1), peaks.max(axis=1)
 
 

@@ -102,6 +102,15 @@ def test_bad_input_writes_nothing(tmp_path, gain_text, caps_text, message):
     assert not out.exists()
 
 
+def test_bad_gain_table_option_writes_nothing(tmp_path):
+    path = write(tmp_path, "gain.csv", "vout_v,gain_db\n-1,60\n1,60\n1,60\n")
+    out = tmp_path / "build"
+    result = run_loop("--gain-table", path, "--out", out)
+    assert result.returncode == 1
+    assert "must rise strictly" in result.stderr
+    assert not out.exists()
+
+
 def test_loop_command(tmp_path):
     folder = tmp_path / "cases"
     shutil.copytree(CASES, folder)

@@ -296,6 +296,15 @@ def test_batch_equals_single_runs(reference, sized):
         assert np.array_equal(alone.x1[0], batch.x1[run])
 
 
+def test_peaks_in_either_order():
+    run = model.Run(np.zeros((2, 4)), np.array([[0.1, -0.9, 0.5, 0.2], [0.3, 0.2, -0.1, 0.8]]),
+                    np.array([[0.4, 0.1, -0.2, 0.0], [-0.1, 0.6, 0.2, 0.3]]))
+    first, second = run.peaks()
+    assert first.tolist() == [0.9, 0.8] and second.tolist() == [0.4, 0.6]
+    first, _ = run.peaks(start=2)
+    assert first.tolist() == [0.5, 0.8]
+
+
 # bad input
 
 @pytest.mark.parametrize("vout, gain, message", [

@@ -50,3 +50,12 @@ def test_table():
     text = studies.table(("a", "long name"), [("1", "2"), ("333", "4")])
     assert text.splitlines() == ["===  =========", "a    long name", "===  =========", "1    2", "333  4",
                                  "===  ========="]
+
+
+def test_summary_picks_least_and_greatest_in_either_order():
+    psd = [90.0, 80.0, 70.0, 75.0]
+    peaks = [1.2, 1.5, 1.4, 1.1]
+    mean, least, fit, hd3, peak = studies.summary([psd, psd, [-100.0] * 4, peaks], 2)
+    assert mean.tolist() == [85.0, 72.5] and least.tolist() == [80.0, 70.0]
+    assert fit.tolist() == [85.0, 72.5] and hd3.tolist() == [-100.0, -100.0]
+    assert peak.tolist() == [1.5, 1.4]
