@@ -188,15 +188,15 @@ Benchmark
      - plain loop (clocks a second)
      - batched / plain
    * - 1
-     - 13 764
-     - 245 044
+     - 13 111
+     - 214 587
      - 0.06
    * - 40
-     - 359 345
-     - 219 375
-     - 1.64
+     - 350 170
+     - 207 889
+     - 1.68
 
-Each numpy clock costs about 70 us whatever the batch size up to 40 runs, and the plain loop about 4.5 us a run, so the batch is faster only past about 16 runs.
+A clock of the batched model takes 76 us for one run and 114 us for forty, where the plain loop takes 4.7 us a run, so the batch is faster only past about 20 runs. The figures are wall-clock rates on one core of this machine and vary with its load.
 
 Not modelled
 ------------

@@ -372,12 +372,17 @@ def prepare(design, caps, u, conditions=None, seeds=None, phase_s=None):
 
     a1, b1, c1, a2 = (_per_run(value, runs, name) for value, name in zip(coefficients(caps), ("a1", "b1", "c1", "a2")))
     table = conditions.table
-    if table is not None and not isinstance(table, TransferTable):
-        raise ModelError("a transfer table must be a TransferTable")
+    if table is not None:
+        if not isinstance(table, TransferTable):
+            raise ModelError("a transfer table must be a TransferTable")
+        # the table is measured on the whole integrator, so it stands for these as well
+        if conditions.first != Integrator():
+            raise ModelError("a transfer table stands for the first integrator's gain and settling, "
+                             "which must then be left out")
     comparator = conditions.comparator
     sampling = None
     if conditions.switch_ohm is not None:
-        ohm = _per_run(conditions.switch_ohm, runs, "switch resistance", low=0.0)
+        ohm = _per_run(conditions.switch_ohm, runs, "switch resistance", low=0.0, strict=True)
         sampling = np.exp(-phase_s / (ohm * _per_run(caps.cin_f, runs, "Cin", low=0.0, strict=True)))
     sigma_first, sigma_second = noise_sigmas(caps, conditions, runs)
     noise_first, noise_second = noise_draws(seeds, clocks, sigma_first, sigma_second)

@@ -333,6 +333,9 @@ def test_negative_capacitance(reference, sized):
     (np.zeros((1, 10)), model.Conditions(first=model.Integrator(tau_s=0.0)), "above 0"),
     (np.zeros((1, 10)), model.Conditions(temp_k=-1.0), "temperature must be above 0"),
     (np.zeros((1, 10)), model.Conditions(table=[[0.0]]), "TransferTable"),
+    (np.zeros((1, 10)), model.Conditions(table=model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2))),
+                                         first=model.Integrator(tau_s=40e-9)), "must then be left out"),
+    (np.zeros((1, 10)), model.Conditions(switch_ohm=0.0), "switch resistance must be above 0"),
 ])
 def test_bad_input(reference, sized, u, conditions, message):
     with pytest.raises(model.ModelError, match=message):
