@@ -66,14 +66,14 @@ The model steps a batch of runs together, an array of runs by clocks, so that am
      - 4kT/Cin a clock at the first integrator's input (two phases and two sides), with the OTA's input noise added in power, and 4kT(C2in + C2dac)/C2f^2 at x2.
      - ``[noise] temp_k``, ``ota_noise_v``
 
-The second integrator takes the same gain and settling keys under ``[second]``. A conditions file that leaves a key out leaves that nonideality off, and unknown sections or keys, a negative capacitance or a garbled gain table are refused before anything runs or is written. The gain table is a CSV file with the columns ``vout_v`` and ``gain_db``, ``vout_v`` rising strictly and holding 0 V inside. ``tests/cases/loop/conditions.toml`` is an example with every nonideality on.
+The second integrator takes the same gain and settling keys under ``[second]``. A conditions file that leaves a key out leaves that nonideality off, and unknown sections or keys, a negative capacitance or a garbled gain table are refused before anything runs or is written. The gain table is a CSV file with the columns ``vout_v`` and ``gain_db``, ``vout_v`` rising strictly and holding 0 V inside. ``tests/cases/loop/conditions.toml`` is an example with a nonideality of each kind.
 
 The sndr bench will enter the first integrator as a measured transfer table instead of separate gain and settling figures (``model.TransferTable``). Each entry is the deviation of the output change from the ideal a1 s, indexed by the ideal end output and the step s, taken only where the start lies within the loop's reach. The other entries take the nearest measured deviation at the same step, and the model adds the interpolated deviation to the ideal change each clock.
 
 Record and SNDR
 ---------------
 
-A 300 Hz input at -3 dBFS is simulated for 102 000 clocks and the first 2 000 are dropped, which leaves exactly 30 periods, as in "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section B of the results). ``humsig.spectrum`` refuses a record that is not a whole number of input periods to within 1e-9, because a Hann window on 2^17 clocks (39.32 periods) leaks enough of the tone to cap the figure.
+A 300 Hz input at -3 dBFS is simulated for 102 000 clocks and the first 2 000 are dropped, which leaves exactly 30 periods, as in the synthesis code of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (Appendix A). ``humsig.spectrum`` refuses a record that is not a whole number of input periods to within 1e-9, because a Hann window on 2^17 clocks (39.32 periods) leaks enough of the tone to cap the figure.
 
 The PSD method follows Appendix B of that document: a periodic Hann window, the tone's bin and its neighbours above a 4.1th of the peak as signal, and the other bins below fs/(2 OSR), DC included, as noise. The sine fit is a Hann-weighted least-squares fit of a sine and DC at the input frequency, and its in-band noise is the power of the residual below fs/(2 OSR), normalised so that white noise of variance s^2 reads s^2/OSR. The tone must be the largest in-band bin, and ``hd3_dbc`` is the third harmonic's bin against the tone's.
 
@@ -101,14 +101,14 @@ Figures
      - -101.7
      - 1.464
      - 0.843
-   * - every nonideality of ``tests/cases/loop/conditions.toml``
+   * - the nonidealities of ``tests/cases/loop/conditions.toml``
      - 98.67
      - 98.66
      - -110.5
      - 1.457
      - 0.841
 
-The first two rows are printed by ``make`` (``humsig loop designs/reference.toml``), the third by ``humsig loop designs/reference.toml --conditions tests/cases/loop/conditions.toml``. The reference document reads 102 dB with the third harmonic 102.3 dB below the tone for the ideal loop (section C) and 98.4 dB with kT/C noise in CppSim (section B of the results). Over eight seeds at 300 K the model reads 97.85 dB on average, 97.48 dB to 98.90 dB (``pytest -s tests/test_model.py -k ktc_against``), against the 97.9 dB that 102 dB and the 100 dB of kT/C give together. In the ideal loop |x1| exceeds 0.71 in 37.0 % of the clocks and 1.1 in 9.6 % (``test_ideal_states``). The ideal loop and kT/C leave the 98 dB stretch row of sndr no margin.
+The first two rows are printed by ``make`` (``humsig loop designs/reference.toml``), the third by ``humsig loop designs/reference.toml --conditions tests/cases/loop/conditions.toml``. The reference document reads 102 dB with the third harmonic 102.3 dB below the tone for the ideal loop (section C) and 98.4 dB with kT/C noise in CppSim (Plotting Time-Domain Results, section B). Over eight seeds at 300 K the model reads 97.85 dB on average, 97.48 dB to 98.90 dB (``pytest -s tests/test_model.py -k ktc_against``), against the 97.9 dB that 102 dB and the 100 dB of kT/C give together. In the ideal loop |x1| exceeds 0.71 in 37.0 % of the clocks and 1.1 in 9.6 % (``test_ideal_states``). The ideal loop and kT/C leave the 98 dB stretch row of sndr no margin.
 
 Hand calculations
 -----------------
