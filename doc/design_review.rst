@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, and building the capacitor array added B1 and B2. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, and a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -79,7 +79,7 @@ Findings
      - A table of the first integrator's output change on a 5 by 7 grid holds entries the loop never reaches, and interpolation spreads them over 18 % of the clocks. An ideal integrator clipped at 1.5 V reads 102.2 dB stepped directly and 50.5 dB through such a table.
      - high
      - The table holds the deviation from the ideal change a1 s, indexed by the ideal end output and the step, measured only where the start lies within the loop's reach, and the other entries take the nearest measured deviation.
-     - ``test_ideal_integrator_through_the_table`` in ``tests/test_model.py``: an ideal integrator clipped at 1.5 V reads 101.82 dB through the table, the ideal loop's figure (limit 0.5 dB), and one clipped at 1.4 V reads 70.9 dB. The sndr bench that measures the table is not built yet (``integrator1:spec:sndr``).
+     - ``test_ideal_integrator_through_the_table`` in ``tests/test_model.py``: an ideal integrator clipped at 1.5 V reads 101.82 dB through the table, the ideal loop's figure (limit 0.5 dB), and one clipped at 1.4 V reads 70.9 dB. The same table misreads finite gain (M1). The sndr bench that measures the table is not built yet (``integrator1:spec:sndr``).
    * - T2
      - rst shorted C1f, so the summing nodes sat at vcm_out = 0.8 V. At ss, -40 C and 1.6 V the pair then carries 36 nA of its 19 uA, the common mode returns to vcm_in by only 30 % a clock, and the first p2 after reset cannot settle.
      - high
@@ -110,6 +110,64 @@ Findings
      - medium
      - None in the array, whose buses are already at minimum width. The OTA is sized with these extracted loads added to its own input and switch capacitance, so the feedback factor falls below 0.64 and the loop time constant is taken at the lower value.
      - Not built yet: ``integrator1:spec:settling``, held on the extracted array once the OTA and integrator1 exist.
+
+Behavioural loop
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A transfer table measured on the model's own finite-gain integrator does not read what that integrator reads directly: flat 60 dB reads 101.93 dB directly and 100.31 dB through its table, and the 51 dB edge curve 97.77 dB against 96.59 dB. A visited cell near the loop's reach takes a corner filled from the nearest measured end, and across a step cell the start moves by a1 times the step, where the gain curve bends.
+     - high
+     - None yet. A straight-line fill along the end axis was tried, which reads flat gains exactly but moves the curved case further off on a denser end grid, so it was not taken. The table's indexing and fill must be settled, and reviewed, with the sndr bench, which must also show that a table of the direct model on the measured curve reads the direct figure within 0.5 dB before it uses its measured table.
+     - ``test_table_of_a_finite_gain_integrator``, a listed miss (xfail, strict), and the reason of ``integrator1:spec:sndr``.
+   * - M2
+     - DC counts as in-band noise, as in Appendix B of the reference, and the doubled one-sided sum counts it 5/3 times. 12.2 uV referred to the input alone reads 90 dB, and the 50 uV of the chopped offset stretch row would cap the figure at 77.9 dB.
+     - high
+     - None in the spectrum, which computes the SNDR as the reference does. The fitted DC is printed as ``dc`` beside both figures, so that a DC that reaches the loop through a measured table can be told from noise.
+     - ``test_dc_counts_as_noise`` in ``tests/test_spectrum.py``.
+   * - M3
+     - The incomplete-sampling test checked only the first clock, where the starting decision and the first decision are both +1, so a model that took the bottom plate at this clock's decision passed.
+     - medium
+     - The test follows three clocks in which the decision changes.
+     - ``test_incomplete_sampling``.
+   * - M4
+     - A conditions file with capacitors in pF, a temperature in C and a gain table in mV ran and read 101.73 dB.
+     - medium
+     - Plausible ranges for every number of a conditions file, and for the gain curve's gain and output.
+     - ``test_ranges_either_side`` and ``test_unit_slips_are_refused`` in ``tests/test_conditions.py``.
+   * - M5
+     - A reachable table entry that came back NaN or inf was marked unmeasured and filled without a word.
+     - medium
+     - The reachable entries are the measured mask, so a failed one stops the table.
+     - ``test_table_entry_that_failed``.
+   * - M6
+     - The loop datasheet said that dropping C1f units leaves the NTF alone. a1 enters the NTF denominator through c2 c1 a1, and the peak gain rises to 1.517 at 8 units and 1.557 at 16. The architecture says the same in its section on faults, which the project cannot change.
+     - low
+     - The datasheet gives the moved NTF.
+     - ``doc/loop_model.rst``, section Studies.
+   * - M7
+     - A run in a batch found its place on the gain grid through a lifted array whose rounding (9e-13 V at run 39 of 40) could put a charge just past a node into the wrong segment, so a run did not read the same alone and in a batch by construction.
+     - low
+     - The segment is settled on the run's own row after the lifted search, in the model and in the plain loop alike.
+     - ``test_batch_reads_a_node_as_a_single_run``.
+   * - M8
+     - An array of parasitic ratios beside a table, or a table mask of the wrong shape, raised a bare numpy error.
+     - low
+     - The fields are compared one by one and the mask's shape is checked.
+     - ``test_table_beside_an_array_of_parasitics`` and ``test_table_refusals``.
+   * - M9
+     - Past the table's last end the deviation of that end is held, so an overloaded loop escapes the clip that the table holds (x1 reaches 1.568 V through the table of a 1.5 V clip with 16 units dropped).
+     - low
+     - The run counts the clocks whose ideal end fell past the table's ends, and the sndr bench must find none.
+     - ``test_clocks_outside_the_table``.
 
 Checked and found to close
 --------------------------

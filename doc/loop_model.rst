@@ -35,7 +35,7 @@ These figures are printed by ``humsig loop designs/reference.toml`` and held by 
 Model
 -----
 
-The model steps a batch of runs together, an array of runs by clocks, so that amplitudes, corners and mismatch samples run in one call. Every number of the conditions can be a scalar or one value a run. Each run draws its noise from its own seeded streams, one a source, so a run reads the same alone as in any batch (``test_batch_equals_single_runs``).
+The model steps a batch of runs together, an array of runs by clocks, so that amplitudes, corners and mismatch samples run in one call. Every number of the conditions can be a scalar or one value a run. Each run draws its noise from its own seeded streams, one a source, and finds its place on the gain grid from its own row, so a run reads the same alone as in any batch (``test_batch_equals_single_runs``, ``test_batch_reads_a_node_as_a_single_run``).
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,11 @@ The model steps a batch of runs together, an array of runs by clocks, so that am
      - 4kT/Cin a clock at the first integrator's input (two phases and two sides), with the OTA's input noise added in power, and 4kT(C2in + C2dac)/C2f^2 at x2.
      - ``[noise] temp_k``, ``ota_noise_v``
 
-The second integrator takes the same gain and settling keys under ``[second]``. A conditions file that leaves a key out leaves that nonideality off, and unknown sections or keys, a negative capacitance or a garbled gain table are refused before anything runs or is written. The gain table is a CSV file with the columns ``vout_v`` and ``gain_db``, ``vout_v`` rising strictly and holding 0 V inside. ``tests/cases/loop/conditions.toml`` is an example with a nonideality of each kind.
+The second integrator takes the same gain and settling keys under ``[second]``. A conditions file that leaves a key out leaves that nonideality off, and unknown sections or keys, a garbled gain table and values outside plausible ranges (capacitors 1 fF to 100 pF, 200 K to 450 K, gains -40 dB to 160 dB, outputs within +/-4 V, and so on) are refused before anything runs or is written, so that a value in the wrong unit does not pass. The gain table is a CSV file with the columns ``vout_v`` and ``gain_db``, ``vout_v`` rising strictly and holding 0 V inside. ``tests/cases/loop/conditions.toml`` is an example with a nonideality of each kind.
 
-The sndr bench will enter the first integrator as a measured transfer table instead of separate gain and settling figures (``model.TransferTable``). Each entry is the deviation of the output change from the ideal a1 s, indexed by the ideal end output and the step s, taken only where the start lies within the loop's reach. The other entries take the nearest measured deviation at the same step, and the model adds the interpolated deviation to the ideal change each clock.
+The sndr bench will enter the first integrator as a measured transfer table instead of separate gain and settling figures (``model.TransferTable``). Each entry is the deviation of the output change from the ideal a1 s, indexed by the ideal end output and the step s, taken only where the start lies within the loop's reach. The other entries take the nearest measured deviation at the same step, and the model adds the interpolated deviation to the ideal change each clock. A reachable entry that comes back as NaN or inf stops the table. Past the first and last ends the deviation of the nearest end is held, and the run counts the clocks whose ideal end fell there (``Run.outside``), which the sndr bench must find at zero.
+
+The table reads an integrator that saturates correctly, but it misreads finite gain (finding M1 of the design review). A table measured on the model's own flat 60 dB integrator reads 100.31 dB against 101.93 dB stepped directly, and one of the 51 dB edge curve reads 96.59 dB against 97.77 dB (``test_table_of_a_finite_gain_integrator``, a listed miss). The entries filled from the nearest measured end and the interpolation across a step cell, where the start moves by a1 times the step, both contribute. The table's indexing is therefore still open, and the sndr rows stay pending until it is settled.
 
 Record and SNDR
 ---------------
@@ -76,6 +78,8 @@ Record and SNDR
 A 300 Hz input at -3 dBFS is simulated for 102 000 clocks and the first 2 000 are dropped, which leaves exactly 30 periods, as in the synthesis code of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (Appendix A). ``humsig.spectrum`` refuses a record that is not a whole number of input periods to within 1e-9, because a Hann window on 2^17 clocks (39.32 periods) leaks enough of the tone to cap the figure.
 
 The PSD method follows Appendix B of that document: a periodic Hann window, the tone's bin and its neighbours above a 4.1th of the peak as signal, and the other bins below fs/(2 OSR), DC included, as noise. The sine fit is a Hann-weighted least-squares fit of a sine and DC at the input frequency, and its in-band noise is the power of the residual below fs/(2 OSR), normalised so that white noise of variance s^2 reads s^2/OSR. The tone must be the largest in-band bin, and ``hd3_dbc`` is the third harmonic's bin against the tone's.
+
+DC counts as in-band noise in both methods, as in Appendix B, and its doubled one-sided sum over-counts it, so that a DC of d reads (5/3) d^2. A DC of 12.2 uV referred to the input alone reads 90 dB under the -3 dBFS tone (``test_dc_counts_as_noise``). The fitted DC is printed as ``dc`` beside the figures, so that an offset reaching the loop can be told from noise.
 
 Figures
 -------
@@ -135,7 +139,7 @@ Each nonideality is compared at one point with a hand calculation, close enough 
      - tau = 200 ns leaves exp(-2.4) of the step. With tau = 40 ns a 0.8 V step reaches 0.48 V at 1 V/us, 0.8 - 0.16 exp(-8) V at 4 V/us, and settles linearly at 40 V/us, in both directions.
      - ``test_linear_settling``, ``test_slewing``
    * - switch resistance
-     - 100 kohm with Cin samples 0.3 + 0.7 exp(-480 ns/(100 kohm x Cin)) V from a +1 V bottom plate, to 1e-9.
+     - 100 kohm with Cin samples 0.3 V from the previous decision's level, 0.3 + 0.7 exp(-480 ns/(100 kohm x Cin)) V from +1 V, over three clocks in which the decision changes, to 1e-9.
      - ``test_incomplete_sampling``
    * - capacitor mismatch
      - Cin 1 % high and C2dac 2 % low: 400 ideal clocks follow the ABCD matrix of the realised coefficients to 1e-12.
@@ -173,7 +177,7 @@ SNDR against the number of C1f units dropped, on the curve with 60 dB at the edg
 
 .. include:: studies/c1f_drop.rst
 
-Because Cin is shared, dropping units raises a1 and b1 together and leaves the NTF alone, so the figure holds while x1 stays inside the curve. Past 1.5 V the soft limit takes x1, and the figure falls from 97.2 dB at 8 units to 89.9 dB at 10 and 83.6 dB at 12. The dropped_c1f_units fault must drop a count that fails with room on the measured curves at every CI corner, so it waits for the gain bench.
+Because Cin is shared, dropping units raises a1 and b1 together. The STF stays near one, but the NTF poles move, and the NTF peak gain rises to 1.517 at 8 units, 1.525 at 10 and 1.557 at 16 (``loop.build`` with the realised a1), which ``loop.check`` would refuse. The figure holds while x1 stays inside the curve. Past 1.5 V the soft limit takes x1, and the figure falls from 97.2 dB at 8 units to 89.9 dB at 10 and 83.6 dB at 12. The dropped_c1f_units fault must drop a count that fails with room on the measured curves at every CI corner, so it waits for the gain bench.
 
 Benchmark
 ---------

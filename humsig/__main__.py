@@ -67,7 +67,7 @@ def loop_run(args):
     clocks = reference.start_clocks + reference.record_clocks
     print(f"{clocks} clocks of {reference.input_hz:g} Hz at {20 * np.log10(reference.input_amplitude):.2f} dBFS, "
           f"the first {reference.start_clocks} dropped")
-    header = ("run", "sndr_psd_db", "sndr_fit_db", "hd3_dbc", "peak x1", "peak x2")
+    header = ("run", "sndr_psd_db", "sndr_fit_db", "hd3_dbc", "dc (uV)", "peak x1", "peak x2")
     rows, traces = [], []
     for label, caps, given in runs:
         result = model.simulate(reference, caps, model.sine(reference, clocks), given)
@@ -75,7 +75,7 @@ def loop_run(args):
         figures = spectrum.sndr(bits, reference.input_hz, reference.fs_hz, reference.osr)[0]
         peak_first, peak_second = result.peaks(reference.start_clocks)
         rows.append((label, f"{figures.sndr_psd_db:.2f}", f"{figures.sndr_fit_db:.2f}", f"{figures.hd3_dbc:.1f}",
-                     f"{peak_first[0]:.3f}", f"{peak_second[0]:.3f}"))
+                     f"{figures.dc * 1e6:.2f}", f"{peak_first[0]:.3f}", f"{peak_second[0]:.3f}"))
         traces.append((label, bits[0]))
     print(studies.table(header, rows), end="")
 

@@ -42,6 +42,10 @@ def _plain_step(gain, settling, x, charge):
         index = min(math.floor(scaled) + gain.points, gain.size - 2)
         query = gain.before[index] + (scaled - (index - gain.points)) * gain.before_slope[index] + charge
         found = min(max(bisect.bisect_left(gain.lifted, query + gain.offset) - 1, 0), gain.size - 2)
+        if query < gain.after[found] and found > 0:
+            found -= 1
+        if query >= gain.after[found + 1] and found < gain.size - 2:
+            found += 1
         fraction = (query - gain.after[found]) / gain.after_slope[found]
         fraction = min(max(fraction, 0.0), 1.0)
         settled = (found - gain.points + fraction) * model.GRID_STEP_V

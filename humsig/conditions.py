@@ -8,6 +8,13 @@ from . import capacitors, model
 
 GAIN_COLUMNS = ("vout_v", "gain_db")
 CAPACITORS = ("cin_f", "c1f_f", "c2in_f", "c2f_f", "c2dac_f")
+# plausible ranges, so that a value in the wrong unit (pF for F, C for K) is refused
+RANGES = {
+    "cin_f": (1e-15, 1e-10), "c1f_f": (1e-15, 1e-10), "c2in_f": (1e-15, 1e-10), "c2f_f": (1e-15, 1e-10),
+    "c2dac_f": (1e-15, 1e-10), "parasitic_f": (0.0, 1e-10), "tau_s": (1e-12, 1e-5), "slew_v_per_s": (1e4, 1e11),
+    "offset_v": (-1.0, 1.0), "hysteresis_v": (0.0, 1.0), "temp_k": (200.0, 450.0), "ota_noise_v": (0.0, 0.1),
+    "input_ohm": (1.0, 1e8),
+}
 SECTIONS = {
     "capacitors": set(CAPACITORS),
     "first": {"gain_table", "gain_db", "parasitic_f", "tau_s", "slew_v_per_s"},
@@ -66,14 +73,13 @@ def read_gain_table(path):
         raise ConditionsError(f"{path}: {error}") from None
 
 
-def _number(table, key, where, positive=False, least=None):
+def _number(table, key, where):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ConditionsError(f"{where}: key '{key}' must be a finite number")
-    if positive and value <= 0:
-        raise ConditionsError(f"{where}: key '{key}' must be positive, got {value:g}")
-    if least is not None and value < least:
-        raise ConditionsError(f"{where}: key '{key}' must be at least {least:g}, got {value:g}")
+    low, high = RANGES.get(key, (-math.inf, math.inf))
+    if not low <= value <= high:
+        raise ConditionsError(f"{where}: key '{key}' is {value:g}, outside {low:g} to {high:g}")
     return float(value)
 
 
@@ -86,10 +92,13 @@ def _integrator(table, where, folder, feedback_f):
             raise ConditionsError(f"{where}: key 'gain_table' must be a path")
         gain = read_gain_table(folder / table["gain_table"])
     elif "gain_db" in table:
-        gain = model.GainCurve.flat(_number(table, "gain_db", where))
-    parasitic = _number(table, "parasitic_f", where, least=0.0) / feedback_f if "parasitic_f" in table else 0.0
-    tau = _number(table, "tau_s", where, positive=True) if "tau_s" in table else None
-    slew = _number(table, "slew_v_per_s", where, positive=True) if "slew_v_per_s" in table else None
+        try:
+            gain = model.GainCurve.flat(_number(table, "gain_db", where))
+        except model.ModelError as error:
+            raise ConditionsError(f"{where}: {error}") from None
+    parasitic = _number(table, "parasitic_f", where) / feedback_f if "parasitic_f" in table else 0.0
+    tau = _number(table, "tau_s", where) if "tau_s" in table else None
+    slew = _number(table, "slew_v_per_s", where) if "slew_v_per_s" in table else None
     if slew is not None and tau is None:
         raise ConditionsError(f"{where}: slew_v_per_s needs tau_s beside it")
     return model.Integrator(gain=gain, parasitic_ratio=parasitic, tau_s=tau, slew_v_per_s=slew)
@@ -117,7 +126,7 @@ def load(path, design):
     sized = capacitors.size(design)
     given = data.get("capacitors", {})
     caps = SimpleNamespace(**{
-        name: _number(given, name, f"{path} [capacitors]", positive=True) if name in given else getattr(sized, name)
+        name: _number(given, name, f"{path} [capacitors]") if name in given else getattr(sized, name)
         for name in CAPACITORS
     })
 
@@ -127,7 +136,7 @@ def load(path, design):
     comparator_table = data.get("comparator", {})
     comparator = model.Comparator(
         offset_v=_number(comparator_table, "offset_v", f"{path} [comparator]") if "offset_v" in comparator_table else 0.0,
-        hysteresis_v=(_number(comparator_table, "hysteresis_v", f"{path} [comparator]", least=0.0)
+        hysteresis_v=(_number(comparator_table, "hysteresis_v", f"{path} [comparator]")
                       if "hysteresis_v" in comparator_table else 0.0),
     )
     noise = data.get("noise", {})
@@ -136,8 +145,8 @@ def load(path, design):
         first=first,
         second=second,
         comparator=comparator,
-        temp_k=_number(noise, "temp_k", f"{path} [noise]", positive=True) if "temp_k" in noise else None,
-        ota_noise_v=_number(noise, "ota_noise_v", f"{path} [noise]", least=0.0) if "ota_noise_v" in noise else 0.0,
-        switch_ohm=_number(switch, "input_ohm", f"{path} [switch]", positive=True) if "input_ohm" in switch else None,
+        temp_k=_number(noise, "temp_k", f"{path} [noise]") if "temp_k" in noise else None,
+        ota_noise_v=_number(noise, "ota_noise_v", f"{path} [noise]") if "ota_noise_v" in noise else 0.0,
+        switch_ohm=_number(switch, "input_ohm", f"{path} [switch]") if "input_ohm" in switch else None,
     )
     return caps, conditions

@@ -15,6 +15,9 @@ GRID_STEP_V = 1e-3
 GRID_MARGIN_V = 0.25
 # past this summing-node error the output is held to a linear slope, to keep the grid finite
 SUMMING_ERROR_CAP_V = 1.0
+# a gain curve outside these is taken for a unit slip (V/V for dB, mV for V)
+GAIN_RANGE_DB = (-40.0, 160.0)
+OUTPUT_REACH_V = 4.0
 
 
 class ModelError(ValueError):
@@ -43,11 +46,17 @@ class GainCurve:
             raise ModelError("gain curve output voltages must rise strictly")
         if not vout[0] < 0 < vout[-1]:
             raise ModelError(f"gain curve spans {vout[0]:g} V to {vout[-1]:g} V, which must hold 0 V inside")
+        if max(-vout[0], vout[-1]) > OUTPUT_REACH_V:
+            raise ModelError(f"gain curve reaches {max(-vout[0], vout[-1]):g} V, past the {OUTPUT_REACH_V:g} V "
+                             "that a differential output can swing")
+        if gain.min() < GAIN_RANGE_DB[0] or gain.max() > GAIN_RANGE_DB[1]:
+            raise ModelError(f"gain curve holds {gain.min():g} dB to {gain.max():g} dB, outside "
+                             f"{GAIN_RANGE_DB[0]:g} dB to {GAIN_RANGE_DB[1]:g} dB")
         object.__setattr__(self, "vout_v", tuple(vout))
         object.__setattr__(self, "gain_db", tuple(gain))
 
     @classmethod
-    def flat(cls, gain_db, span_v=10.0):
+    def flat(cls, gain_db, span_v=OUTPUT_REACH_V):
         return cls((-span_v, span_v), (gain_db, gain_db))
 
     @property
@@ -114,6 +123,8 @@ class Run:
     v: np.ndarray
     x1: np.ndarray
     x2: np.ndarray
+    # clocks of each run whose ideal end output fell outside the transfer table's ends
+    outside: np.ndarray = None
 
     def peaks(self, start=0):
         return np.max(np.abs(self.x1[:, start:]), axis=1), np.max(np.abs(self.x2[:, start:]), axis=1)
@@ -133,7 +144,9 @@ class TransferTable:
         if deviation.shape != (len(self.ends_v), len(self.steps_v)):
             raise ModelError(f"transfer table has {deviation.shape} entries for "
                              f"{len(self.ends_v)} ends and {len(self.steps_v)} steps")
-        measured = np.isfinite(deviation) if measured is None else np.asarray(measured, dtype=bool)
+        measured = ~np.isnan(deviation) if measured is None else np.asarray(measured, dtype=bool)
+        if measured.shape != deviation.shape:
+            raise ModelError(f"transfer table mask has {measured.shape} entries, the table {deviation.shape}")
         if np.any(measured & ~np.isfinite(deviation)):
             raise ModelError("a measured transfer table entry is not a finite number")
         self.measured = measured
@@ -145,12 +158,11 @@ class TransferTable:
         ends = np.asarray(ends_v, dtype=float)
         steps = np.asarray(steps_v, dtype=float)
         deviation = np.full((len(ends), len(steps)), np.nan)
-        for i, end in enumerate(ends):
-            for j, step in enumerate(steps):
-                start = end - a1 * step
-                if abs(start) <= reach_v:
-                    deviation[i, j] = change(start, step) - a1 * step
-        return cls(ends, steps, deviation)
+        reachable = np.abs(ends[:, None] - a1 * steps[None, :]) <= reach_v
+        for i, j in zip(*np.nonzero(reachable)):
+            start = ends[i] - a1 * steps[j]
+            deviation[i, j] = change(start, steps[j]) - a1 * steps[j]
+        return cls(ends, steps, deviation, reachable)
 
     def deviation(self, end, step):
         i, u = _cell(self.ends_v, end)
@@ -236,6 +248,9 @@ class Stage:
 
             found = np.searchsorted(self.lifted, query + self.offsets) - 1
             found = np.minimum(np.maximum(found, self.base), self.top)
+            # the lift rounds the query, so settle the segment on the unlifted row
+            found -= (query < self.after.take(found)) & (found > self.base)
+            found += (query >= self.after.take(found + 1)) & (found < self.top)
             fraction = (query - self.after.take(found)) / self.after_slope.take(found)
             fraction = np.minimum(np.maximum(fraction, 0.0), 1.0)
             settled = (found - self.base - self.points + fraction) * GRID_STEP_V
@@ -376,7 +391,8 @@ def prepare(design, caps, u, conditions=None, seeds=None, phase_s=None):
         if not isinstance(table, TransferTable):
             raise ModelError("a transfer table must be a TransferTable")
         # the table is measured on the whole integrator, so it stands for these as well
-        if conditions.first != Integrator():
+        first = conditions.first
+        if first.gain is not None or first.tau_s is not None or first.slew_v_per_s is not None:
             raise ModelError("a transfer table stands for the first integrator's gain and settling, "
                              "which must then be left out")
     comparator = conditions.comparator
@@ -417,6 +433,7 @@ def run(batch):
     x1 = np.zeros(runs)
     x2 = np.zeros(runs)
     v = np.ones(runs)
+    outside = np.zeros(runs, dtype=np.int64) if table is not None else None
     bits = np.empty((clocks, runs))
     states_first = np.empty((clocks, runs))
     states_second = np.empty((clocks, runs))
@@ -432,6 +449,7 @@ def run(batch):
         if table is not None:
             difference = sampled - v * vref
             end = x1 + a1 * difference
+            outside += (end < table.ends_v[0]) | (end > table.ends_v[-1])
             x1 = end + table.deviation(end, difference)
         else:
             x1 = first.step(x1, b1 * sampled - a1 * v * vref)
@@ -440,4 +458,4 @@ def run(batch):
         bits[n] = v
         states_first[n] = x1
         states_second[n] = x2
-    return Run(bits.T.copy(), states_first.T / vref, states_second.T / vref)
+    return Run(bits.T.copy(), states_first.T / vref, states_second.T / vref, outside)

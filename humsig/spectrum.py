@@ -20,6 +20,7 @@ class Sndr:
     hd3_dbc: float
     amplitude: float
     inband_noise_v2: float
+    dc: float
 
 
 def _record(v):
@@ -138,7 +139,8 @@ def sndr(v, f_in_hz, fs_hz, osr, full_scale=1.0):
     # hann-weighted sine fit
     root = np.sqrt(window)
     coefficients = np.linalg.lstsq(basis * root[:, None], (runs * root).T, rcond=None)[0]
-    _, a, b = coefficients
+    # the fitted dc stays in the residual and counts as noise, as the dc bin does in the psd
+    dc, a, b = coefficients
     amplitude = np.hypot(a, b)
     residual = spectra[:, :inband] - np.outer(a, cosine[:inband]) - np.outer(b, sine[:inband])
     noise_fit = 2 * np.sum(np.abs(residual) ** 2, axis=1) / (clocks * np.sum(window ** 2))
@@ -180,5 +182,6 @@ def sndr(v, f_in_hz, fs_hz, osr, full_scale=1.0):
             hd3_dbc=_db(row[harmonic], row[tone]),
             amplitude=float(amplitude[index]),
             inband_noise_v2=float(noise_fit[index]),
+            dc=float(dc[index]),
         ))
     return results if record.ndim == 2 else results[0]

@@ -66,18 +66,47 @@ def test_conditions_file(reference):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[capacitors]\nc2f_f = -3.3e-14\n", r"key 'c2f_f' must be positive"),
+    ("[capacitors]\nc2f_f = -3.3e-14\n", r"key 'c2f_f' is -3.3e-14, outside 1e-15 to 1e-10"),
     ("[capacitors]\ncin = 1e-12\n", "unknown keys cin"),
     ("[ota]\ngain_db = 60\n", r"unknown section \[ota\]"),
     ("[first]\nslew_v_per_s = 1e7\n", "needs tau_s"),
     ("[first]\ngain_db = 60\ngain_table = 'a.csv'\n", "not both"),
     ("[first]\ntau_s = 'fast'\n", "must be a finite number"),
-    ("[noise]\ntemp_k = 0\n", "must be positive"),
+    ("[noise]\ntemp_k = 0\n", "outside 200 to 450"),
+    ("[first]\ngain_db = 600\n", "outside -40 dB to 160 dB"),
     ("[first\n", "not a valid TOML"),
 ])
 def test_bad_conditions(tmp_path, reference, text, message):
     with pytest.raises(conditions.ConditionsError, match=message):
         conditions.load(write(tmp_path, "conditions.toml", text), reference)
+
+
+@pytest.mark.parametrize("section, key, inside, outside", [
+    ("capacitors", "cin_f", 1.0e-15, 0.99e-15),
+    ("capacitors", "c1f_f", 1.0e-10, 1.01e-10),
+    ("first", "tau_s", 1e-12, 0.99e-12),
+    ("first", "slew_v_per_s", 1e11, 1.01e11),
+    ("comparator", "offset_v", -1.0, -1.01),
+    ("comparator", "hysteresis_v", 1.0, 1.01),
+    ("noise", "temp_k", 200.0, 199.9),
+    ("noise", "temp_k", 450.0, 450.1),
+    ("noise", "ota_noise_v", 0.1, 0.11),
+    ("switch", "input_ohm", 1.0, 0.99),
+])
+def test_ranges_either_side(tmp_path, reference, section, key, inside, outside):
+    extra = "tau_s = 4e-8\n" if key == "slew_v_per_s" else ""
+    conditions.load(write(tmp_path, "inside.toml", f"[{section}]\n{key} = {inside!r}\n{extra}"), reference)
+    with pytest.raises(conditions.ConditionsError, match=f"key '{key}' is"):
+        conditions.load(write(tmp_path, "outside.toml", f"[{section}]\n{key} = {outside!r}\n{extra}"), reference)
+
+
+def test_unit_slips_are_refused(tmp_path, reference):
+    # capacitors in pF, a temperature in C and a gain table in mV
+    for text in ("[capacitors]\ncin_f = 1.3306\n", "[noise]\ntemp_k = 27\n"):
+        with pytest.raises(conditions.ConditionsError, match="outside"):
+            conditions.load(write(tmp_path, "slip.toml", text), reference)
+    with pytest.raises(conditions.ConditionsError, match="past the 4 V"):
+        conditions.read_gain_table(write(tmp_path, "gain.csv", "vout_v,gain_db\n-1500,60\n1500,60\n"))
 
 
 def run_loop(*arguments):
@@ -89,7 +118,7 @@ def run_loop(*arguments):
     ("vout_v,gain_db\n-1,60\n0.5,60\n0.2,60\n1,60\n", "", "must rise strictly"),
     ("vout_v,gain_db\n-1,60\n0,NaN\n1,60\n", "", "not finite"),
     ("vout,gain_db\n-1,60\n1,60\n", "", "missing column vout_v"),
-    ("vout_v,gain_db\n-1,60\n1,60\n", "[capacitors]\ncin_f = -1.33e-12\n", "must be positive"),
+    ("vout_v,gain_db\n-1,60\n1,60\n", "[capacitors]\ncin_f = -1.33e-12\n", "outside 1e-15 to 1e-10"),
 ])
 def test_bad_input_writes_nothing(tmp_path, gain_text, caps_text, message):
     write(tmp_path, "gain.csv", gain_text)
@@ -123,5 +152,6 @@ def test_loop_command(tmp_path):
     assert set(rows) == {"ideal", "kT/C of Cin at 300 K", "conditions of conditions.toml"}
     assert float(rows["ideal"][1]) == pytest.approx(101.8, abs=0.5)
     assert float(rows["conditions of conditions.toml"][3]) > 90
+    assert abs(float(rows["ideal"][4])) < 1.0
     picture = tmp_path / "build" / "loop" / "reference_psd.png"
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -147,6 +147,17 @@ def test_table_takes_the_nearest_measured_entry():
     assert table.deviation(np.array([0.2]), np.array([0.0]))[0] == pytest.approx((2.0 + 3.0 + 4.0 + 4.0) / 4)
 
 
+def test_table_entry_that_failed():
+    # a reachable entry that comes back NaN or inf must stop the table, not be filled
+    def failing(start, step):
+        return math.nan if step == 0.0 else 0.4852 * step
+
+    with pytest.raises(model.ModelError, match="not a finite number"):
+        model.TransferTable.measure(failing, ENDS, STEPS, 0.4852, 1.46)
+    with pytest.raises(model.ModelError, match="not a finite number"):
+        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[0.0, math.inf], [0.0, 0.0]])
+
+
 def test_table_refusals():
     with pytest.raises(model.ModelError, match="no measured entry"):
         model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[np.nan, 1.0], [np.nan, 2.0]])
@@ -154,6 +165,60 @@ def test_table_refusals():
         model.TransferTable((1.0, -1.0), (-1.0, 1.0), [[0.0, 0.0], [0.0, 0.0]])
     with pytest.raises(model.ModelError, match="entries"):
         model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[0.0, 0.0]])
+    with pytest.raises(model.ModelError, match="mask has"):
+        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2)), measured=np.ones((2, 3), dtype=bool))
+
+
+def test_table_beside_an_array_of_parasitics(reference, sized):
+    # a parasitic ratio only acts through a gain curve, so an array of them beside a table is no error
+    table = model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2)))
+    conditions = model.Conditions(table=table, first=model.Integrator(parasitic_ratio=np.array([0.1])))
+    run = model.simulate(reference, sized, np.zeros((1, 10)), conditions)
+    assert run.outside.tolist() == [0]
+
+
+def test_clocks_outside_the_table(reference, sized):
+    # dropping 16 of the 68 C1f units drives the ideal end past the table's 1.6 V
+    a1 = reference.a[0]
+    table = model.TransferTable.measure(clipped_integrator(1.5, a1), ENDS, STEPS, a1, 1.46)
+    caps = SimpleNamespace(**{name: np.full(2, getattr(sized, name)) for name in NAMES})
+    caps.c1f_f = sized.c1f_f * np.array([1.0, 52 / 68])
+    run = model.simulate(reference, caps, model.sine(reference, 20000, runs=2), model.Conditions(table=table))
+    print(run.outside)
+    assert run.outside[0] == 0
+    assert run.outside[1] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="finding M1 of the design review: the nearest-measured fill and the "
+                                       "interpolation over end and step misread a finite-gain integrator")
+@pytest.mark.parametrize("curve", [model.GainCurve.flat(60.0), model.GainCurve(
+    (-1.5, -1.46, -0.73, 0.73, 1.46, 1.5), (49.2, 51.0, 84.0, 84.0, 51.0, 49.2))], ids=["flat 60 dB", "51 dB edge"])
+def test_table_of_a_finite_gain_integrator(reference, sized, curve):
+    # the table of an integrator measured on the model itself must read what the model reads directly
+    a1 = sized.cin_f / sized.c1f_f
+    integrator = model.Integrator(gain=curve, parasitic_ratio=0.35e-12 / sized.c1f_f)
+    stage = model.Stage(integrator, a1, 1, 480e-9)
+
+    def change(start, step):
+        return stage.step(np.array([start]), np.array([a1 * step]))[0] - start
+
+    table = model.TransferTable.measure(change, ENDS, STEPS, a1, 1.46)
+    u = model.sine(reference, clocks_of(reference))
+    direct = figures(reference, model.simulate(reference, sized, u, model.Conditions(first=integrator)))[0]
+    tabled = figures(reference, model.simulate(reference, sized, u, model.Conditions(table=table)))[0]
+    print(direct.sndr_psd_db, tabled.sndr_psd_db)
+    assert tabled.sndr_psd_db == pytest.approx(direct.sndr_psd_db, abs=0.5)
+
+
+def test_batch_reads_a_node_as_a_single_run():
+    # a charge 1e-14 V past a grid node must land in the same segment for run 39 of 40 as alone
+    curve = model.GainCurve((-1.5, -1.46, -0.73, 0.73, 1.46, 1.5), (58.7, 60.0, 84.0, 84.0, 60.0, 58.7))
+    alone = model.Stage(model.Integrator(gain=curve, parasitic_ratio=0.128), 0.4852, 1, 480e-9)
+    batch = model.Stage(model.Integrator(gain=[curve] * 40, parasitic_ratio=0.128), 0.4852, 40, 480e-9)
+    node = alone.after[alone.points + 1300] - alone.before[alone.points + 1000]
+    for past in np.linspace(1e-14, 4e-13, 40):
+        single = alone.step(np.array([1.0]), np.array([node + past]))[0]
+        assert batch.step(np.full(40, 1.0), np.full(40, node + past))[39] == single
 
 
 # one point of each nonideality against a hand calculation
@@ -221,11 +286,18 @@ def test_slewing(slew, expected):
 
 
 def test_incomplete_sampling(reference, sized):
-    # 100 kohm with Cin: 0.3 V sampled from the previous +1 V bottom-plate level
-    tau = 100e3 * sized.cin_f
-    sampled = 0.3 + (1.0 - 0.3) * math.exp(-480e-9 / tau)
+    # 100 kohm with Cin: 0.3 V sampled from the bottom-plate level of the previous decision,
+    # +1 V before the first clock
+    remains = math.exp(-480e-9 / (100e3 * sized.cin_f))
     run = model.simulate(reference, sized, np.full((1, 3), 0.3), model.Conditions(switch_ohm=100e3))
-    assert run.x1[0, 0] == pytest.approx(reference.a[0] * (sampled - 1.0), rel=1e-9)
+    decisions = run.v[0]
+    assert decisions[0] != decisions[1]
+    x1, previous = 0.0, 1.0
+    for clock in range(3):
+        sampled = 0.3 + (previous - 0.3) * remains
+        x1 += reference.a[0] * (sampled - decisions[clock])
+        assert run.x1[0, clock] == pytest.approx(x1, rel=1e-9)
+        previous = decisions[clock]
 
 
 def test_mismatch_follows_the_abcd_matrix(reference, sized):

@@ -112,7 +112,7 @@ def test_batch_matches_single():
     assert len(batch) == 2
     for together, record in zip(batch, (first, second)):
         alone = spectrum.sndr(record, F_IN, FS, OSR)
-        for name in ("sndr_psd_db", "sndr_fit_db", "signal_dbfs", "hd3_dbc", "amplitude", "inband_noise_v2"):
+        for name in ("sndr_psd_db", "sndr_fit_db", "signal_dbfs", "hd3_dbc", "amplitude", "inband_noise_v2", "dc"):
             assert getattr(together, name) == pytest.approx(getattr(alone, name), rel=1e-9), name
 
 
@@ -156,3 +156,16 @@ def test_tone_bin_limits():
     with pytest.raises(spectrum.SpectrumError, match="tone bin 49 is too close"):
         spectrum.sndr(tone(0.5, 490e3, clocks=100), 490e3, FS, 1)
     spectrum.sndr(tone(0.5, 480e3, clocks=100), 480e3, FS, 1)
+
+
+def test_dc_counts_as_noise():
+    # as in the reference, dc and its hann neighbour are in-band noise: a dc of d reads (5/3) d^2,
+    # so 12.2 uV under a 0.25 V2 tone alone reads 90 dB
+    dc = 12.2e-6
+    result = spectrum.sndr(tone(math.sqrt(0.5)) + dc, F_IN, FS, OSR)
+    print(result)
+    expected = 10 * math.log10(0.25 / (5 / 3 * dc ** 2))
+    assert result.dc == pytest.approx(dc, rel=1e-6)
+    assert result.sndr_psd_db == pytest.approx(expected, abs=0.05)
+    assert result.sndr_fit_db == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(90.0, abs=0.1)
