@@ -192,15 +192,15 @@ Benchmark
      - plain loop (clocks a second)
      - batched / plain
    * - 1
-     - 13 111
-     - 214 587
+     - 11 828
+     - 204 339
      - 0.06
    * - 40
-     - 350 170
-     - 207 889
-     - 1.68
+     - 275 258
+     - 184 100
+     - 1.50
 
-A clock of the batched model takes 76 us for one run and 114 us for forty, where the plain loop takes 4.7 us a run, so the batch is faster only past about 20 runs. The figures are wall-clock rates on one core of this machine and vary with its load.
+A clock of the batched model takes about 85 us for one run and 145 us for forty, where the plain loop takes about 5 us a run, so the batch is faster only past about 20 runs. The figures are wall-clock rates on one core of this machine and vary with its load: the run before this one gave 1.76 at 40 runs and 0.07 at one.
 
 Not modelled
 ------------

@@ -248,9 +248,10 @@ class Stage:
 
             found = np.searchsorted(self.lifted, query + self.offsets) - 1
             found = np.minimum(np.maximum(found, self.base), self.top)
-            # the lift rounds the query, so settle the segment on the unlifted row
-            found -= (query < self.after.take(found)) & (found > self.base)
-            found += (query >= self.after.take(found + 1)) & (found < self.top)
+            # the lift rounds the query, so settle the segment on the unlifted row; one run is not lifted
+            if self.runs > 1:
+                found -= (query < self.after.take(found)) & (found > self.base)
+                found += (query >= self.after.take(found + 1)) & (found < self.top)
             fraction = (query - self.after.take(found)) / self.after_slope.take(found)
             fraction = np.minimum(np.maximum(fraction, 0.0), 1.0)
             settled = (found - self.base - self.points + fraction) * GRID_STEP_V
