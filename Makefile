@@ -38,7 +38,7 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: gds
 	signoff run signoff/integrator1.toml

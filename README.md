@@ -9,7 +9,7 @@ The first release is integrator1, the first integrator of that modulator. Its ca
     make            # sizes the reference design, builds its netlists and GDS and runs its loop, into build/
     make check      # runs the tests and signs off the built cells
 
-`make` creates a Python environment in `.venv` from `requirements.txt` on its first run. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step.
+`make` creates a Python environment in `.venv` from `requirements.txt` on its first run. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step. Tests that fail on a known weakness stay in as listed misses (pytest's xfail), and the test step prints each with its reason.
 
 ## Commands
 
