@@ -24,7 +24,8 @@ def test_reference_loads():
     assert loaded.bandwidth_hz == 1000.0
 
 
-@pytest.mark.parametrize("key", ["a", "osr", "fs_hz", "temp_k", "c2in_f", "input_amplitude"])
+@pytest.mark.parametrize("key", ["a", "osr", "fs_hz", "temp_k", "c2in_f", "input_amplitude", "h_inf", "input_hz",
+                                 "start_clocks", "record_clocks", "seed"])
 def test_missing_key_is_named(tmp_path, reference_text, key):
     lines = [line for line in reference_text.splitlines() if not line.startswith(f"{key} =")]
     with pytest.raises(design.DesignError, match=f"'{key}'"):
@@ -41,6 +42,23 @@ def test_short_coefficient_list(tmp_path, reference_text):
     text = reference_text.replace("a = [0.4852, 0.3807]", "a = [0.4852]")
     with pytest.raises(design.DesignError, match="'a' must be a list of 2"):
         design.load(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("record_clocks = 100000", "record_clocks = 1", "'record_clocks' must be an integer of at least 2"),
+    ("record_clocks = 100000", "record_clocks = 1.0e5", "'record_clocks' must be an integer"),
+    ("start_clocks = 2000", "start_clocks = -1", "'start_clocks' must be an integer of at least 0"),
+    ("input_hz = 300.0", "input_hz = 1000.0", "outside the 1000 Hz band"),
+])
+def test_bad_record(tmp_path, reference_text, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, reference_text.replace(old, new)))
+
+
+def test_record_edges_accepted(tmp_path, reference_text):
+    text = reference_text.replace("record_clocks = 100000", "record_clocks = 2").replace("start_clocks = 2000", "start_clocks = 0")
+    loaded = design.load(write(tmp_path, text.replace("input_hz = 300.0", "input_hz = 999.0")))
+    assert (loaded.record_clocks, loaded.start_clocks, loaded.input_hz) == (2, 0, 999.0)
 
 
 def test_garbled_file(tmp_path):
