@@ -70,7 +70,7 @@ The second integrator takes the same gain and settling keys under ``[second]``. 
 
 The sndr bench will enter the first integrator as a measured transfer table instead of separate gain and settling figures (``model.TransferTable``). Each entry is the deviation of the output change from the ideal a1 s, indexed by the ideal end output and the step s, taken only where the start lies within the loop's reach. The other entries take the nearest measured deviation at the same step, and the model adds the interpolated deviation to the ideal change each clock. A reachable entry that comes back as NaN or inf stops the table. Past the first and last ends the deviation of the nearest end is held, and the run counts the clocks whose ideal end fell there (``Run.outside``), which the sndr bench must find at zero.
 
-The table reads an integrator that saturates correctly, but it misreads finite gain (finding M1 of the design review). A table measured on the model's own flat 60 dB integrator reads 100.31 dB against 101.93 dB stepped directly, and one of the 51 dB edge curve reads 96.59 dB against 97.77 dB (``test_table_of_a_finite_gain_integrator``, a listed miss). The entries filled from the nearest measured end and the interpolation across a step cell, where the start moves by a1 times the step, both contribute. The table's indexing is therefore still open, and the sndr rows stay pending until it is settled.
+The table reads an ideal integrator with a clip correctly, but it misreads finite gain (finding M1 of the design review). A table measured on the model's own flat 60 dB integrator reads 100.31 dB against 101.93 dB stepped directly, and one of the 51 dB edge curve reads 96.59 dB against 97.77 dB (``test_table_of_a_finite_gain_integrator``, a listed miss). The entries filled from the nearest measured end and the interpolation across a step cell, where the start moves by a1 times the step, both contribute. The table's indexing is therefore still open, and the sndr rows stay pending until it is settled.
 
 Record and SNDR
 ---------------
