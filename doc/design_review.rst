@@ -129,7 +129,7 @@ Behavioural loop
      - None yet. A straight-line fill along the end axis was tried, which reads flat gains exactly but moves the curved case further off on a denser end grid, so it was not taken. The table's indexing and fill must be settled, and reviewed, with the sndr bench, which must also show that a table of the direct model on the measured curve reads the direct figure within 0.5 dB before it uses its measured table.
      - ``test_table_of_a_finite_gain_integrator``, a listed miss (xfail, strict), and the reason of ``integrator1:spec:sndr``.
    * - M2
-     - DC counts as in-band noise, as in Appendix B of the reference, and the doubled one-sided sum counts it 5/3 times. 12.2 uV referred to the input alone reads 90 dB, and the 50 uV of the chopped offset stretch row would cap the figure at 77.9 dB.
+     - DC counts as in-band noise, as in Appendix B of the reference, and the doubled one-sided sum counts it 5/3 times. 12.2 uV referred to the input alone reads 90 dB, and the 50 uV of the chopped offset stretch row would cap the figure at 77.8 dB (a hand calculation, 0.25 V2 over 5/3 of (50 uV)^2).
      - high
      - None in the spectrum, which computes the SNDR as the reference does. The fitted DC is printed as ``dc`` beside both figures, so that a DC that reaches the loop through a measured table can be told from noise.
      - ``test_dc_counts_as_noise`` in ``tests/test_spectrum.py``.
@@ -139,7 +139,7 @@ Behavioural loop
      - The test follows three clocks in which the decision changes.
      - ``test_incomplete_sampling``.
    * - M4
-     - A conditions file with capacitors in pF, a temperature in C and a gain table in mV ran and read 101.73 dB.
+     - A conditions file with capacitors in pF, a temperature in C and a gain table in mV ran and read 101.73 dB (a scratch run of the review, outside the project).
      - medium
      - Plausible ranges for every number of a conditions file, and for the gain curve's gain and output.
      - ``test_ranges_either_side`` and ``test_unit_slips_are_refused`` in ``tests/test_conditions.py``.
@@ -149,12 +149,12 @@ Behavioural loop
      - The reachable entries are the measured mask, so a failed one stops the table.
      - ``test_table_entry_that_failed``.
    * - M6
-     - The loop datasheet said that dropping C1f units leaves the NTF alone. a1 enters the NTF denominator through c2 c1 a1, and the peak gain rises to 1.517 at 8 units and 1.557 at 16. The architecture says the same in its section on faults, which the project cannot change.
+     - The loop datasheet said that dropping C1f units leaves the NTF alone. a1 enters the NTF denominator through c2 c1 a1, and the peak gain rises to 1.517 at 8 units and 1.557 at 16 (``test_dropped_c1f_units_move_the_ntf``). The architecture says the same in its section on faults, which the project cannot change.
      - low
      - The datasheet gives the moved NTF.
      - ``doc/loop_model.rst``, section Studies.
    * - M7
-     - A run in a batch found its place on the gain grid through a lifted array whose rounding (9e-13 V at run 39 of 40) could put a charge just past a node into the wrong segment, so a run did not read the same alone and in a batch by construction.
+     - A run in a batch found its place on the gain grid through a lifted array whose rounding (9e-13 V at run 39 of 40, the spacing of float64 at that run's lift) could put a charge just past a node into the wrong segment, so a run did not read the same alone and in a batch by construction.
      - low
      - The segment is settled on the run's own row after the lifted search, in the model and in the plain loop alike.
      - ``test_batch_reads_a_node_as_a_single_run``.
@@ -164,7 +164,7 @@ Behavioural loop
      - The fields are compared one by one and the mask's shape is checked.
      - ``test_table_beside_an_array_of_parasitics`` and ``test_table_refusals``.
    * - M9
-     - Past the table's last end the deviation of that end is held, so an overloaded loop escapes the clip that the table holds (x1 reaches 1.568 V through the table of a 1.5 V clip with 16 units dropped).
+     - Past the table's last end the deviation of that end is held, so an overloaded loop escapes the clip that the table holds (x1 reached 1.568 V through the table of a 1.5 V clip with 16 units dropped, in a scratch run of the review outside the project).
      - low
      - The run counts the clocks whose ideal end fell past the table's ends, and the sndr bench must find none.
      - ``test_clocks_outside_the_table``.

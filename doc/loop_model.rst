@@ -177,7 +177,7 @@ SNDR against the number of C1f units dropped, on the curve with 60 dB at the edg
 
 .. include:: studies/c1f_drop.rst
 
-Because Cin is shared, dropping units raises a1 and b1 together. The STF stays near one, but the NTF poles move, and the NTF peak gain rises to 1.517 at 8 units, 1.525 at 10 and 1.557 at 16 (``loop.build`` with the realised a1), which ``loop.check`` would refuse. The figure holds while x1 stays inside the curve. Past 1.5 V the soft limit takes x1, and the figure falls from 97.2 dB at 8 units to 89.9 dB at 10 and 83.6 dB at 12. The dropped_c1f_units fault must drop a count that fails with room on the measured curves at every CI corner, so it waits for the gain bench.
+Because Cin is shared, dropping units raises a1 and b1 together. The STF stays near one, but the NTF poles move, and the NTF peak gain rises to 1.517 at 8 units, 1.525 at 10 and 1.557 at 16, which ``loop.check`` would refuse (``test_dropped_c1f_units_move_the_ntf`` in ``tests/test_loop.py``). The figure holds while x1 stays inside the curve. Past 1.5 V the soft limit takes x1, and the figure falls from 97.2 dB at 8 units to 89.9 dB at 10 and 83.6 dB at 12. The dropped_c1f_units fault must drop a count that fails with room on the measured curves at every CI corner, so it waits for the gain bench.
 
 Benchmark
 ---------

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -71,3 +73,13 @@ def test_stf_in_band(realised):
     # b1 = a1, so the STF is close to one across the band
     assert abs(realised.stf_gain(300.0, 1e6)) == pytest.approx(1.0, abs=1e-3)
     assert abs(realised.stf_gain(1000.0, 1e6)) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dropped, peak", [(8, 1.5174), (10, 1.5245), (16, 1.5565)])
+def test_dropped_c1f_units_move_the_ntf(reference, dropped, peak):
+    # Cin is shared, so a1 and b1 rise together to 33/(68 - dropped), and a1 enters the denominator
+    a1 = 33 / (68 - dropped)
+    realised = loop.build(replace(reference, a=[a1, reference.a[1]], b=[a1, 0.0, 0.0]))
+    assert realised.ntf_peak() == pytest.approx(peak, abs=1e-4)
+    with pytest.raises(loop.LoopError):
+        loop.check(realised, reference.h_inf)
