@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds loop studies setup ringcheck test signoff check clean
+.PHONY: all gds ota loop studies tables setup ringcheck test signoff check clean
 
-all: gds loop
+all: gds ota loop
 
 setup: | $(PYTHON)
 
@@ -33,6 +33,18 @@ loop: | $(PYTHON)
 studies: | $(PYTHON)
 	$(PYTHON) -m humsig study edge-gain $(DESIGN) --out doc/studies/edge_gain.rst
 	$(PYTHON) -m humsig study c1f-drop $(DESIGN) --out doc/studies/c1f_drop.rst
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --half-pair --record doc/studies/half_input_pair.rst
+
+# gm/ID tables of the CI corners and the crossings; the pair is sized at sf, -40 C
+tables: | $(PYTHON)
+	$(PYTHON) -m humsig gmid --corners all --out $(BUILD)
+
+OTA := $(BUILD)/ota/int1_ota.toml $(BUILD)/spice/int1_ota.spice
+
+ota: $(OTA)
+
+$(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py $(DESIGN) | tables
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD)
 
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
@@ -40,11 +52,11 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -rx tests
 
-signoff: gds
+signoff: gds ota
 	signoff run signoff/integrator1.toml
 
 check:
-	@for step in gds ringcheck test signoff; do \
+	@for step in gds ota ringcheck test signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step: $$(( $$(date +%s) - start )) s wall"; \

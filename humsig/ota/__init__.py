@@ -1,0 +1,58 @@
+from dataclasses import replace
+from pathlib import Path
+
+from .. import corners, gmid
+from . import config, predict, schematic, sizing
+
+CELL = "int1_ota"
+ROWS = ("vcm_in_v", "pair_vsg_v", "tail_vsd_v", "first_stage_db", "gain_min_db", "gain_edge_db", "ugf_mhz",
+        "tau_mid_ns", "tau_edge_ns", "pm_deg", "slew_v_us", "settle_ns")
+
+
+def at_low_supply(corner_list, vdd=1.6):
+    """The gain and settling targets hold at 1.6 V, so every corner is sized there."""
+    return [replace(corner, vdd=vdd) for corner in corner_list]
+
+
+def size(design_path, folder=gmid.FOLDER):
+    targets, currents, load = config.load(design_path)
+    worst = at_low_supply(corners.ci())
+    sized = sizing.size(targets, load, currents, ("tt", 27.0), targets.pair_vsg_corner, worst, folder)
+    return targets, load, sized, sizing.schematic(sized)
+
+
+def _toml_value(value):
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, float):
+        return f"{value:g}" if "." in f"{value:g}" or "e" in f"{value:g}" else f"{value:g}.0"
+    return str(value)
+
+
+def write_sizes(drawn, sized, path, source):
+    lines = [f"# written by humsig ota from {source}; rerun it rather than editing", ""]
+    for section in ("bias", "core", "compensation", "cmfb", "switches"):
+        lines.append(f"[{section}]")
+        lines += [f"{key} = {_toml_value(value)}" for key, value in drawn[section].items()]
+        lines.append("")
+    lines.append("[sizing]")
+    lines.append(f"second_stage_ua = {_toml_value(float(sized.second_stage_ua))}")
+    lines.append("notes = [" + ", ".join(_toml_value(note) for note in sized.notes) + "]")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def build(design_path, out):
+    out = Path(out)
+    targets, load, sized, drawn = size(design_path, out / "gmid")
+    sizes_path = out / "ota" / f"{CELL}.toml"
+    write_sizes(drawn, sized, sizes_path, design_path)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    schematic.write(schematic.load(sizes_path), out / "spice" / f"{CELL}.spice", f" in {sizes_path}")
+    return targets, load, sized, drawn
+
+
+def predicted(sized, load, corner_list, folder, pair_fingers=None):
+    return [(corner, predict.figures(sized, load, corner, folder, pair_fingers)) for corner in corner_list]
