@@ -34,6 +34,8 @@ studies: | $(PYTHON)
 	$(PYTHON) -m humsig study edge-gain $(DESIGN) --out doc/studies/edge_gain.rst
 	$(PYTHON) -m humsig study c1f-drop $(DESIGN) --out doc/studies/c1f_drop.rst
 	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --half-pair --record doc/studies/half_input_pair.rst
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --corners all --record doc/studies/ota_prediction.rst \
+		--sizes-table doc/studies/ota_sizes.rst
 
 # gm/ID tables of the CI corners and the crossings; the pair is sized at sf, -40 C
 tables: | $(PYTHON)

@@ -56,3 +56,42 @@ def build(design_path, out):
 
 def predicted(sized, load, corner_list, folder, pair_fingers=None):
     return [(corner, predict.figures(sized, load, corner, folder, pair_fingers)) for corner in corner_list]
+
+
+DEVICES = {
+    "bias": [("reference", "n", "ibias diode"), ("tail_sink", "n", "tail bias branch"),
+             ("tail_diode", "p", "tail gate (vbp)"), ("replica", "p", "vcm_in replica of one pair device"),
+             ("replica_sink", "n", "replica current"), ("vref1_source", "p", "vref1 branch"),
+             ("vref1_diode", "n", "vref1, a copy of the driver density"), ("load_sink", "n", "vbp2 branch"),
+             ("load_diode", "p", "vbp2, a copy of the load density"), ("ncascode_source", "p", "vbnc branch"),
+             ("ncascode_diode", "n", "vbnc"), ("pcascode_diode", "p", "vbpc"), ("pcascode_sink", "n", "vbpc branch")],
+    "core": [("tail", "p", "tail"), ("pair", "p", "input pair, each side"), ("sink", "n", "folding sinks"),
+             ("ncascode", "n", "nmos cascodes"), ("top", "p", "chopped top sources"),
+             ("pcascode", "p", "pmos cascodes"), ("cm_tail", "n", "common-mode pair tails"),
+             ("cm_pair", "n", "common-mode pairs, each device"), ("cm_diode", "p", "vtop diode and its dummy"),
+             ("driver", "n", "second-stage drivers"), ("load", "p", "second-stage loads")],
+}
+
+
+def sizes_table(drawn):
+    from ..studies import table
+    rows = []
+    for section, entries in DEVICES.items():
+        for name, kind, role in entries:
+            device = drawn[section][name]
+            width = device.get("finger_um", sizing.FINGER_UM)
+            rows.append((name, f"{kind}fet_01v8", f"{device['fingers']} x {width:g}", f"{device['l']:g}", role))
+    bias, compensation, cmfb = drawn["bias"], drawn["compensation"], drawn["cmfb"]
+    passives = [("replica_resistor", "res_high_po", "0.35", f"{bias['replica_resistor_um']:g}", "0.2 V replica drop"),
+                ("ncascode_resistor", "res_high_po", "0.35", f"{bias['ncascode_resistor_um']:g}", "folding-node drop"),
+                ("pcascode_resistor", "res_high_po", "0.35", f"{bias['pcascode_resistor_um']:g}", "top-source drop"),
+                ("nulling_resistor", "res_high_po", "0.35", f"{compensation['resistor_um']:g}", "Miller zero"),
+                ("miller_capacitor", "cap_mim_m3_1", f"{compensation['capacitor_um']:g}",
+                 f"{compensation['capacitor_um']:g}", "Cc, each side"),
+                ("cmfb_sense", "cap_mim_m3_1", f"{cmfb['sense_um']:g}", f"{cmfb['sense_um']:g}", "each output"),
+                ("cmfb_refresh", "cap_mim_m3_1", f"{cmfb['refresh_um']:g}", f"{cmfb['refresh_um']:g}",
+                 "two each output"),
+                ("vcm_in_decoupling", "cap_mim_m3_1", f"{bias['decoupling_um']:g}", f"{bias['decoupling_um']:g}",
+                 "vcm_in to vss")]
+    return table(("device", "kit device", "fingers x width (um)", "length (um)", "role"), rows) + "\n" + \
+        table(("element", "kit device", "width (um)", "length (um)", "role"), passives)
