@@ -36,17 +36,17 @@ def write_design(tmp_path, old, new):
 
 def test_reference_section_reads():
     targets, currents, load = config.load(REFERENCE)
-    assert targets.edge_time_constant_s == 43e-9 and currents.tail_ua == 6.0
+    assert targets.edge_time_constant_s == 43e-9 and currents.tail_ua == 5.0
     assert load.cin == pytest.approx(33 * 40.32e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("tail_ua = 6.0\n", "", "missing key 'tail_ua'"),
-    ("tail_ua = 6.0", 'tail_ua = "6"', "'tail_ua' must be a number"),
-    ("tail_ua = 6.0", "tail_ua = 0.006", "outside the plausible"),
-    ("tail_ua = 6.0", "tail_ua = 101.0", "outside the plausible"),
+    ("tail_ua = 5.0\n", "", "missing key 'tail_ua'"),
+    ("tail_ua = 5.0", 'tail_ua = "6"', "'tail_ua' must be a number"),
+    ("tail_ua = 5.0", "tail_ua = 0.006", "outside the plausible"),
+    ("tail_ua = 5.0", "tail_ua = 101.0", "outside the plausible"),
     ("summing_f = 196.0e-15", "summing_f = 196.0", "outside the plausible"),
-    ("tail_ua = 6.0", "tail_ua = 6.0\ntail_current = 6.0", "unknown key tail_current"),
+    ("tail_ua = 5.0", "tail_ua = 6.0\ntail_current = 6.0", "unknown key tail_current"),
     ("[ota]", "[ota_first]", "missing section [ota]"),
 ])
 def test_design_section_refused(tmp_path, old, new, message):
@@ -55,7 +55,7 @@ def test_design_section_refused(tmp_path, old, new, message):
 
 
 def test_design_edges_accepted(tmp_path):
-    path = write_design(tmp_path, "tail_ua = 6.0", "tail_ua = 100.0")
+    path = write_design(tmp_path, "tail_ua = 5.0", "tail_ua = 100.0")
     assert config.load(path)[1].tail_ua == 100.0
 
 
@@ -235,3 +235,22 @@ def test_half_input_pair_moves_a_row_past_its_limit(tmp_path):
     for name, figures in rows.items():
         print(f"{name}: gain_min_db {figures['gain_min_db']:.1f}, settle_ns {figures['settle_ns']:.0f}")
     assert any(figures["gain_min_db"] < 60 or figures["settle_ns"] > 500 for figures in rows.values())
+
+
+def test_load_mirror_sets_the_second_stage_current(sized):
+    _, _, sizes, drawn = sized
+    bias, core = drawn["bias"], drawn["core"]
+    unit = sizes.currents.ibias_ua / bias["reference"]["fingers"]
+    second = bias["load_sink"]["fingers"] * unit * core["load"]["fingers"] / bias["load_diode"]["fingers"]
+    assert bias["load_diode"]["fingers"] >= 2
+    assert second == pytest.approx(sizes.second_stage_ua, rel=0.03)
+
+
+def test_reset_shorts_the_first_stage_and_presets_vcmfb(sized, tmp_path):
+    _, _, _, drawn = sized
+    path = tmp_path / "int1_ota.spice"
+    schematic.write(drawn, path)
+    lines = {line.split()[0]: line.split() for line in path.read_text().splitlines() if line.startswith("XSRST")}
+    assert sorted(lines) == ["XSRSTC", "XSRSTO"]
+    assert {lines["XSRSTO"][1], lines["XSRSTO"][3]} == {"o1p", "o1n"} and lines["XSRSTO"][2] == "rst"
+    assert {lines["XSRSTC"][1], lines["XSRSTC"][3]} == {"vcmfb", "vref1"} and lines["XSRSTC"][2] == "rst"

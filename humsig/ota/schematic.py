@@ -11,8 +11,8 @@ FINGER_UM = 2.0
 DIFFUSION_UM = 0.29
 
 BIAS_PORTS = "ibias vcm_in vbp vbnc vbpc vref1 vbp2 vdd vss"
-CORE_PORTS = "inp inn outp outn vbn vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b vdd vss"
-TOP_PORTS = "inp inn outp outn vcm_in vcm_out ibias ch chb p1 p1b p2 p2b vdd vss"
+CORE_PORTS = "inp inn outp outn vbn vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b rst vdd vss"
+TOP_PORTS = "inp inn outp outn vcm_in vcm_out ibias ch chb p1 p1b p2 p2b rst vdd vss"
 
 
 class SchematicError(ValueError):
@@ -116,22 +116,22 @@ def core(sizes):
     lines.append(_mos("MPCP", "p", "o1n", "vbpc", "cpp", "vdd", d["pcascode"]))
     lines.append(_mos("MPCN", "p", "o1p", "vbpc", "cpn", "vdd", d["pcascode"]))
 
-    # local common-mode loop of the first stage
+    # local common-mode loop of the first stage, whose reference the cmfb moves
     lines.append(_mos("MCMTA", "n", "cma", "vbn", "vss", "vss", d["cm_tail"]))
     lines.append(_mos("MCMTB", "n", "cmb", "vbn", "vss", "vss", d["cm_tail"]))
     # the sensing halves drain into a diode like the reference halves, so both see the same drain voltage
     lines.append(_mos("MCMPA", "n", "vdump", "o1p", "cma", "vss", d["cm_pair"]))
-    lines.append(_mos("MCMRA", "n", "vtop", "vref1", "cma", "vss", d["cm_pair"]))
+    lines.append(_mos("MCMRA", "n", "vtop", "vcmfb", "cma", "vss", d["cm_pair"]))
     lines.append(_mos("MCMPB", "n", "vdump", "o1n", "cmb", "vss", d["cm_pair"]))
-    lines.append(_mos("MCMRB", "n", "vtop", "vref1", "cmb", "vss", d["cm_pair"]))
+    lines.append(_mos("MCMRB", "n", "vtop", "vcmfb", "cmb", "vss", d["cm_pair"]))
     lines.append(_mos("MCMD", "p", "vtop", "vtop", "vdd", "vdd", d["cm_diode"]))
     lines.append(_mos("MCMDD", "p", "vdump", "vdump", "vdd", "vdd", d["cm_diode"]))
 
     # second stage
     lines.append(_mos("MDRP", "n", "outp", "o1p", "vss", "vss", d["driver"]))
     lines.append(_mos("MDRN", "n", "outn", "o1n", "vss", "vss", d["driver"]))
-    lines.append(_mos("MLDP", "p", "outp", "vcmfb", "vdd", "vdd", d["load"]))
-    lines.append(_mos("MLDN", "p", "outn", "vcmfb", "vdd", "vdd", d["load"]))
+    lines.append(_mos("MLDP", "p", "outp", "vbp2", "vdd", "vdd", d["load"]))
+    lines.append(_mos("MLDN", "p", "outn", "vbp2", "vdd", "vdd", d["load"]))
 
     # miller compensation with nulling resistors
     comp = sizes["compensation"]
@@ -140,7 +140,7 @@ def core(sizes):
     lines.append(_poly("RZN", "o1n", "zn", "vss", comp["resistor_um"]))
     lines.append(_mim("CCN", "zn", "outn", comp["capacitor_um"]))
 
-    # switched-capacitor common-mode feedback, one refresh set for each phase
+    # switched-capacitor common-mode feedback onto the first stage's reference, one refresh set for each phase
     cm = sizes["cmfb"]
     lines.append(_mim("CSP", "vcmfb", "outp", cm["sense_um"]))
     lines.append(_mim("CSN", "vcmfb", "outn", cm["sense_um"]))
@@ -149,10 +149,15 @@ def core(sizes):
         for phase, other in (("1", "2"), ("2", "1")):
             top, bottom = f"r{phase}{side}t", f"r{phase}{side}b"
             lines.append(_mim(f"CR{phase}{side.upper()}", top, bottom, cm["refresh_um"]))
-            lines += _gate(f"SR{phase}{side.upper()}A", top, "vbp2", f"p{phase}", f"p{phase}b", s["cmfb"])
+            lines += _gate(f"SR{phase}{side.upper()}A", top, "vref1", f"p{phase}", f"p{phase}b", s["cmfb"])
             lines += _gate(f"SR{phase}{side.upper()}B", bottom, "vcm_out", f"p{phase}", f"p{phase}b", s["cmfb"])
             lines += _gate(f"SR{phase}{side.upper()}C", top, "vcmfb", f"p{other}", f"p{other}b", s["cmfb"])
             lines += _gate(f"SR{phase}{side.upper()}D", bottom, out, f"p{other}", f"p{other}b", s["cmfb"])
+
+    # reset: an offset would otherwise drive the open-loop stage apart and leave charge on C1f,
+    # and vcmfb, which has no dc path, starts from the nominal reference
+    lines.append(_nswitch("SRSTO", "o1p", "o1n", "rst", s["reset"]))
+    lines.append(_nswitch("SRSTC", "vcmfb", "vref1", "rst", s["reset"]))
     lines.append(".ends int1_ota_core")
     return lines
 
@@ -160,7 +165,8 @@ def core(sizes):
 def top(sizes):
     lines = [f".subckt int1_ota {TOP_PORTS}"]
     lines.append("XBIAS ibias vcm_in vbp vbnc vbpc vref1 vbp2 vdd vss int1_bias")
-    lines.append("XCORE inp inn outp outn ibias vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b vdd vss int1_ota_core")
+    lines.append("XCORE inp inn outp outn ibias vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b rst vdd vss "
+                 "int1_ota_core")
     lines.append(_mim("CVCM", "vcm_in", "vss", sizes["bias"]["decoupling_um"]))
     lines.append(".ends int1_ota")
     return lines

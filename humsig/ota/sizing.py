@@ -8,7 +8,7 @@ from .predict import (DROP_V, FINGER_UM, FIRST_OUTPUT_V, FOLD_V, POLY_EFFECTIVE_
 # device lengths and the gm/ID that each device class is biased at in tt, 27 C
 LENGTHS = {
     "pair": 0.5, "tail": 1.0, "sink": 2.0, "ncascode": 1.0, "top": 1.0, "pcascode": 0.5,
-    "driver": 0.25, "load": 0.5, "cm_pair": 0.5,
+    "driver": 0.25, "load": 1.0, "cm_pair": 0.5,
 }
 GM_ID = {"tail": 16.0, "sink": 20.0, "ncascode": 20.0, "top": 17.0, "pcascode": 17.0,
          "driver": 21.0, "load": 15.0, "cm_pair": 15.0}
@@ -170,75 +170,87 @@ def first_output_capacitance(sizes, devices, folder=gmid.FOLDER):
 
 
 
-def _mirror(current_ua, unit_ua):
-    return max(1, round(current_ua / unit_ua))
+def _pick(target, choices):
+    """The (numerator, fingers) pair whose value lies closest to target, the smaller current first on a tie."""
+    best = None
+    for numerator, fingers, value in choices:
+        error = abs(value - target) / target
+        if best is None or error < best[0] - 1e-6:
+            best = (error, numerator, fingers, value)
+    return best[1:]
 
 
 def schematic(sizes, decoupling_um=31.6, cmfb=None, switches=None):
     """The sizes as humsig.ota.schematic draws them.
 
-    Each diode that copies a device's density takes a whole number of that device's fingers, and the
-    branch current follows from it, so that the copy is exact and only the long mirrors round.
+    Every branch of the bias cell takes a whole number of unit fingers of the ibias mirror, and every diode
+    that copies a device's density a whole number of that device's fingers. Small integers are searched
+    so that each ratio lands within a few per cent, because a rounded 1 uA branch can be 30 % off.
     """
     f, lengths, currents = sizes.fingers, sizes.lengths, sizes.currents
     pair_ua = currents.tail_ua / 2
     top_ua = currents.top_ratio * pair_ua
-    nunit = (pair_ua + top_ua) / f["sink"]
-    punit = currents.tail_ua / f["tail"]
+    reference = max(2, round(currents.ibias_ua / ((pair_ua + top_ua) / f["sink"])))
+    unit = currents.ibias_ua / reference
     device = lambda fingers, name: {"fingers": int(fingers), "l": lengths[name]}
-    long_n = lambda current: {"fingers": _mirror(current, nunit), "l": lengths["sink"]}
-    long_p = lambda current: {"fingers": _mirror(current, punit), "l": lengths["tail"]}
+    small = range(1, 13)
 
-    def copy(name, current_ua, per_finger_ua):
-        fingers = max(1, round(current_ua / per_finger_ua))
-        return {"fingers": fingers, "l": lengths[name]}, fingers * per_finger_ua
+    # tail gate: a sink of k units into a pmos diode of the tail's density
+    sinks, diode, tail = _pick(currents.tail_ua, ((k, d, f["tail"] * k * unit / d) for k in range(1, 7) for d in small))
+    punit = sinks * unit / diode
+    bias = {"reference": {"fingers": reference, "l": lengths["sink"]},
+            "tail_sink": {"fingers": sinks, "l": lengths["sink"]},
+            "tail_diode": {"fingers": diode, "l": lengths["tail"]}}
 
-    second = sizes.second_stage_ua
-    vref1_diode, vref1_ua = copy("driver", currents.branch_ua, second / f["driver"])
-    load_diode, load_ua = copy("load", currents.branch_ua, second / f["load"])
-    ncascode_diode, ncascode_ua = copy("ncascode", currents.cascode_bias_ua, top_ua / f["ncascode"])
-    pcascode_diode, pcascode_ua = copy("pcascode", currents.cascode_bias_ua, top_ua / f["pcascode"])
-    unit = currents.ibias_ua / long_n(currents.ibias_ua)["fingers"]
-    drawn_unit_p = long_n(currents.branch_ua)["fingers"] * unit / long_p(currents.branch_ua)["fingers"]
-    sizes.replica_ua = long_n(currents.replica_ua)["fingers"] * unit
+    # second-stage loads, the mirror that sets the class-A current, with two diode fingers at least
+    sinks, diode, second = _pick(sizes.second_stage_ua,
+                                 ((k, d, f["load"] * k * unit / d) for k in range(1, 7) for d in range(2, 13)))
+    bias["load_sink"] = {"fingers": sinks, "l": lengths["sink"]}
+    bias["load_diode"] = {"fingers": diode, "l": lengths["load"]}
+
+    # vref1 copies the drivers' density at that current
+    density = second / f["driver"]
+    sources, diode, _ = _pick(density, ((k, d, k * punit / d) for k in small for d in range(1, 7)))
+    bias["vref1_source"] = {"fingers": sources, "l": lengths["tail"]}
+    bias["vref1_diode"] = {"fingers": diode, "l": lengths["driver"]}
+
+    # replica of one pair device, and the resistor that drops 0.2 V at its current
+    density = tail / 2 / f["pair"]
+    sinks, replica, _ = _pick(density, ((k, d, k * unit / d) for k in range(2, 9) for d in range(2, 25)))
+    sizes.replica_ua = sinks * unit
     sizes.replica_resistor_um = _drop_um(sizes.replica_ua)
-    ncascode_drawn = long_p(ncascode_ua)["fingers"] * drawn_unit_p
-    pcascode_drawn = long_n(pcascode_ua)["fingers"] * unit
-    bias = {
-        "reference": long_n(currents.ibias_ua),
-        "tail_sink": long_n(currents.branch_ua),
-        "tail_diode": long_p(currents.branch_ua),
-        "replica": device(f["replica"], "pair"),
-        "replica_sink": long_n(currents.replica_ua),
-        "replica_resistor_um": sizes.replica_resistor_um,
-        "vref1_source": long_p(vref1_ua),
-        "vref1_diode": vref1_diode,
-        "load_sink": long_n(load_ua),
-        "load_diode": load_diode,
-        "ncascode_source": long_p(ncascode_ua),
-        "ncascode_diode": ncascode_diode,
-        "ncascode_resistor_um": _drop_um(ncascode_drawn),
-        "pcascode_diode": pcascode_diode,
-        "pcascode_sink": long_n(pcascode_ua),
-        "pcascode_resistor_um": _drop_um(pcascode_drawn),
-        "decoupling_um": decoupling_um,
-    }
+    sizes.fingers["replica"] = replica
+    bias.update({"replica": {"fingers": replica, "l": lengths["pair"]},
+                 "replica_sink": {"fingers": sinks, "l": lengths["sink"]},
+                 "replica_resistor_um": sizes.replica_resistor_um})
+
+    # cascode gates, each a diode of its cascode's density above or below a 0.2 V drop
+    sinks_top = f["sink"] * unit - tail / 2
+    sources, diode, ncascode_ua = _pick(sinks_top / f["ncascode"],
+                                        ((k, d, k * punit / d) for k in range(1, 9) for d in range(1, 5)))
+    bias.update({"ncascode_source": {"fingers": sources, "l": lengths["tail"]},
+                 "ncascode_diode": {"fingers": diode, "l": lengths["ncascode"]},
+                 "ncascode_resistor_um": _drop_um(sources * punit)})
+    sinks, diode, _ = _pick(sinks_top / f["pcascode"], ((k, d, k * unit / d) for k in range(1, 5) for d in range(1, 7)))
+    bias.update({"pcascode_diode": {"fingers": diode, "l": lengths["pcascode"]},
+                 "pcascode_sink": {"fingers": sinks, "l": lengths["sink"]},
+                 "pcascode_resistor_um": _drop_um(sinks * unit),
+                 "decoupling_um": decoupling_um})
+
     core = {name: device(f[name], name) for name in
             ("tail", "pair", "sink", "ncascode", "pcascode", "cm_pair", "driver", "load")}
 
     # the top sources must carry what the sinks leave over from the pair, as the mirrors draw them, or the
     # common-mode pairs sit unbalanced and the first stage's common mode moves by their offset
-    tail = bias["tail_sink"]["fingers"] * unit * f["tail"] / bias["tail_diode"]["fingers"]
-    needed = f["sink"] * unit - tail / 2
     cm_tail = max(2, round(currents.cm_tail_ua / unit))
     per_pair = cm_tail * unit
-    best = None
-    for diode in range(2, 13):
-        top = max(2, round(diode * needed / per_pair))
-        error = abs(top / diode * per_pair - needed) / needed
-        if best is None or error < best[0] - 1e-9:
-            best = (error, diode, top)
-    _, diode, top = best
+    # of the ratios within 1 %, the one nearest the sized width keeps the top sources' density
+    ratios = [(d, max(2, round(d * sinks_top / per_pair))) for d in range(2, 13)]
+    close = [(d, top) for d, top in ratios if abs(top / d * per_pair - sinks_top) <= 0.01 * sinks_top]
+    if close:
+        diode, top = min(close, key=lambda pair: abs(pair[1] - f["top"]))
+    else:
+        diode, top, _ = _pick(sinks_top, ((d, top, top / d * per_pair) for d, top in ratios))
     core["top"] = {"fingers": top, "l": lengths["top"]}
     core["cm_tail"] = {"fingers": cm_tail, "l": lengths["sink"]}
     core["cm_diode"] = {"fingers": diode, "l": lengths["top"]}
@@ -246,12 +258,13 @@ def schematic(sizes, decoupling_um=31.6, cmfb=None, switches=None):
         "bias": bias,
         "core": core,
         "compensation": {"capacitor_um": sizes.cc_side_um, "resistor_um": sizes.rz_um},
-        "cmfb": cmfb or {"sense_um": 10.0, "refresh_um": 7.0},
+        "cmfb": cmfb or {"sense_um": 7.0, "refresh_um": 5.0},
         "switches": switches or {
             "input": {"fingers": 1, "finger_um": 1.0, "l": 0.15},
             "fold": {"fingers": 1, "finger_um": 2.0, "l": 0.15},
             "top": {"fingers": 1, "finger_um": 2.0, "l": 0.15},
-            "cmfb": {"n": {"fingers": 1, "finger_um": 0.42, "l": 0.15},
-                     "p": {"fingers": 1, "finger_um": 0.42, "l": 0.15}},
+            "cmfb": {"n": {"fingers": 1, "finger_um": 1.0, "l": 0.15},
+                     "p": {"fingers": 1, "finger_um": 2.0, "l": 0.15}},
+            "reset": {"fingers": 1, "finger_um": 1.0, "l": 0.15},
         },
     }
