@@ -9,7 +9,7 @@ vp1 p1 0 pulse(0 {vdd} 10n 1n 1n 478n 1u)
 vp1b p1b 0 pulse({vdd} 0 10n 1n 1n 478n 1u)
 vp2 p2 0 pulse(0 {vdd} 510n 1n 1n 478n 1u)
 vp2b p2b 0 pulse({vdd} 0 510n 1n 1n 478n 1u)
-xota inp inn outp outn vcm_in vcm_out ibias ch chb p1 p1b p2 p2b vdd vss int1_ota
+xota inp inn outp outn vcm_in vcm_out ibias ch chb p1 p1b p2 p2b rstd vdd vss int1_ota
 
 * integrator load, reset released after 10 us so the cmfb has converged
 vbp bp 0 0.8
@@ -23,6 +23,8 @@ cfn inn outn 2.74p
 clp outp 0 0.46p
 cln outn 0 0.46p
 vrst rst 0 pwl(0 1 10u 1 10.01u 0)
+* the same reset at logic level for the ota, which shorts its first stage while asserted
+erst rstd 0 rst 0 {vdd}
 srp inp vcm_in rst 0 reset
 srn inn vcm_in rst 0 reset
 sop outp vcm_out rst 0 reset
