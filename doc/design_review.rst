@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, and a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -29,12 +29,12 @@ Findings
      - A single-stage slew model understated settling. A Miller stage slews at I/Cc, and the C1f kick adds about 0.53 V the wrong way, so the slow side slews about 0.94 V. With a 55 ns time constant a macro-model settles in 448 ns to 516 ns.
      - high
      - The OTA targets about 10 MHz at the load, a time constant of at most 43 ns and at least 65 degrees of phase margin, with the pull-up sized for (C_L + Cc) times the slew rate.
-     - Not built yet: ``integrator1:spec:settling`` and the stability bench of the OTA.
+     - The OTA is sized for a loop time constant of at most 43 ns at the swing edge at every CI corner at 1.6 V, and its second stage for (C_L + Cc) times the slew rate (``humsig ota``). The stability bench reads a loop crossover of 3.80 MHz at ss_hot with the output at +/-1.46 V (a 41.9 ns time constant) and a phase margin of at least 86.6 degrees at every CI corner, and the step bench settles in 288 ns at most (``signoff sim signoff/characterise.toml ota_stability`` and ``ota_step --schematic``, table in ``doc/ota.rst``). These run on the OTA's schematic. ``integrator1:spec:settling`` stays open until integrator1 is built.
    * - R4
      - Halving the input-pair width at fixed current costs 6 % to 29 % of gm1, so gain falls at most 3 dB and settling grows less than the 20 % margin. A fault entry names one row, so it cannot name either.
      - high
      - The OTA sizing predicts both rows with the halved pair at every CI corner. The fault names the row the prediction moves past its limit, or stays in as a listed miss with its figures. The margins are not trimmed.
-     - Not built yet: ``release:fault_half_input_pair``.
+     - The sizing predicts the halved pair at every CI corner at 1.6 V (``make studies``, ``doc/studies/half_input_pair.rst``). No row moves past its limit, the worst being ss_hot with 101 dB of gain against 60 dB and 379 ns of settling against 500 ns, so no fault entry can catch it. The patch is ``tests/faults/half_input_pair.patch``, and the case stays in as the listed miss ``test_half_input_pair_moves_a_row_past_its_limit`` in ``tests/test_ota.py``, named in ``release:fault_half_input_pair``.
    * - R5
      - Cin is shared, so dropping C1f units scales a1 and b1 together. Dropping 2 to 34 of 68 units without a swing limit reads 98.2 dB to 98.9 dB. With a limit, 8 units read 98.0 dB and 10 read 89.9 dB.
      - medium
@@ -64,17 +64,17 @@ Findings
      - Settling measured against the end of p2 cannot fail. With a 100 ns time constant the output is still 0.82 % from its true final value at 480 ns, but it enters the 0.1 % band of its own 480 ns value at 468 ns, inside the 500 ns limit. The settling half of mc_yield and the half_input_pair fault are blind in the same way.
      - high
      - The settling and mismatch benches hold p2 for at least 2 us, take the final value from its end and report the time from the start of p2 to the 0.1 % band.
-     - Not built yet: ``integrator1:spec:settling`` and ``integrator1:spec:mc_yield``, whose pending reasons carry the rule.
+     - The OTA's step bench (``benches/ota_step.sp``) holds p2 for 2 us, reads the final value 30 ns before the edge that ends it and times the 0.1 % band from the start of the phase. Its tests in ``tests/test_ota_benches.py`` hold the band rule on synthetic steps. Not built yet: ``integrator1:spec:settling`` and ``integrator1:spec:mc_yield``, whose pending reasons carry the rule.
    * - S2
      - The summing node is driven below vss at the start of p2. The largest bottom-plate step is 0.85 V per side, and charge sharing over Cin, C1f and 0.2 pF of parasitics moves the summing node by 0.26 V from the bottom plate alone and by 0.61 V with the 0.53 V output kick, so one side falls from 0.3 V to -0.31 V. The off switches to vcm_in and the input chopper then conduct, and 11 nA for 100 ns already loses 0.1 % of the packet. No row sees it.
      - high
      - The first fix, keeping the node above vss by a fixed vcm_in, cannot work, since holding the dip to 0.3 V would need more than 13 pF on each output. vcm_in now comes from a replica of the input pair (VDD less its source-gate voltage less 0.2 V), which keeps the dipping node at +0.16 V at ss_hot and +0.19 V at ff, 125 C and 1.6 V. At -40 C it still dips to about -0.2 V, where an off switch carries 2 pA to 8 pA. Only NMOS devices touch the summing nodes and Cin top plates, and the first integrator enters the model as a transfer table measured on the extracted integrator, so that charge lost reaches the sndr rows.
-     - The model takes the table (``model.TransferTable``, see T1). Not built yet: the replica, the switches and the sndr bench that measures the table, ``integrator1:spec:sndr``, ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``.
+     - vcm_in comes from the replica in the bias cell of int1_ota: 0.320 V at ss_cold, 0.629 V at ss_hot and 1.08 V at fs, 125 C and 1.95 V predicted by the sizing, with the sizing against an ngspice operating point within 25 mV at ss_cold and against a hand calculation within 2 mV at tt (``tests/test_ota.py``). The only switches of the OTA on a summing node are NMOS devices (``test_every_switch_on_a_summing_node_is_an_nmos``). The model takes the table (``model.TransferTable``, see T1). Not built yet: the switches and the sndr bench that measures the table, ``integrator1:spec:sndr``, ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``.
    * - S3
      - Settling is not measured at the swing edge. At the signal peak x1 averages 0.89 V, so the largest step ends near 1.30 V to 1.47 V, where the second stage gives 4 dB to 6 dB and the Miller bandwidth falls to 0.61 to 0.67 of its mid-swing value. The 43 ns time constant becomes 65 ns to 70 ns and 0.1 % takes 450 ns to 480 ns before slewing.
      - high
      - The OTA is sized for a loop time constant of at most 43 ns on a step that ends at +/-1.46 V differential, about 1.6 times the mid-swing gm1/Cc. The settling bench also steps into +1.46 V and -1.46 V, the row is held to the slowest step, and the transfer table carries settling against x1 into the model.
-     - Not built yet: ``integrator1:spec:settling``, whose pending reason carries the rule.
+     - The OTA is sized at the swing edge (R3), and the step bench steps from +/-0.63 V into +/-1.46 V and back at every CI corner: 288 ns into the edge at ss_hot, the slowest step (``doc/ota.rst``). Not built yet: ``integrator1:spec:settling``, and the transfer table of the sndr bench.
    * - T1
      - A table of the first integrator's output change on a 5 by 7 grid holds entries the loop never reaches, and interpolation spreads them over 18 % of the clocks. An ideal integrator clipped at 1.5 V reads 102.2 dB stepped directly and 50.5 dB through such a table.
      - high
@@ -84,7 +84,7 @@ Findings
      - rst shorted C1f, so the summing nodes sat at vcm_out = 0.8 V. At ss, -40 C and 1.6 V the pair then carries 36 nA of its 19 uA, the common mode returns to vcm_in by only 30 % a clock, and the first p2 after reset cannot settle.
      - high
      - rst ties the summing nodes to vcm_in through NMOS switches and the outputs to vcm_out through transmission gates, with no switch across C1f. The benches print the summing-node common mode at the start of each measured p2 and fail beyond 20 mV from vcm_in.
-     - Not built yet: ``integrator1:spec:settling`` (the step from reset).
+     - int1_ota takes rst, which shorts its first-stage outputs and presets its CMFB node (finding O3). The step bench ties the summing nodes to vcm_in and the outputs to vcm_out during reset, with nothing across C1f, and fails when the summing-node common mode at the start of a measured step is more than 20 mV from vcm_in; the CI corners read 6.0 mV at most. Not built yet: the reset switches of integrator1 and ``integrator1:spec:settling``.
    * - T3
      - The new runs were not budgeted. At about 22 s a simulated clock, a 5 by 7 table at four corners costs 50 core-minutes, the 2 us p2 raises mismatch to about 75, and dropped_c1f_units reruns the table, about 245 core-minutes against 60 minutes on 2 cores.
      - high
@@ -94,12 +94,12 @@ Findings
      - A band of 0.1 % of the final value is 0.18 % of a step from 0.63 V into 1.46 V. An edge step with 160 ns of slewing and a 52 ns time constant reaches 0.1 % of its step at 519 ns but enters that band at 490 ns, and passes.
      - medium
      - The band is 0.1 % of the step, the output at the end of the 2 us p2 less the output at its start.
-     - Not built yet: ``integrator1:spec:settling`` and the bench test with a step that starts away from zero.
+     - The step bench's band is 0.1 % of the step. ``tests/test_ota_benches.py`` holds it with a step from 0.63 V into 1.46 V that a band of 0.1 % of the final value would pass. Not built yet: ``integrator1:spec:settling``.
    * - T5
      - In fs the pfet is fast and the nfet slow, so vcm_in reaches 1.06 V at 125 C and 1.95 V (0.28 V at sf, -40 C, 1.6 V). A 1/0.15 NMOS passing it has 26.6 kohm there and, as the p2 switch, puts a pole at 6.4 MHz beside the 6 MHz crossover. No corner or crossing held fs at 125 C.
      - medium
      - The switches are sized over 0.28 V to 1.06 V, the p2 switch for a pole above 30 MHz there, and fs at 125 C at 1.6 V and 1.95 V joins the crossings.
-     - Not built yet: the switch bench over the vcm_in range and ``release:crossings``.
+     - vcm_in reaches 1.08 V at fs, 125 C and 1.95 V and 0.309 V at sf, -40 C and 1.6 V in the sizing's prediction (``doc/studies/ota_prediction.rst``). Not built yet: the switch bench over the vcm_in range.
    * - B1
      - Found while building int1_caps. The planned 5.82 um pitch holds only the KLayout deck's 1.2 um between bottom plates. Magic's rules ask 1.34 um from capm to unrelated met3, and a summing-node bus on met4 between rows needs its own room beside the pads of the other side.
      - medium
@@ -168,8 +168,53 @@ Behavioural loop
      - low
      - The run counts the clocks whose ideal end fell past the table's ends, and the sndr bench must find none.
      - ``test_clocks_outside_the_table``.
+   * - O1
+     - Found in a review of the sized OTA. The second stage's current was not set by a mirror. The first stage's common-mode loop held o1 at vref1, and the drivers copied that voltage in weak inversion, so over 40 mismatch samples at tt and 1.8 V the supply spread from 64.8 uA to 93.4 uA (sigma 8.0 uA) and 13 samples passed 80 uA, while the nominal part passed the ota_current row.
+     - medium
+     - The PMOS loads are a mirror of ibias (gate vbp2), and the switched-capacitor CMFB moves the reference of the first stage's common-mode loop instead of the load gates. Every bias ratio is a whole number of unit fingers, searched so that it lands within a few per cent.
+     - On the mended netlist the same 40 samples spread from 69.3 uA to 74.8 uA (sigma 1.33 uA), none above 80 uA (a scratch run of the re-check outside the project). That netlist then gained 2.5 uA with O6, and the spread was not run again. ota_current reads 74.06 uA at tt on the schematic (``signoff sim signoff/integrator1.toml ota_current --schematic``).
+   * - O2
+     - Found in the same review. The CMFB transmission gates of 0.42/0.15 um had 4.8 Mohm at 0.8 V at ss, -40 C and 1.6 V, about 500 ns with the refresh capacitors, so the output common mode moved with the signal. The gain bench could then read no gain near mid-swing at ss_cold.
+     - low
+     - The gates are 1/0.15 um NMOS and 2/0.15 um PMOS.
+     - The re-check reads 427 kohm to 1.2 Mohm and a refresh time constant of 30 ns to 77 ns at ss_cold. ota_gain is read at every step at ss_cold and holds there with 106.1 dB.
+   * - O3
+     - Found in the same review. While rst was asserted the OTA ran open loop, so its offset drove the first stage apart and C1f kept the result. A sample with +1.9 mV of offset at tt and 1.6 V started x1 at -0.495 V with 5 kohm reset switches.
+     - medium
+     - int1_ota takes rst, which shorts o1p to o1n. The benches release it in p1.
+     - The re-check starts x1 at +7.0 mV for the same sample (+6.7 mV for the sample with the largest offset, +11.4 mV). ``test_reset_shorts_the_first_stage_and_presets_vcmfb`` holds the switches in the netlist.
+   * - O4
+     - Found in the same review. vcmfb has no DC path, so at power-up with rst asserted the loads turned hard on, and at ff, -40 C and 1.95 V the vcm_out source sank 326 uA.
+     - medium
+     - rst ties vcmfb to vref1. With the loads now a mirror (O1) they cannot run away either.
+     - The re-check reads 1.4 uA in the vcm_out source at 5 us. With a 20 kohm vcm_out source the node still peaks at 1.38 V during the supply ramp and settles to 0.800 V after reset, so integrator1 must state the vcm_out drive and the shortest rst, which are not written yet.
+   * - O5
+     - Found in the same review. The summing-node common mode settles to vcm_in plus the reference-to-input common-mode difference, so with a legal input common mode 50 mV from the reference the 20 mV check against vcm_in fails: -42.3 mV at ss_hot and +44.4 mV at ss_cold.
+     - low
+     - None in the OTA, which cannot remove the charge that the difference leaves on Cin. The settling and sndr benches of integrator1 must hold the summing node against vcm_in plus that difference.
+     - The OTA's step bench drives both common modes at 0.8 V. The rule is in the pending reason of ``integrator1:spec:settling``.
+   * - O6
+     - Found in the re-check of O1 to O5. With the CMFB moving the first stage's reference, the common-mode loop had 48.4 degrees of phase margin at ff_cold (52.7 at tt, 57.5 at ss_hot), because the diode that biases the top sources, loaded by their gates, put a pole near 17 MHz. A 2 uA kick into o1 rang through five sign changes.
+     - medium
+     - The common-mode pairs' tails carry 2 uA instead of 1 uA, which doubles the diode's transconductance and leaves the loop's gain unchanged.
+     - The loop broken at the pairs' reference gates reads 65.6 degrees at tt, 69.5 at ss_hot and 61.8 at ff_cold (a scratch run outside the project, the re-check's deck). ss_cold found no clean operating point in that deck. The project has no bench of the common-mode loop yet.
+   * - O7
+     - Found in the re-check. The integrator's error per clock rose from 0.09 mV to 0.26 mV to 0.34 mV at the CI corners, about 2.2e-4 of x a clock, the same with chopping off. It arises in p1 while the summing nodes float, likely from the refresh edges stepping the first stage's reference.
+     - low
+     - None yet. A leak of 2.2e-4 a clock is far below pi/OSR (6.3e-3), so the loop's noise shaping keeps.
+     - Not built yet: the sndr bench, whose transfer table carries this error into the model (``integrator1:spec:sndr``).
+   * - O8
+     - Found in the re-check. With the pull-up now a fixed current, the output common mode spans 0.593 V to 0.869 V during steps and the lowest summing node dips further: 87 mV at ss_hot (from 105 mV) and 21 mV at tt and 1.6 V (from 133 mV).
+     - low
+     - None yet. The dip stays above vss at the hot corners, where leakage matters.
+     - Not built yet: the sndr bench's transfer table and the charge check at ff, 125 C and 1.6 V (``integrator1:spec:loop_states``).
+   * - O9
+     - Found in the re-check. rst presets vcmfb to vref1 rather than its operating value, so after reset the outputs carry the part's own common-mode error. A mismatch sample with +18 mV of output common-mode error starts its first p2 with the summing node 17 mV to 19 mV from vcm_in, near the 20 mV rule.
+     - low
+     - None yet.
+     - The step bench reads 6.0 mV at most on the nominal part at the CI corners. Mismatch is not simulated by any project bench yet (``integrator1:spec:mc_yield``).
 
 Checked and found to close
 --------------------------
 
-The current budget (about 60 uA against 80 uA), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).
+The current budget (about 60 uA against 80 uA; the built OTA reads 74.06 uA at tt with its bias cell and ibias, finding O1), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).
