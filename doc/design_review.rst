@@ -196,8 +196,8 @@ Behavioural loop
    * - O6
      - Found in the re-check of O1 to O5. With the CMFB moving the first stage's reference, the common-mode loop had 48.4 degrees of phase margin at ff_cold (52.7 at tt, 57.5 at ss_hot), because the diode that biases the top sources, loaded by their gates, put a pole near 17 MHz. A 2 uA kick into o1 rang through five sign changes.
      - medium
-     - The common-mode pairs' tails carry 2 uA instead of 1 uA, which doubles the diode's transconductance and leaves the loop's gain unchanged.
-     - The loop broken at the pairs' reference gates reads 65.6 degrees at tt, 69.5 at ss_hot and 61.8 at ff_cold (a scratch run outside the project, the re-check's deck). ss_cold found no clean operating point in that deck. The project has no bench of the common-mode loop yet.
+     - The common-mode pairs' tails carry 2 uA instead of 1 uA, which doubles the diode's transconductance and leaves the loop's gain unchanged. That alone moved the pairs into moderate inversion, and their offset put the summing-node common mode up to 15.4 mV from vcm_in at the start of a step over the CI corners and crossings, so the pairs are also widened to 8 fingers (gm/ID 23 in tt).
+     - The loop broken at the pairs' reference gates reads 67.2 degrees at tt, 71.3 at ss_hot and 63.3 at ff_cold (a scratch run outside the project, with the re-check's deck). ss_cold found no clean operating point in that deck. The project has no bench of the common-mode loop yet.
    * - O7
      - Found in the re-check. The integrator's error per clock rose from 0.09 mV to 0.26 mV to 0.34 mV at the CI corners, about 2.2e-4 of x a clock, the same with chopping off. It arises in p1 while the summing nodes float, likely from the refresh edges stepping the first stage's reference.
      - low

@@ -11,7 +11,7 @@ LENGTHS = {
     "driver": 0.25, "load": 1.0, "cm_pair": 0.5,
 }
 GM_ID = {"tail": 16.0, "sink": 20.0, "ncascode": 20.0, "top": 17.0, "pcascode": 17.0,
-         "driver": 21.0, "load": 15.0, "cm_pair": 15.0}
+         "driver": 21.0, "load": 15.0, "cm_pair": 23.0}
 
 
 
