@@ -29,7 +29,7 @@ Findings
      - A single-stage slew model understated settling. A Miller stage slews at I/Cc, and the C1f kick adds about 0.53 V the wrong way, so the slow side slews about 0.94 V. With a 55 ns time constant a macro-model settles in 448 ns to 516 ns.
      - high
      - The OTA targets about 10 MHz at the load, a time constant of at most 43 ns and at least 65 degrees of phase margin, with the pull-up sized for (C_L + Cc) times the slew rate.
-     - The OTA is sized for a loop time constant of at most 43 ns at the swing edge at every CI corner at 1.6 V, and its second stage for (C_L + Cc) times the slew rate (``humsig ota``). The stability bench reads a loop crossover of 3.80 MHz at ss_hot with the output at +/-1.46 V (a 41.9 ns time constant) and a phase margin of at least 86.6 degrees at every CI corner, and the step bench settles in 288 ns at most (``signoff sim signoff/characterise.toml ota_stability`` and ``ota_step --schematic``, table in ``doc/ota.rst``). These run on the OTA's schematic. ``integrator1:spec:settling`` stays open until integrator1 is built.
+     - The OTA is sized for a loop time constant of at most 43 ns at the swing edge at every CI corner at 1.6 V, and its second stage for (C_L + Cc) times the slew rate (``humsig ota``). The stability bench reads a loop crossover of 3.75 MHz at ss_hot with the output at +/-1.46 V (a 42.4 ns time constant) and a phase margin of at least 86.1 degrees at every CI corner, and the step bench settles in 290 ns at most (``signoff sim signoff/characterise.toml ota_stability`` and ``ota_step --schematic``, table in ``doc/ota.rst``). These run on the OTA's schematic. ``integrator1:spec:settling`` stays open until integrator1 is built.
    * - R4
      - Halving the input-pair width at fixed current costs 6 % to 29 % of gm1, so gain falls at most 3 dB and settling grows less than the 20 % margin. A fault entry names one row, so it cannot name either.
      - high
@@ -74,7 +74,7 @@ Findings
      - Settling is not measured at the swing edge. At the signal peak x1 averages 0.89 V, so the largest step ends near 1.30 V to 1.47 V, where the second stage gives 4 dB to 6 dB and the Miller bandwidth falls to 0.61 to 0.67 of its mid-swing value. The 43 ns time constant becomes 65 ns to 70 ns and 0.1 % takes 450 ns to 480 ns before slewing.
      - high
      - The OTA is sized for a loop time constant of at most 43 ns on a step that ends at +/-1.46 V differential, about 1.6 times the mid-swing gm1/Cc. The settling bench also steps into +1.46 V and -1.46 V, the row is held to the slowest step, and the transfer table carries settling against x1 into the model.
-     - The OTA is sized at the swing edge (R3), and the step bench steps from +/-0.63 V into +/-1.46 V and back at every CI corner: 288 ns into the edge at ss_hot, the slowest step (``doc/ota.rst``). Not built yet: ``integrator1:spec:settling``, and the transfer table of the sndr bench.
+     - The OTA is sized at the swing edge (R3), and the step bench steps from +/-0.63 V into +/-1.46 V and back at every CI corner: 290 ns into the edge at ss_hot, the slowest step (``doc/ota.rst``). Not built yet: ``integrator1:spec:settling``, and the transfer table of the sndr bench.
    * - T1
      - A table of the first integrator's output change on a 5 by 7 grid holds entries the loop never reaches, and interpolation spreads them over 18 % of the clocks. An ideal integrator clipped at 1.5 V reads 102.2 dB stepped directly and 50.5 dB through such a table.
      - high
@@ -84,7 +84,7 @@ Findings
      - rst shorted C1f, so the summing nodes sat at vcm_out = 0.8 V. At ss, -40 C and 1.6 V the pair then carries 36 nA of its 19 uA, the common mode returns to vcm_in by only 30 % a clock, and the first p2 after reset cannot settle.
      - high
      - rst ties the summing nodes to vcm_in through NMOS switches and the outputs to vcm_out through transmission gates, with no switch across C1f. The benches print the summing-node common mode at the start of each measured p2 and fail beyond 20 mV from vcm_in.
-     - int1_ota takes rst, which shorts its first-stage outputs and presets its CMFB node (finding O3). The step bench ties the summing nodes to vcm_in and the outputs to vcm_out during reset, with nothing across C1f, and fails when the summing-node common mode at the start of a measured step is more than 20 mV from vcm_in; the CI corners read 6.0 mV at most. Not built yet: the reset switches of integrator1 and ``integrator1:spec:settling``.
+     - int1_ota takes rst, which shorts its first-stage outputs and presets its CMFB node (finding O3). The step bench ties the summing nodes to vcm_in and the outputs to vcm_out during reset, with nothing across C1f, and fails when the summing-node common mode at the start of a measured step is more than 20 mV from vcm_in; the CI corners read 5.1 mV at most. Not built yet: the reset switches of integrator1 and ``integrator1:spec:settling``.
    * - T3
      - The new runs were not budgeted. At about 22 s a simulated clock, a 5 by 7 table at four corners costs 50 core-minutes, the 2 us p2 raises mismatch to about 75, and dropped_c1f_units reruns the table, about 245 core-minutes against 60 minutes on 2 cores.
      - high
@@ -172,7 +172,7 @@ Behavioural loop
      - Found in a review of the sized OTA. The second stage's current was not set by a mirror. The first stage's common-mode loop held o1 at vref1, and the drivers copied that voltage in weak inversion, so over 40 mismatch samples at tt and 1.8 V the supply spread from 64.8 uA to 93.4 uA (sigma 8.0 uA) and 13 samples passed 80 uA, while the nominal part passed the ota_current row.
      - medium
      - The PMOS loads are a mirror of ibias (gate vbp2), and the switched-capacitor CMFB moves the reference of the first stage's common-mode loop instead of the load gates. Every bias ratio is a whole number of unit fingers, searched so that it lands within a few per cent.
-     - On the mended netlist the same 40 samples spread from 69.3 uA to 74.8 uA (sigma 1.33 uA), none above 80 uA (a scratch run of the re-check outside the project). That netlist then gained 2.5 uA with O6, and the spread was not run again. ota_current reads 74.06 uA at tt on the schematic (``signoff sim signoff/integrator1.toml ota_current --schematic``).
+     - On the mended netlist the same 40 samples spread from 69.3 uA to 74.8 uA (sigma 1.33 uA), none above 80 uA (a scratch run of the re-check outside the project). That netlist then gained 2.5 uA with O6, and the spread was not run again. ota_current reads 74.49 uA at tt on the schematic in ``make check``.
    * - O2
      - Found in the same review. The CMFB transmission gates of 0.42/0.15 um had 4.8 Mohm at 0.8 V at ss, -40 C and 1.6 V, about 500 ns with the refresh capacitors, so the output common mode moved with the signal. The gain bench could then read no gain near mid-swing at ss_cold.
      - low
@@ -212,9 +212,9 @@ Behavioural loop
      - Found in the re-check. rst presets vcmfb to vref1 rather than its operating value, so after reset the outputs carry the part's own common-mode error. A mismatch sample with +18 mV of output common-mode error starts its first p2 with the summing node 17 mV to 19 mV from vcm_in, near the 20 mV rule.
      - low
      - None yet.
-     - The step bench reads 6.0 mV at most on the nominal part at the CI corners. Mismatch is not simulated by any project bench yet (``integrator1:spec:mc_yield``).
+     - The step bench reads 5.1 mV at most on the nominal part at the CI corners. Mismatch is not simulated by any project bench yet (``integrator1:spec:mc_yield``).
 
 Checked and found to close
 --------------------------
 
-The current budget (about 60 uA against 80 uA; the built OTA reads 74.06 uA at tt with its bias cell and ibias, finding O1), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).
+The current budget (about 60 uA against 80 uA; the built OTA reads 74.49 uA at tt with its bias cell and ibias, finding O1), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).

@@ -67,3 +67,46 @@ Sizing
 * Each diode that copies a device's density (vref1, vbp2, the replica, the cascode gates) takes a whole number of that device's fingers, and each branch a whole number of the ibias mirror's unit fingers. Small integers are searched so that every ratio lands within a few per cent, because a rounded 1 uA branch can be 30 % off.
 
 The drawn sizes are in `doc/studies/ota_sizes.rst <studies/ota_sizes.rst>`_, and the sizing's own predictions at every corner and crossing in `doc/studies/ota_prediction.rst <studies/ota_prediction.rst>`_. Both are written by ``make studies``.
+
+Measured on the schematic
+-------------------------
+
+The figures below come from the project's testbenches run on the schematic of int1_ota with the extracted-layout loads of int1_caps at tt (30 fF a summing node stands in for the switches, which are not drawn yet). Each bench was run with ``signoff sim signoff/characterise.toml BENCH --schematic --corner CORNER`` for ota_gain, ota_stability and ota_step, at the CI corners and at the crossings that ``signoff/characterise.toml`` adds. ota_gain always runs at 1.6 V, because its row holds there, so fs_hot_1v95 repeats fs_hot_1v6 for the gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it prints
+   * - ota_gain
+     - the gain of each 0.1 V step of a quasi-static staircase of the output from -1.5 V to +1.5 V differential with the CMFB clocked; gain_min_db is the least over +/-0.71 V
+   * - ota_current
+     - idd_ua, the current from vdd with ibias, at tt and 1.8 V
+   * - ota_stability
+     - the loop gain in p2 broken at the outputs at 0 V and +/-1.46 V differential; the OTA's unity-gain frequency with the loop's loading, the crossover and the phase margin
+   * - ota_step
+     - steps of 0.83 V differential from reset and into and out of +/-1.46 V with p2 held 2 us; the time to stay within 0.1 % of the step, and the summing-node common mode less vcm_in at each step's start
+
+The gain at -1.45 V is the staircase step from -1.4 V to -1.5 V, and the gain at 1.46 V is the ac gain of the stability bench at that level.
+
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+corner                 gain_min_db  gain at -1.45 V  gain at 1.46 V (ac)  ugf mid MHz  ugf edge MHz  pm min deg  edge crossover MHz  settle from reset ns  settle into edge ns  settle_ns_max  cm error mV
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+tt                     104.0        80.8             90.8                 11.7         10.7          87.2        6.90                196.6                 206.6                206.6          3.6        
+ss_hot                 102.1        75.7             74.8                 8.4          5.7           86.5        3.75                245.7                 289.9                289.9          1.5        
+ss_cold                106.2        86.0             85.8                 12.9         10.5          90.2        6.74                210.1                 204.5                211.6          4.7        
+ff_cold                104.3        84.3             94.7                 16.8         15.7          86.1        10.07               153.0                 158.3                158.3          5.1        
+ff_hot_1v6             100.7        74.5             74.0                 9.5          6.5           85.7        4.26                216.7                 258.8                258.8          1.1        
+fs_hot_1v6             101.5        75.0             74.6                 9.4          6.4           83.3        4.21                198.7                 236.7                236.7          1.4        
+fs_hot_1v95            101.5        75.0             85.0                 9.8          8.4           83.1        5.50                181.1                 205.7                205.7          2.3        
+sf_cold_1v6            105.4        84.9             84.7                 14.2         11.7          88.3        7.51                186.3                 183.1                186.4          5.6        
+fs_cold_1v6            106.1        85.7             85.5                 14.3         11.7          88.1        7.57                182.5                 182.8                183.6          4.0        
+sf_room_1v6            103.5        80.3             80.1                 11.3         8.7           87.2        5.68                202.7                 218.1                218.1          4.5        
+fs_room_1v6            104.4        81.3             81.0                 11.4         8.8           86.5        5.72                198.3                 213.9                213.9          2.6        
+ss_hot_low_passives    98.7         71.7             71.4                 10.3         7.0           80.6        4.59                181.6                 223.6                223.6          1.3        
+ff_cold_high_passives  106.6        86.5             86.2                 13.4         10.9          92.0        6.92                212.8                 205.2                213.5          4.6        
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+
+ota_current reads 74.49 uA at tt and 1.8 V in the run of ``make check`` (specification: at most 80 uA). The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these runs within 0.5 MHz on the unity-gain frequency at mid-swing and within 3 dB on the least gain at the CI corners; ``tests/test_ota_benches.py`` holds the comparison at tt. The common-mode loop, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project, has 67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold. The project has no bench of it yet.
+
+Not run: mismatch, noise and the chopped offset, any extracted view of the OTA (it has no layout), and the real switches of integrator1.
