@@ -77,23 +77,7 @@ def poly_sheet(passives="nom", temp=27.0):
 
 def mim_parameters(passives="nom"):
     """Area capacitance (F/um2) and edge bias (um) of cap_mim_m3_1 at a passives corner."""
-    if passives not in ("nom", "high", "low"):
-        raise KitError(f"unknown passives corner '{passives}'")
-    path = pdk_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{passives}.spice"
-    try:
-        text = path.read_text()
-    except OSError:
-        raise KitError(f"MIM parameters not found at {path}") from None
-
-    # the kit writes each value as {nominal + corner_factor*shift}; corner_factor is 1 in every corner
-    found = {}
-    for line in text.splitlines():
-        match = _PARAM.match(line.strip())
-        if match and match.group(1) in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-            found[match.group(1)] = float(match.group(2)) + float(match.group(3))
-    missing = {"sw_cap_mim_ca", "sw_cap_mim_dw"} - found.keys()
-    if missing:
-        raise KitError(f"{path}: cannot read {', '.join(sorted(missing))}")
+    found = _corner_parameters(passives, "cap", ("sw_cap_mim_ca", "sw_cap_mim_dw"))
     return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
 
 

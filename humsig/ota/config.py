@@ -19,7 +19,7 @@ RANGES = {
     "summing_f": (0, 2e-12), "output_f": (0, 5e-12), "switches_f": (0, 1e-12), "next_stage_f": (0, 2e-12),
 }
 
-# the plan's kick and largest step per side, for the settling estimate
+# largest step and output kick per side, from the architecture's settling budget
 LARGEST_STEP_V = 0.415
 KICK_V = 0.53
 

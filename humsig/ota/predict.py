@@ -123,7 +123,7 @@ def figures(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=None, vcm_out=
     current = sizes.second_stage_ua * 1e-6
     driver = nfet.by_id_w(sizes.lengths["driver"], current / sizes.width("driver"), vcm_out)
     gm2 = driver.gm * sizes.fingers["driver"]
-    first_output = driver.cgg * sizes.fingers["driver"] + 40e-15
+    first_output = first_output_capacitance(sizes, corner.devices, folder, vcm_out)
     output = output_load(load)
     rz = _resistance(sizes.rz_um, corner)
     crossover = beta * unity
@@ -148,6 +148,13 @@ def figures(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=None, vcm_out=
         "ugf_mhz": unity / 1e6, "tau_mid_ns": tau_mid * 1e9, "tau_edge_ns": tau_edge * 1e9,
         "pm_deg": margin, "slew_v_us": slew / 1e6, "settle_ns": settle * 1e9,
     }
+
+
+def first_output_capacitance(sizes, devices, folder=gmid.FOLDER, vcm_out=0.8):
+    nfet, _ = tables(*devices, folder=folder)
+    driver = nfet.by_id_w(sizes.lengths["driver"], sizes.second_stage_ua * 1e-6 / sizes.width("driver"), vcm_out)
+    # the cascode drains and the common-mode pair's gate add about 40 fF
+    return driver.cgg * sizes.fingers["driver"] + 40e-15
 
 
 def output_load(load):

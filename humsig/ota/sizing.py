@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 
 from .. import gmid, kit
 from .predict import (DROP_V, FINGER_UM, FIRST_OUTPUT_V, FOLD_V, POLY_EFFECTIVE_UM, predict_first_stage,
-                      predict_second_stage_gain, tables, output_load)
+                      predict_second_stage_gain, tables, output_load,
+                      first_output_capacitance)
 
 # device lengths and the gm/ID that each device class is biased at in tt, 27 C
 LENGTHS = {
@@ -67,7 +68,6 @@ class Sizes:
     cc_side_um: float
     rz_um: float
     replica_resistor_um: float
-    cascode_resistor_um: float
     currents: Currents
     notes: list = field(default_factory=list)
     # as the mirrors draw it, once the bias cell is drawn
@@ -110,8 +110,8 @@ def size(targets, load, currents, nominal, pair_corner, worst, folder=gmid.FOLDE
     fingers["pcascode"] = _fingers(top_ua * 1e-6, _density(pfet, "pcascode", 0.5, DROP_V))
     fingers["cm_pair"] = max(2, _fingers(currents.cm_tail_ua / 2 * 1e-6, _density(nfet, "cm_pair", 0.5)))
 
-    sizes = Sizes(fingers, dict(LENGTHS), 0.0, 0.0, 0.0, _drop_um(currents.replica_ua),
-                  _drop_um(currents.cascode_bias_ua), currents, notes, currents.replica_ua)
+    sizes = Sizes(fingers, dict(LENGTHS), 0.0, 0.0, 0.0, _drop_um(currents.replica_ua), currents, notes,
+                  currents.replica_ua)
 
     # Cc and the second stage depend on each other, so a few passes settle them
     output = output_load(load)
@@ -159,15 +159,6 @@ def mim_side(capacitance):
 
 def _mim_factor(passives):
     return kit.mim_capacitance(20, 20, passives) / kit.mim_capacitance(20, 20, "nom")
-
-
-def first_output_capacitance(sizes, devices, folder=gmid.FOLDER):
-    nfet, _ = tables(*devices, folder=folder)
-    driver = nfet.by_id_w(sizes.lengths["driver"], sizes.second_stage_ua * 1e-6 / sizes.width("driver"), 0.8)
-    # the cascode drains and the common-mode pair's gate add about 40 fF
-    return driver.cgg * sizes.fingers["driver"] + 40e-15
-
-
 
 
 def _pick(target, choices):
