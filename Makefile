@@ -8,7 +8,7 @@ export VENV
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-SOURCES := $(wildcard humsig/*.py) $(DESIGN)
+SOURCES := $(wildcard humsig/*.py humsig/layout/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
 .PHONY: all gds ota loop studies tables setup ringcheck test signoff check clean

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, kit, layout, loop, model, netlist, plan,
+from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, kit, loop, model, netlist, plan,
                plot, spectrum, studies)
+from .layout import caps as caps_layout
 
 
 def caps(args):
@@ -21,7 +22,7 @@ def caps(args):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     placement.save(out / f"{placement.cell}.plan.json")
     netlist.write(plan.load(out / f"{placement.cell}.plan.json"), out / "spice" / f"{placement.cell}.spice")
-    drawn = layout.write(plan.load(out / f"{placement.cell}.plan.json"), out / "gds" / f"{placement.cell}.gds")
+    drawn = caps_layout.write(plan.load(out / f"{placement.cell}.plan.json"), out / "gds" / f"{placement.cell}.gds")
     box = drawn.top_cell().dbbox()
 
     rows = [

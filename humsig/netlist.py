@@ -17,3 +17,17 @@ def write(plan, path):
     text = f"* {plan.cell}: written by humsig.netlist from the placement plan\n" + caps_subcircuit(plan)
     with open(path, "w") as handle:
         handle.write(text)
+
+
+def mos(tag, device, drain, gate, source, bulk):
+    """One kit instance per finger, alternating drain and source as the generator's shared diffusion does.
+
+    The kit's models pick their bin by the total width, so w=total with nf>1 would not
+    simulate as the drawn fingers do; LVS merges the fingers back into one device.
+    """
+    lines = []
+    for index in range(device.fingers):
+        one, two = (drain, source) if index % 2 == 0 else (source, drain)
+        lines.append(f"X{tag}_{index} {one} {gate} {two} {bulk} {device.model} "
+                     f"w={device.finger_um:g} l={device.l:g} nf=1")
+    return lines

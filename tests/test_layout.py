@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from humsig import capacitors, design, layout, plan
+from humsig import capacitors, design, plan
+from humsig.layout import caps
 from conftest import REFERENCE
 
 
@@ -9,14 +10,14 @@ from conftest import REFERENCE
 def drawn(tmp_path_factory):
     placement = plan.common_centroid(capacitors.choose_units(design.load(REFERENCE)))
     path = tmp_path_factory.mktemp("gds") / "int1_caps.gds"
-    layout.write(placement, path)
+    caps.write(placement, path)
     loaded = db.Layout()
     loaded.read(str(path))
     return placement, loaded
 
 
 def region(loaded, name):
-    return db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*layout.LAYERS[name])))
+    return db.Region(loaded.top_cell().begin_shapes_rec(loaded.layer(*caps.LAYERS[name])))
 
 
 def test_one_capm_a_unit(drawn):
@@ -29,16 +30,16 @@ def test_one_capm_a_unit(drawn):
 
 def test_pitch_meets_bottom_plate_spacing(drawn):
     placement, loaded = drawn
-    geometry = layout.Geometry(placement)
+    geometry = caps.Geometry(placement)
     assert geometry.pitch_y - geometry.plate >= 1.2
-    assert geometry.pitch_x - geometry.plate - layout.TAB_LENGTH >= 1.2
+    assert geometry.pitch_x - geometry.plate - caps.TAB_LENGTH >= 1.2
 
 
 def test_every_port_is_labelled_on_metal(drawn):
     _, loaded = drawn
     labels = {}
     for name in ("met3.pin", "met4.pin"):
-        for shape in loaded.top_cell().shapes(loaded.layer(*layout.LAYERS[name])).each():
+        for shape in loaded.top_cell().shapes(loaded.layer(*caps.LAYERS[name])).each():
             if shape.is_text():
                 labels[shape.text_string] = name
     assert set(labels) == set(plan.PORTS)
@@ -58,7 +59,7 @@ def test_reference_array_has_its_ring(tmp_path):
     from humsig import ringcheck
     placement = plan.common_centroid(capacitors.choose_units(design.load(REFERENCE)))
     path = tmp_path / "int1_caps.gds"
-    layout.write(placement, path)
+    caps.write(placement, path)
     result = ringcheck.check(path, "int1_caps")
     assert result.passed
     assert (result.units, result.dummies) == (273, 71)

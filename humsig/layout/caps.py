@@ -1,21 +1,7 @@
 import klayout.db as db
 
-from . import plan as plans
-
-LAYERS = {
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "capm": (89, 44),
-    "met4": (71, 20),
-    "met3.label": (70, 5),
-    "met3.pin": (70, 16),
-    "met4.label": (71, 5),
-    "met4.pin": (71, 16),
-}
-
-DBU = 0.001               # um per database unit
+from .. import plan as plans
+from .layers import DBU, LAYERS
 
 # unit cell rules, um
 PLATE_ENCLOSURE = 0.14
