@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py humsig/layout/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds ota loop studies tables setup ringcheck test signoff check clean
+.PHONY: all gds switches ota loop studies tables setup ringcheck test signoff check clean
 
-all: gds ota loop
+all: gds switches ota loop
 
 setup: | $(PYTHON)
 
@@ -33,20 +33,31 @@ loop: | $(PYTHON)
 studies: | $(PYTHON)
 	$(PYTHON) -m humsig study edge-gain $(DESIGN) --out doc/studies/edge_gain.rst
 	$(PYTHON) -m humsig study c1f-drop $(DESIGN) --out doc/studies/c1f_drop.rst
-	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --half-pair --record doc/studies/half_input_pair.rst
-	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --corners all --record doc/studies/ota_prediction.rst \
-		--sizes-table doc/studies/ota_sizes.rst
+	$(PYTHON) -m humsig switches $(DESIGN) --out $(BUILD) --record doc/studies/switch_sizes.rst
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES) --half-pair \
+		--record doc/studies/half_input_pair.rst
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES) --corners all \
+		--record doc/studies/ota_prediction.rst --sizes-table doc/studies/ota_sizes.rst
 
 # gm/ID tables of the CI corners and the crossings; the pair is sized at sf, -40 C
 tables: | $(PYTHON)
 	$(PYTHON) -m humsig gmid --corners all --out $(BUILD)
 
+# switch sizes, netlists and layouts; the sizing sweeps every corner and crossing
+SWITCHES := $(BUILD)/switches/int1_switches.toml
+
+switches: $(SWITCHES)
+
+$(SWITCHES): $(wildcard humsig/switches/*.py humsig/layout/*.py) humsig/netlist.py $(DESIGN) | $(PYTHON)
+	$(PYTHON) -m humsig switches $(DESIGN) --out $(BUILD)
+
+# the OTA draws the input chopper and the CMFB gates at the switch cells' sizes
 OTA := $(BUILD)/ota/int1_ota.toml $(BUILD)/spice/int1_ota.spice
 
 ota: $(OTA)
 
-$(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py $(DESIGN) | tables
-	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD)
+$(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py $(DESIGN) $(SWITCHES) | tables
+	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES)
 
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
@@ -54,11 +65,11 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -rx tests
 
-signoff: gds ota
+signoff: gds switches ota
 	signoff run signoff/integrator1.toml
 
 check:
-	@for step in gds ota ringcheck test signoff; do \
+	@for step in gds switches ota ringcheck test signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step: $$(( $$(date +%s) - start )) s wall"; \

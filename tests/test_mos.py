@@ -15,6 +15,8 @@ DEVICES = {
     "mos_n_min": mos.Mos("n", 0.42, 0.15, 1),
     "mos_n_long": mos.Mos("n", 1.0, 0.5, 4),
     "mos_p_wide": mos.Mos("p", 4.0, 0.15, 6),
+    # contacts fill the finger to its top edge, where the columns come nearest the gate bar
+    "mos_n_full": mos.Mos("n", 3.17, 0.15, 2),
 }
 
 
@@ -54,8 +56,8 @@ def test_cases_pass_drc_and_lvs():
         draw_case(name, device)
     status, output = signoff()
     assert status == 0, output
-    assert "PASS  drc          3 of 3" in output, output
-    assert "PASS  lvs          3 of 3" in output, output
+    assert "PASS  drc          4 of 4" in output, output
+    assert "PASS  lvs          4 of 4" in output, output
 
 
 def test_lvs_sees_a_finger_width_off_by_a_fifth():

@@ -28,6 +28,7 @@ VIA_ENCLOSURE = 60
 BUS_WIDTH = 260
 DRAIN_BUS_END = 160        # via1 0.085 inside the met2 end
 GATE_BAR_ENCLOSURE = 145   # room for a via1 on the gate bar
+GATE_BAR_FOOT = 100        # keeps 0.14 to a column stripe that runs to the diffusion's top
 SOURCE_BUS_TOP = -300
 DRAIN_BUS_Y = 160         # via1 just above the first mcon, 0.085 inside the stripe's foot
 RING_GAP = 400            # diffusion or poly head to the tap ring
@@ -226,7 +227,7 @@ def draw(painter, device, x0=0, y0=0):
                    ring.right + WELL_ENCLOSURE, ring.top + WELL_ENCLOSURE)
 
     # buses that the cell above extends to its ports
-    gate = box("met1", bar_left, licon_y - CONTACT // 2 - GATE_BAR_ENCLOSURE, bar_right, licon_y + CONTACT // 2 + GATE_BAR_ENCLOSURE)
+    gate = box("met1", bar_left, licon_y - CONTACT // 2 - GATE_BAR_FOOT, bar_right, licon_y + CONTACT // 2 + GATE_BAR_ENCLOSURE)
     sources = [x0 + centre for centre in columns(device)[0::2]]
     drains = [x0 + centre for centre in columns(device)[1::2]]
     source = box("met1", sources[0] - M1_STRIPE // 2, y0 + SOURCE_BUS_TOP - BUS_WIDTH, sources[-1] + M1_STRIPE // 2, y0 + SOURCE_BUS_TOP)

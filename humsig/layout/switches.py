@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import mos
-from .layers import DBU
+from .layers import DBU, GRID
 
 # the node that must see the least junction goes on the drain, which has the fewer columns
 SINGLE = {
@@ -31,6 +31,10 @@ VIA2_PAD = 370
 
 class LayoutError(ValueError):
     pass
+
+
+def _snap(value):
+    return round(value / GRID) * GRID
 
 
 def _device(sizes, cell, kind):
@@ -127,8 +131,8 @@ def chopper(name, device):
     lines = {"ch": base, "chb": base + LINE_PITCH}
     spans = {"ch": [], "chb": []}
     for terminals, clock in zip(drawn, ("ch", "chb", "ch", "chb")):
-        x = terminals.gate.center().x
-        y = terminals.gate.center().y
+        x = _snap(terminals.gate.center().x)
+        y = terminals.gate.bottom + mos.GATE_BAR_FOOT + mos.CONTACT // 2
         painter.via1(x, y)
         top = lines[clock]
         painter.box("met2", x - STUB // 2, y - mos.VIA // 2 - 85, x + STUB // 2, top + VIA2_PAD // 2)

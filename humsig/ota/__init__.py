@@ -44,9 +44,24 @@ def write_sizes(drawn, sized, path, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def build(design_path, out):
+def take_switches(drawn, switch_sizes):
+    """The input chopper and the CMFB refresh gates are integrator1's own switch cells, so the OTA draws their sizes."""
+    try:
+        chopper = switch_sizes["int1_sw_chop"]["n"]
+        refresh = switch_sizes["int1_sw_cmfb"]
+        drawn["switches"]["input"] = {key: chopper[key] for key in ("fingers", "finger_um", "l")}
+        drawn["switches"]["cmfb"] = {kind: {key: refresh[kind][key] for key in ("fingers", "finger_um", "l")}
+                                     for kind in ("n", "p")}
+    except (KeyError, TypeError) as error:
+        raise sizing.SizingError(f"switch sizes lack {error}") from None
+    return drawn
+
+
+def build(design_path, out, switch_sizes=None):
     out = Path(out)
     targets, load, sized, drawn = size(design_path, out / "gmid")
+    if switch_sizes is not None:
+        take_switches(drawn, switch_sizes)
     sizes_path = out / "ota" / f"{CELL}.toml"
     write_sizes(drawn, sized, sizes_path, design_path)
     (out / "spice").mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,7 @@ kit = "sky130"
 name = "mos_cases"
 
 [library]
-cells = ["mos_n_min", "mos_n_long", "mos_p_wide"]
+cells = ["mos_n_min", "mos_n_long", "mos_p_wide", "mos_n_full"]
 layout = "build/tests/mos/gds/{cell}.gds"
 schematic = "build/tests/mos/spice/{cell}.spice"
 
