@@ -167,9 +167,9 @@ def switches_run(args):
     targets = switches.load(args.design)
     chosen = corners.ci() if args.corners == "ci" else corners.every()
     command = f"humsig switches {args.design} --corners {args.corners}"
-    sized, vcm = switch_sizing.size_all(targets, chosen, args.out, jobs=args.jobs, command=command)
+    sized, vcm, series = switch_sizing.size_all(targets, chosen, args.out, jobs=args.jobs, command=command)
     sizes_path = Path(args.out) / "switches" / "int1_switches.toml"
-    switch_sizing.write_sizes(sized, vcm, sizes_path, args.design)
+    switch_sizing.write_sizes(sized, vcm, sizes_path, args.design, series)
     switch_layout.write(switch_layout.read_sizes(sizes_path), Path(args.out) / "gds")
 
     print(f"integrator1 switches from {args.design}: sizes in {sizes_path}, netlists in {Path(args.out) / 'spice'}, "
@@ -179,12 +179,16 @@ def switches_run(args):
         print(f"  {entry.cell:13s} {switch_sizing.size_text(entry.sizes):32s} worst {entry.confirmed.ohm / 1e3:7.3f} kohm "
               f"at {entry.confirmed.corner}, {entry.confirmed.level:.3f} V   {value} against {target}, "
               f"margin {entry.margin_pct:.1f} %")
+    print(f"  input gate and top-plate switch in series with Cin: {series[0]:.2f} ns at {series[1]}, "
+          f"against {targets.targets['sampling_rc_ns']:g} ns")
     if args.record:
         text = studies.table(switch_sizing.HEADER, switch_sizing.rows(sized))
         Path(args.record).write_text(
             f"Written by ``python -m {command}``, which sizes every switch for the least total width that "
             f"meets its target at each of {len(chosen)} corners and measures the worst on-resistance on the "
-            "drawn netlist. Rerun it rather than editing.\n\n" + text)
+            "drawn netlist. Rerun it rather than editing.\n\n" + text +
+            f"\nThe input gate and the top-plate switch in series with Cin reach {series[0]:.2f} ns at worst, at "
+            f"{series[1]}, against {targets.targets['sampling_rc_ns']:g} ns.\n")
 
 
 def main(argv=None):

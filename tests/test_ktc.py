@@ -81,38 +81,29 @@ def test_counted_input_capacitor():
     assert ktc.input_capacitance() == pytest.approx(1330.6e-15, abs=0.1e-15)
 
 
-def test_amplitude_and_step():
-    density = 4 * noise.BOLTZMANN * 300 * 200
-    step = noise.sample_step(0.5e-9)
-    assert step == pytest.approx(25e-12)
-    assert noise.amplitude(density, step) == pytest.approx(math.sqrt(3.313558e-18 / 50e-12), rel=1e-6)
-    assert noise.one_sided_density(noise.amplitude(density, step), step) == pytest.approx(density)
-    assert noise.noise_resistance(density, 300 - noise.ZERO_CELSIUS_K) == pytest.approx(200)
-    assert noise.resistor_density(200, 300 - noise.ZERO_CELSIUS_K) == pytest.approx(3.313558e-18, rel=1e-6)
-
-
-def test_source_text():
-    density = noise.one_sided_density(1e-3, 1e-9)
-    assert noise.source("vn", "a", "b", density, 20e-9) == "vn a b dc 0 trnoise(0.001 1e-09 0 0)"
-    assert noise.source("Vn", "a", "b", density, 20e-9, "trrandom") == "Vn a b dc 0 trrandom(2 1e-09 0 0.001 0)"
+def test_sampled_source_text():
+    text = noise.sampled_source("vn", "a", "b", 1.3306e-12, 300 - noise.ZERO_CELSIUS_K, 1e-6)
+    assert text == "vn a b dc 0 trrandom(2 1e-06 0 5.57928e-05 0)"
 
 
 @pytest.mark.parametrize("arguments", [
-    ("vn", "a", "b", -1e-18, 1e-9),
-    ("vn", "a", "b", 0.0, 1e-9),
-    ("vn", "a", "b", 1e-18, 0.0),
-    ("vn", "a", "b", float("nan"), 1e-9),
-    ("rn", "a", "b", 1e-18, 1e-9),
-    ("v n", "a", "b", 1e-18, 1e-9),
+    ("vn", "a", "b", -1e-12, 27, 1e-6),
+    ("vn", "a", "b", 0.0, 27, 1e-6),
+    ("vn", "a", "b", 1e-12, 27, 0.0),
+    ("vn", "a", "b", float("nan"), 27, 1e-6),
+    ("vn", "a", "b", 1e-12, -300, 1e-6),
+    ("rn", "a", "b", 1e-12, 27, 1e-6),
+    ("v n", "a", "b", 1e-12, 27, 1e-6),
 ])
-def test_source_refuses(arguments):
+def test_sampled_source_refuses(arguments):
     with pytest.raises(noise.NoiseError):
-        noise.source(*arguments)
+        noise.sampled_source(*arguments)
 
 
-def test_source_refuses_kind():
-    with pytest.raises(noise.NoiseError, match="kind"):
-        noise.source("vn", "a", "b", 1e-18, 1e-9, "nokind")
+def test_density_and_resistance():
+    density = 4 * noise.BOLTZMANN * 300 * 200
+    assert noise.noise_resistance(density, 300 - noise.ZERO_CELSIUS_K) == pytest.approx(200)
+    assert noise.resistor_density(200, 300 - noise.ZERO_CELSIUS_K) == pytest.approx(3.313558e-18, rel=1e-6)
 
 
 def test_ktc_refuses_bad_capacitor_and_temperature():
@@ -150,17 +141,16 @@ def source_samples(folder, source, start, count=20000, step=1e-9):
     return values[1:count]
 
 
-@pytest.mark.parametrize("kind, middle", [("trnoise", 0.5), ("trrandom", 1.0)])
-def test_source_variance(tmp_path, kind, middle):
+def test_sampled_source_draws_once_a_clock(tmp_path):
     require("ngspice")
-    amplitude = 1e-3
-    text = noise.source("v1", "a", "0", noise.one_sided_density(amplitude, 1e-9), 20e-9, kind).split(" dc 0 ")[1]
+    text = noise.sampled_source("v1", "a", "0", 1e-12, 27, 1e-9).split(" dc 0 ")[1]
+    rms = math.sqrt(noise.thermal_variance(1e-12, 27))
 
-    # draws lie on the step grid, and trnoise interpolates linearly between them
+    # each draw holds for the clock, so the middle of a clock reads the same variance
     at_draws = source_samples(tmp_path / "draws", text, 10e-9)
-    assert ktc.variance(at_draws) / amplitude ** 2 == pytest.approx(1.0, abs=0.05)
+    assert ktc.variance(at_draws) / rms ** 2 == pytest.approx(1.0, abs=0.05)
     between = source_samples(tmp_path / "between", text, 10.5e-9)
-    assert ktc.variance(between) / amplitude ** 2 == pytest.approx(middle, abs=0.05)
+    assert ktc.variance(between) / rms ** 2 == pytest.approx(1.0, abs=0.05)
 
 
 def test_trnoise_ignores_seed(tmp_path):
@@ -183,16 +173,10 @@ def test_resistor_noise(resistor_noise):
 
 
 def test_resistor_transient(resistor_noise):
-    setup, (ron, density, _) = resistor_noise
-    # 400 samples hold the variance within 7 % (one sigma), and trrandom at tau/20 holds 1.6 % less
-    ratio = ktc.held_variance(setup, ron, density, samples=400) / setup.hand
-    assert ratio == pytest.approx(0.984, abs=0.28)
-
-
-def test_resistor_transient_trnoise(resistor_noise):
-    setup, (ron, density, _) = resistor_noise
-    ratio = ktc.held_variance(setup, ron, density, samples=400, kind="trnoise") / setup.hand
-    assert ratio == pytest.approx(0.977, abs=0.28)
+    setup, (ron, _, _) = resistor_noise
+    # 400 samples hold the variance within 7 % (one sigma)
+    ratio = ktc.held_variance(setup, ron, samples=400) / setup.hand
+    assert ratio == pytest.approx(1.0, abs=0.28)
 
 
 def test_seed_repeats(tmp_path, monkeypatch):
@@ -200,7 +184,7 @@ def test_seed_repeats(tmp_path, monkeypatch):
     results = []
     for draw in (5, 5, 6):
         setup = use(monkeypatch, environment(tmp_path / f"seed{len(results)}", RESISTOR, seed=draw))
-        results.append(ktc.held_variance(setup, SWITCH_OHM, 4 * noise.BOLTZMANN * 300.15 * SWITCH_OHM, samples=20))
+        results.append(ktc.held_variance(setup, SWITCH_OHM, samples=20))
     assert results[0] == results[1]
     assert results[0] != results[2]
 
@@ -214,14 +198,11 @@ def test_bench_figures(tmp_path):
         values = dict(ktc.measure(samples=100))
     tau = SWITCH_OHM * 1330.567e-15
     assert values["tau_ns"] == pytest.approx(tau * 1e9, rel=2e-3)
-    assert values["nt_ns"] == pytest.approx(tau / 20 * 1e9, rel=2e-3)
     density = 4 * noise.BOLTZMANN * 300.15 * SWITCH_OHM
-    assert values["na_uv"] == pytest.approx(math.sqrt(density / (2 * tau / 20)) * 1e6, rel=2e-3)
     assert values["density_nv"] == pytest.approx(math.sqrt(density) * 1e9, rel=1e-3)
     assert values["noise_to_ron"] == pytest.approx(1.0, abs=2e-3)
     assert values["ktc_uv"] == pytest.approx(55.8, abs=0.1)
     assert values["ktc_samples"] == 100
-    assert values["ktc_pass"] == float(ktc.passes(values["ktc_noise_ratio"], values["ktc_tran_ratio"]))
     assert values["ktc_seed"] == 2
 
 
@@ -245,31 +226,19 @@ def test_gate_noise_within_tolerance(tmp_path, monkeypatch, process, temp, vdd):
     require("ngspice")
     setup = use(monkeypatch, environment(tmp_path, GATE.read_text(), process, temp, vdd))
     _, _, integrated = ktc.noise_analysis(setup)
-    assert ktc.within(integrated / setup.hand)
+    assert abs(integrated / setup.hand - 1) <= 0.1
 
 
-def test_gate_transient_follows_noise(tmp_path, monkeypatch):
+def test_gate_transient_gives_kt_over_c(tmp_path, monkeypatch):
     require("ngspice")
     setup = use(monkeypatch, environment(tmp_path, GATE.read_text()))
-    ron, density, integrated = ktc.noise_analysis(setup)
+    ron, _, _ = ktc.noise_analysis(setup)
     # 60 samples hold the variance within 18 % (one sigma)
-    ratio = ktc.held_variance(setup, ron, density, samples=60) / integrated
+    ratio = ktc.held_variance(setup, ron, samples=60) / setup.hand
     assert ratio == pytest.approx(1.0, abs=0.5)
 
 
 # checks
-
-@pytest.mark.parametrize("ratio, good", [(0.8999, False), (0.9001, True), (1.0999, True), (1.1001, False)])
-def test_within(ratio, good):
-    assert ktc.within(ratio) is good
-
-
-@pytest.mark.parametrize("noise_ratio, tran_ratio, good", [
-    (0.95, 0.85, False), (0.85, 0.95, False), (1.05, 1.15, False), (1.15, 1.05, False), (0.95, 1.05, True),
-])
-def test_passes_needs_both(noise_ratio, tran_ratio, good):
-    assert ktc.passes(noise_ratio, tran_ratio) is good
-
 
 def test_span():
     ktc.check_span(1e3, 1e9, 1e6)

@@ -131,10 +131,11 @@ def test_rc_and_pole_follow_the_load(refn, targets):
     assert refn["pole_mhz"] == pytest.approx(1e3 / (2 * math.pi * refn["rc_ns"]), rel=1e-5)
 
 
-def test_nmos_is_worst_at_the_corner_vcm_in(top):
-    # the replica of the architecture document gives 0.67 V in tt at 1.8 V
+def test_nmos_is_worst_at_the_corner_vcm_in(top, targets):
+    # the replica of the architecture document gives 0.67 V in tt at 1.8 V; the top-plate switch
+    # passes it with the OTA replica's margin
     assert top["vcm_in_v"] == pytest.approx(0.67, abs=0.01)
-    assert top["v_worst"] == pytest.approx(top["vcm_in_v"], abs=1e-6)
+    assert top["v_worst"] == pytest.approx(top["vcm_in_v"] + targets.offsets[0], abs=1e-6)
     assert top["ron_min_kohm"] < top["ron_max_kohm"] < top["ron_range_max_kohm"]
 
 

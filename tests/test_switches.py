@@ -3,6 +3,7 @@ import math
 import pytest
 
 from humsig import switches
+from humsig.corners import Corner
 from humsig.switches import resistance, schematic, sizing
 from humsig.switches.sizing import Worst
 
@@ -33,7 +34,7 @@ def test_series_load_of_the_p2_switch(targets):
 
 
 def test_rc_limits(targets):
-    assert targets.limit_ohm(TOP) == pytest.approx(4.5e-9 / 1330.6e-15, rel=1e-3)
+    assert targets.limit_ohm(TOP) == pytest.approx(20e-9 / 1330.6e-15, rel=1e-3)
     reset = switches.CELLS["int1_sw_rout"]
     assert targets.limit_ohm(reset) == pytest.approx(92e-9 / (2741.8e-15 + 800e-15), rel=1e-3)
 
@@ -72,22 +73,36 @@ def test_sweep_holds_the_single_levels(targets):
     assert levels == sorted(set(levels))
 
 
+OFFSETS = (0.025, 0.075)
+P2 = switches.CELLS["int1_sw_p2"]
+
+
 def test_vcm_levels_stop_at_the_corner_vcm_in():
     levels = [0.2, 0.28, 0.5, 0.7, 1.06, 1.2]
-    chosen = resistance.cell_levels(TOP, (0.28, 1.06), levels, 0.6)
-    assert chosen == [(0.28, 1), (0.5, 2), (0.6, None)]
-    assert resistance.cell_levels(TOP, (0.28, 1.06), levels, 0.25) == [(0.28, 1)]
-    assert resistance.cell_levels(TOP, (0.28, 1.06), levels, 1.1) == [(0.28, 1), (0.5, 2), (0.7, 3), (1.06, 4)]
+    chosen = resistance.cell_levels(TOP, (0.28, 1.06), levels, 0.6, OFFSETS)
+    assert chosen == [(0.28, 3), (0.5, 4), (pytest.approx(0.625), 0)]
+    assert resistance.cell_levels(TOP, (0.28, 1.06), levels, 0.25, OFFSETS) == [(pytest.approx(0.275), 0)]
+
+
+def test_vcm_point_may_lie_above_the_range():
+    levels = [0.2, 0.28, 0.5, 0.7, 1.06, 1.2]
+    chosen = resistance.cell_levels(P2, (0.28, 1.06), levels, 1.0625, OFFSETS)
+    assert chosen == [(0.28, 3), (0.5, 4), (0.7, 5), (1.06, 6), (pytest.approx(1.1375), 1)]
+
+
+def test_summing_switches_pass_the_higher_point():
+    assert P2.above == 1 and switches.CELLS["int1_sw_chop"].above == 1
+    assert TOP.above == 0 and switches.CELLS["int1_sw_rsum"].above == 0
 
 
 def test_other_cells_pass_their_whole_range():
     levels = [0.2, 0.3, 0.8, 1.3, 1.4]
-    assert resistance.cell_levels(GATE, (0.3, 1.3), levels, 0.5) == [(0.3, 1), (0.8, 2), (1.3, 3)]
+    assert resistance.cell_levels(GATE, (0.3, 1.3), levels, 0.5, OFFSETS) == [(0.3, 3), (0.8, 4), (1.3, 5)]
 
 
 def test_vcm_levels_need_the_corner_vcm_in():
     with pytest.raises(switches.SwitchError, match="vcm_in"):
-        resistance.cell_levels(TOP, (0.28, 1.06), [0.3, 0.5], None)
+        resistance.cell_levels(TOP, (0.28, 1.06), [0.3, 0.5], None, OFFSETS)
 
 
 # worst and least
@@ -278,3 +293,33 @@ def test_sizes_file(tmp_path):
     assert 'n = {fingers = 1, finger_um = 2.8, l = 0.15}' in text
     assert 'worst_corner = "fs_hot_1v95"' in text
     assert "target_p2_pole_hz = 3e+07" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_series_worst_in_both_orders(order):
+    entries = [("ss_cold", 29.7e3, 0.3e3), ("fs_hot_1v95", 0.1e3, 14.0e3)][::order]
+    found = sizing.series_worst(entries)
+    assert found.corner == "ss_cold"
+    assert found.ohm == pytest.approx(30.0e3)
+
+
+def results_for(ohm_in, ohm_top, levels):
+    rows = {"int1_sw_in": {"bot-in": [ohm_in] * (len(levels) + 1)},
+            "int1_sw_top": {"top-vcm_in": [ohm_top] * (len(levels) + 1)}}
+    return [(0.67, rows)]
+
+
+@pytest.mark.parametrize("total_ns, good", [(44.99, True), (45.01, False)])
+def test_sampling_just_past_its_target(targets, total_ns, good):
+    levels = resistance.sweep_levels(targets.ranges)
+    corner = Corner("tt", "tt", 27.0, 1.8)
+    ohm_in = 40e-9 / targets.cin_f
+    ohm_top = (total_ns - 40) * 1e-9 / targets.cin_f
+    results = results_for(ohm_in, ohm_top, levels)
+    if good:
+        rc_ns, name = sizing.sampling(targets, levels, [corner], results)
+        assert rc_ns == pytest.approx(total_ns)
+        assert name == "tt"
+    else:
+        with pytest.raises(switches.SwitchError, match="in series"):
+            sizing.sampling(targets, levels, [corner], results)

@@ -12,24 +12,20 @@ PORTS = ["bot", "in", "g", "gb", "vdd", "vss"]
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "reference.toml"
 
 INPUT_V = 0.8
-TOLERANCE = 0.1
 
 # noise sweep, decades either side of the RC pole
 DECADES = 3
 POINTS_PER_DECADE = 20
 
 # clocking in time constants of the switch and Cin
-ON_TIME_CONSTANTS = 10
-OFF_TIME_CONSTANTS = 2
+ON_TIME_CONSTANTS = 6
+OFF_TIME_CONSTANTS = 1
+EDGE_TIME_CONSTANTS = 0.1
 
-# 2000 held samples give a variance within 3.2 % (one sigma)
-SAMPLES = 2000
+# 1000 held samples give a variance within 4.5 % (one sigma); the draws repeat for a seed
+SAMPLES = 1000
 WARMUP_SAMPLES = 2
 DEFAULT_SEED = 1
-
-# trnoise cannot be seeded in ngspice, so the sign-off run uses trrandom with the
-# same NA and NT, which repeats for a given seed
-SOURCE_KIND = "trrandom"
 
 NOISE_DECK = """\
 {cell} kT/C noise {corner}
@@ -78,18 +74,18 @@ TRAN_DECK = """\
 xdut bot in g gb vdd vss {cell}
 vin source 0 dc {input}
 {noise}
-vg g 0 pulse(0 {vdd} {step} {step} {step} {on} {period})
-vgb gb 0 pulse({vdd} 0 {step} {step} {step} {on} {period})
+vg g 0 pulse(0 {vdd} {edge} {edge} {edge} {on} {period})
+vgb gb 0 pulse({vdd} 0 {edge} {edge} {edge} {on} {period})
 vvdd vdd 0 dc {vdd}
 vvss vss 0 dc 0
 cin bot 0 {cin}
 
-* the gate is open at every multiple of the period, where linearize samples v(bot)
+* the gate is open at every multiple of the period, where the source draws and linearize samples v(bot)
 .control
 set num_threads=1
 setseed {seed}
 save v(bot)
-tran {period} {stop} 0 {step}
+tran {period} {stop} 0 {edge}
 linearize v(bot)
 wrdata {held} v(bot)
 .endc
@@ -126,10 +122,6 @@ def input_capacitance():
         return capacitors.choose_units(design.load(DESIGN)).cin_f
     except (design.DesignError, capacitors.SizingError, kit.KitError) as error:
         raise BenchError(str(error)) from None
-
-
-def within(ratio, tolerance=TOLERANCE):
-    return abs(ratio - 1) <= tolerance
 
 
 def check_span(low_hz, high_hz, pole_hz, decades=DECADES - 1):
@@ -227,18 +219,18 @@ def noise_analysis(setup):
     return values["ron_ohm"], density, values["onoise_total"] ** 2
 
 
-def held_variance(setup, ron, density, samples=SAMPLES, kind=SOURCE_KIND):
-    """Variance of v(bot) held after each on phase, with the sized source in series with in."""
+def held_variance(setup, ron, samples=SAMPLES):
+    """Variance of v(bot) held after each on phase, with the clock's source in series with in."""
     time_constant = ron * setup.cin
-    step = float(f"{noise.sample_step(time_constant):.6g}")
-    on = ON_TIME_CONSTANTS * time_constant
-    period = float(f"{3 * step + on + OFF_TIME_CONSTANTS * time_constant:.6g}")
+    edge = float(f"{EDGE_TIME_CONSTANTS * time_constant:.6g}")
+    on = float(f"{ON_TIME_CONSTANTS * time_constant:.6g}")
+    period = float(f"{3 * edge + on + OFF_TIME_CONSTANTS * time_constant:.6g}")
     held = setup.folder / "ktc_held.txt"
     deck = setup.folder / "ktc_tran.sp"
     write_deck(deck, TRAN_DECK.format(
         **setup.fields(),
-        noise=noise.source("vnoise", "source", "in", density, time_constant, kind),
-        step=f"{step:.6g}",
+        noise=noise.sampled_source("vnoise", "source", "in", setup.cin, setup.temp, period),
+        edge=f"{edge:.6g}",
         on=f"{on:.6g}",
         period=f"{period:.6g}",
         stop=f"{(samples + WARMUP_SAMPLES + 0.5) * period:.8g}",
@@ -255,34 +247,23 @@ def held_variance(setup, ron, density, samples=SAMPLES, kind=SOURCE_KIND):
     return variance(held_samples(text, period, samples))
 
 
-def passes(noise_ratio, tran_ratio):
-    return within(noise_ratio) and within(tran_ratio)
-
-
 def measure(samples=SAMPLES):
     setup = Setup()
     ron, density, integrated = noise_analysis(setup)
-    noise_ratio = integrated / setup.hand
-    tran_ratio = held_variance(setup, ron, density, samples) / setup.hand
-
-    time_constant = ron * setup.cin
-    step = noise.sample_step(time_constant)
+    tran = held_variance(setup, ron, samples)
     resistance = noise.noise_resistance(density, setup.temp)
     return [
-        ("ktc_noise_ratio", noise_ratio),
-        ("ktc_tran_ratio", tran_ratio),
-        ("ktc_pass", float(passes(noise_ratio, tran_ratio))),
+        ("ktc_noise_ratio", integrated / setup.hand),
+        ("ktc_tran_ratio", tran / setup.hand),
         ("ktc_samples", samples),
         ("ktc_seed", setup.seed),
-        ("na_uv", noise.amplitude(density, step) * 1e6),
-        ("nt_ns", step * 1e9),
         ("density_nv", math.sqrt(density) * 1e9),
         ("noise_resistance_ohm", resistance),
         ("ron_ohm", ron),
         ("noise_to_ron", resistance / ron),
         ("ktc_uv", math.sqrt(setup.hand) * 1e6),
         ("cin_ff", setup.cin * 1e15),
-        ("tau_ns", time_constant * 1e9),
+        ("tau_ns", ron * setup.cin * 1e9),
         ("input_v", INPUT_V),
     ]
 

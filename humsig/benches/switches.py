@@ -138,7 +138,8 @@ def measure(name):
         control += more
     title = f"{cell.name} switch bench at {corner}, {temp:g} C, {vdd:g} V"
     try:
-        text = resistance.deck(title, f'.include "{header_path}"', body, probes, levels, vdd, control)
+        text = resistance.deck(title, f'.include "{header_path}"', body, probes, levels, vdd, control,
+                               targets.offsets)
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "switches.sp"
         deck.write_text(text)
@@ -150,13 +151,13 @@ def measure(name):
 
     # on-resistance, the worst path at each level
     try:
-        vcm_in, ohms = resistance.read(output, probes, levels)
-        chosen = resistance.cell_levels(cell, (low, high), levels, vcm_in)
+        vcm_in, ohms = resistance.read(output, probes, levels, targets.offsets)
+        chosen = resistance.cell_levels(cell, (low, high), levels, vcm_in, targets.offsets)
     except switches.SwitchError as error:
         raise BenchError(str(error)) from None
-    path_worst = [max(row[point] for row in ohms.values()) for point in range(len(levels) + 1)]
-    passed = [(path_worst[0] if index is None else path_worst[index + 1], vcm_in if index is None else level)
-              for level, index in chosen]
+    count = len(targets.offsets)
+    path_worst = [max(row[point] for row in ohms.values()) for point in range(count + len(levels))]
+    passed = [(path_worst[index], level) for level, index in chosen]
     ron_max, v_worst = max(passed, key=lambda entry: entry[0])
     ron_min = min(ohm for ohm, _ in passed)
     load = targets.load_f(cell)
@@ -165,9 +166,9 @@ def measure(name):
     if cell.pole:
         figures.append(("pole_mhz", 1 / (2 * math.pi * ron_max * load) / 1e6))
     if cell.levels == "vcm_in_v":
-        figures += [("vcm_in_v", vcm_in), ("ron_range_max_kohm", max(path_worst[1:]) / 1e3)]
+        figures += [("vcm_in_v", vcm_in), ("ron_range_max_kohm", max(path_worst[count:]) / 1e3)]
     if cell.name == "int1_sw_in":
-        figures += [("rc_low_ns", path_worst[1] * load * 1e9), ("rc_high_ns", path_worst[-1] * load * 1e9)]
+        figures += [("rc_low_ns", path_worst[count] * load * 1e9), ("rc_high_ns", path_worst[-1] * load * 1e9)]
 
     # leakage and capacitance
     names = [f"leak_{round(dip * 1000)}mv" for dip in DIPS_V] if cell.dipping else []

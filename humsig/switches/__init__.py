@@ -13,16 +13,17 @@ REFP_V = 1.3
 VCM_OUT_V = 0.8
 
 RANGE_KEYS = ("vcm_in_v", "input_v", "output_v")
-TARGET_KEYS = ("input_rc_ns", "top_rc_ns", "p2_pole_hz", "reference_pole_hz", "chopper_pole_hz", "reset_rc_ns",
+TARGET_KEYS = ("input_rc_ns", "top_rc_ns", "sampling_rc_ns", "p2_pole_hz", "reference_pole_hz", "chopper_pole_hz", "reset_rc_ns",
                "cmfb_rc_ns")
 LOAD_KEYS = ("summing_parasitic_f", "chopper_load_f", "output_load_f", "cmfb_load_f")
+OFFSET_KEYS = ("replica_margin_v", "summing_offset_v")
 
 # plausible ranges, so that a unit slip (pF for F, MHz for Hz) is refused
 PLAUSIBLE = {
-    "input_rc_ns": (1, 500), "top_rc_ns": (0.1, 500), "p2_pole_hz": (1e6, 1e9), "reference_pole_hz": (1e6, 1e9),
+    "input_rc_ns": (1, 500), "top_rc_ns": (0.1, 500), "sampling_rc_ns": (1, 500), "p2_pole_hz": (1e6, 1e9), "reference_pole_hz": (1e6, 1e9),
     "chopper_pole_hz": (1e6, 1e9), "reset_rc_ns": (1, 2000), "cmfb_rc_ns": (1, 500),
     "summing_parasitic_f": (0, 5e-12), "chopper_load_f": (1e-15, 5e-12), "output_load_f": (0, 10e-12),
-    "cmfb_load_f": (1e-15, 5e-12),
+    "cmfb_load_f": (1e-15, 5e-12), "replica_margin_v": (0, 0.2), "summing_offset_v": (0, 0.2),
 }
 
 
@@ -51,6 +52,8 @@ class Cell:
     # the terminal pulled below vss at the start of p2, and the one left at the top of the range
     dipping: str = ""
     holding: str = ""
+    # which vcm_in point the switch passes: 0 the replica's own, 1 the summing node above it
+    above: int = 0
 
     @property
     def kinds(self):
@@ -81,11 +84,11 @@ CELLS = {cell.name: cell for cell in (
     Cell("int1_sw_top", ("top", "vcm_in", "g", "vss"), (_n("n", "top", "vcm_in", "g"),), "vcm_in_v", "top_rc_ns",
          touches=("top",), dipping="top", holding="vcm_in"),
     Cell("int1_sw_p2", ("top", "sum", "g", "vss"), (_n("n", "top", "sum", "g"),), "vcm_in_v", "p2_pole_hz",
-         touches=("top", "sum"), dipping="sum", holding="top"),
+         touches=("top", "sum"), dipping="sum", holding="top", above=1),
     Cell("int1_sw_chop", ("inp", "inn", "gp", "gn", "ch", "chb", "vss"),
          (_n("pa", "inp", "gp", "ch"), _n("pb", "inp", "gn", "chb"), _n("na", "inn", "gn", "ch"),
           _n("nb", "inn", "gp", "chb")), "vcm_in_v", "chopper_pole_hz",
-         touches=("inp",), dipping="inp", holding="gp"),
+         touches=("inp",), dipping="inp", holding="gp", above=1),
     Cell("int1_sw_rsum", ("sum", "vcm_in", "g", "vss"), (_n("n", "sum", "vcm_in", "g"),), "vcm_in_v", "reset_rc_ns",
          touches=("sum",), dipping="sum", holding="vcm_in"),
     Cell("int1_sw_rout", ("out", "vcm_out", "g", "gb", "vdd", "vss"),
@@ -110,6 +113,7 @@ class Targets:
     loads: dict
     cin_f: float
     c1f_f: float
+    offsets: tuple = (0.0,)
 
     def load_f(self, cell):
         """The capacitance that a cell's on-resistance drives."""
@@ -169,7 +173,7 @@ def load(path):
         ranges[key] = (low, high)
 
     values = {}
-    for key in TARGET_KEYS + LOAD_KEYS:
+    for key in TARGET_KEYS + LOAD_KEYS + OFFSET_KEYS:
         if key not in section:
             raise SwitchError(f"{path} [switches]: missing key '{key}'")
         value = section[key]
@@ -186,4 +190,5 @@ def load(path):
     except (design.DesignError, capacitors.SizingError, kit.KitError) as error:
         raise SwitchError(str(error)) from None
     return Targets(ranges, {key: values[key] for key in TARGET_KEYS}, {key: values[key] for key in LOAD_KEYS},
-                   choice.cin_units * choice.unit_f, choice.c1f_units * choice.unit_f)
+                   choice.cin_units * choice.unit_f, choice.c1f_units * choice.unit_f,
+                   (values["replica_margin_v"], values["replica_margin_v"] + values["summing_offset_v"]))

@@ -35,26 +35,26 @@ def sweep_levels(ranges):
     return sorted(levels)
 
 
-def cell_levels(cell, passed, levels, vcm_in=None):
-    """The swept levels that a cell passes at one corner, as (level, index into levels).
+def cell_levels(cell, passed, levels, vcm_in=None, offsets=(0.0,)):
+    """The points that a cell passes at one corner, as (level, index into a probe's row).
 
-    A vcm_in switch passes only the corner's own vcm_in and the levels below it, since the replica
-    sets vcm_in from the corner's supply and pfet threshold. The index None marks the replica's
-    level itself, which the deck sweeps first.
+    A row holds the vcm_in points first, one for each offset above the replica's vcm_in, and then
+    the swept levels. A vcm_in switch passes the swept levels below its own point and the point
+    itself, which may lie above the range when the corner's vcm_in does.
     """
     low, high = passed
-    inside = [(level, index) for index, level in enumerate(levels) if low - 1e-9 <= level <= high + 1e-9]
+    count = len(offsets)
+    inside = [(level, count + index) for index, level in enumerate(levels) if low - 1e-9 <= level <= high + 1e-9]
     if not inside:
         raise SwitchError(f"{cell.name}: no swept level lies within {low:g} V to {high:g} V")
     if cell.levels != "vcm_in_v":
         return inside
     if vcm_in is None:
         raise SwitchError(f"{cell.name}: the corner's vcm_in is not known")
-    if vcm_in <= low:
-        return inside[:1]
-    if vcm_in >= high:
-        return inside
-    return [entry for entry in inside if entry[0] < vcm_in] + [(vcm_in, None)]
+    if not 0 <= cell.above < count:
+        raise SwitchError(f"{cell.name}: no vcm_in offset number {cell.above}")
+    top = vcm_in + offsets[cell.above]
+    return [entry for entry in inside if entry[0] < top] + [(top, cell.above)]
 
 
 def least_width_um(kind, length_um):
@@ -85,10 +85,11 @@ def replica_lines():
             f"xrep rep rep vdd vdd {MODELS['p']} w={REPLICA_W_UM:g} l={REPLICA_L_UM:g} nf=1"]
 
 
-def deck(title, header, body, probes, levels, vdd, control=()):
+def deck(title, header, body, probes, levels, vdd, control=(), offsets=(0.0,)):
     """An on-resistance deck: every probe is an ammeter from node lp to one path, whose other end is lv.
 
-    The source vlevel holds lv at each level in turn, and the first point is the replica's vcm_in.
+    The source vlevel holds lv at each point in turn: the replica's vcm_in raised by each offset,
+    then every level.
     vstep lifts lp by 1 mV over lv and then drops it to 0 V, and the difference of the two currents
     leaves out the junction leakage of the probed terminal, which swamps an off device.
     """
@@ -99,8 +100,10 @@ def deck(title, header, body, probes, levels, vdd, control=()):
              f"vstep lp lv dc {PROBE_V:g}"]
     lines += replica_lines() + body
     lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op",
-              f"let vcmin = {vdd:g} - (v(vdd) - v(rep)) - {TAIL_V:g}", "print vcmin", 'set vcmin = "$&vcmin"']
-    points = ["$vcmin"] + [f"{level:g}" for level in levels]
+              f"let vcmin = {vdd:g} - (v(vdd) - v(rep)) - {TAIL_V:g}", "print vcmin"]
+    for number, offset in enumerate(offsets):
+        lines += [f"let lift{number} = vcmin + {offset:g}", f'set lift{number} = "$&lift{number}"']
+    points = [f"$lift{number}" for number in range(len(offsets))] + [f"{level:g}" for level in levels]
     for index, point in enumerate(points):
         lines.append(f"alter vlevel dc = {point}")
         for edge, step in (("hi", PROBE_V), ("lo", 0.0)):
@@ -113,12 +116,12 @@ def deck(title, header, body, probes, levels, vdd, control=()):
     return "\n".join(lines) + "\n"
 
 
-def read(output, probes, levels):
-    """The replica's vcm_in and, for each probe, its resistance at vcm_in and then at each level.
+def read(output, probes, levels, offsets=(0.0,)):
+    """The replica's vcm_in and, for each probe, its resistance at the vcm_in points and then at each level.
 
     A path that conducts less than OFF_S reads as 1/OFF_S.
     """
-    count = len(levels) + 1
+    count = len(offsets) + len(levels)
     names = ["vcmin"] + [f"i_{probe}_{index}_{edge}" for probe in probes for index in range(count)
                          for edge in ("hi", "lo")]
     try:
@@ -136,8 +139,8 @@ def read(output, probes, levels):
 
 
 def at(row, index):
-    """A probe's resistance at a level index from cell_levels (None is the vcm_in point)."""
-    return row[0] if index is None else row[index + 1]
+    """A probe's resistance at an index from cell_levels."""
+    return row[index]
 
 
 def states(cell):

@@ -121,7 +121,7 @@ def pick_gate(table, width_list, ratios, limit_ohm):
 
 # sweeps
 
-def finger_deck(corner, width_lists, levels):
+def finger_deck(corner, width_lists, levels, offsets):
     header = kit.header(corner.process, corner.temp, corner.vdd, corner.passives)
     body, probes = [], []
     for kind, width_list in width_lists.items():
@@ -132,10 +132,10 @@ def finger_deck(corner, width_lists, levels):
             body.append(schematic.bare(f"{probe}", kind, f"m{probe}", "lv", gate, width, LENGTH_UM))
             probes.append(probe)
     title = f"switch fingers at {corner.name}, written by humsig switches"
-    return resistance.deck(title, header, body, probes, levels, corner.vdd), probes
+    return resistance.deck(title, header, body, probes, levels, corner.vdd, offsets=offsets), probes
 
 
-def cells_deck(corner, folder, levels):
+def cells_deck(corner, folder, levels, offsets):
     header = kit.header(corner.process, corner.temp, corner.vdd, corner.passives)
     body, probes = [], {}
     for index, (name, cell) in enumerate(CELLS.items()):
@@ -145,10 +145,10 @@ def cells_deck(corner, folder, levels):
         probes[name] = found
     title = f"switch cells at {corner.name}, written by humsig switches"
     every = [probe for found in probes.values() for probe in found]
-    return resistance.deck(title, header, body, every, levels, corner.vdd), probes
+    return resistance.deck(title, header, body, every, levels, corner.vdd, offsets=offsets), probes
 
 
-def _run(deck_text, probes, levels, folder, stem):
+def _run(deck_text, probes, levels, offsets, folder, stem):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{stem}.sp"
     path.write_text(deck_text)
@@ -156,18 +156,18 @@ def _run(deck_text, probes, levels, folder, stem):
         output = run_ngspice(path, folder / f"{stem}.log")
     except BenchError as error:
         raise SwitchError(str(error)) from None
-    return resistance.read(output, probes, levels)
+    return resistance.read(output, probes, levels, offsets)
 
 
-def _finger_job(corner, width_lists, levels, folder):
-    text, probes = finger_deck(corner, width_lists, levels)
-    return _run(text, probes, levels, Path(folder), f"fingers_{corner.name}")
+def _finger_job(corner, width_lists, levels, offsets, folder):
+    text, probes = finger_deck(corner, width_lists, levels, offsets)
+    return _run(text, probes, levels, offsets, Path(folder), f"fingers_{corner.name}")
 
 
-def _cells_job(corner, netlists, levels, folder):
-    text, probes = cells_deck(corner, netlists, levels)
+def _cells_job(corner, netlists, levels, offsets, folder):
+    text, probes = cells_deck(corner, netlists, levels, offsets)
     every = [probe for found in probes.values() for probe in found]
-    vcm_in, ohms = _run(text, every, levels, Path(folder), f"cells_{corner.name}")
+    vcm_in, ohms = _run(text, every, levels, offsets, Path(folder), f"cells_{corner.name}")
     return vcm_in, {name: {probe: ohms[probe] for probe in found} for name, found in probes.items()}
 
 
@@ -181,13 +181,12 @@ def _side_by_side(job, corner_list, arguments, jobs):
 def _table(cell, targets, levels, corner_list, results, width_lists):
     table = {}
     for corner, (vcm_in, ohms) in zip(corner_list, results):
-        chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in)
+        chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
         rows = {}
         for kind, width_list in width_lists.items():
             for number, width in enumerate(width_list):
                 row = ohms[f"{kind}{number}"]
-                rows[(kind, width)] = [(vcm_in if index is None else level, resistance.at(row, index))
-                                       for level, index in chosen]
+                rows[(kind, width)] = [(level, resistance.at(row, index)) for level, index in chosen]
         table[corner.name] = rows
     return table
 
@@ -220,11 +219,37 @@ def confirmed_worst(cell, targets, levels, corner_list, results):
     """Worst on-resistance of a cell's drawn netlist over its paths, levels and corners."""
     entries = []
     for corner, (vcm_in, by_cell) in zip(corner_list, results):
-        chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in)
+        chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
         for row in by_cell[cell.name].values():
-            entries += [(resistance.at(row, index), corner.name, vcm_in if index is None else level)
-                        for level, index in chosen]
+            entries += [(resistance.at(row, index), corner.name, level) for level, index in chosen]
     return worst(entries)
+
+
+def corner_worst(cell, targets, levels, corner, vcm_in, by_cell):
+    chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
+    return max(resistance.at(row, index) for row in by_cell[cell.name].values() for _, index in chosen)
+
+
+def series_worst(per_corner):
+    """The greatest sum of (corner, ohm, ohm) entries, as Worst with no level, the first of equals."""
+    return worst((first + second, corner, float("nan")) for corner, first, second in per_corner)
+
+
+def sampling(targets, levels, corner_list, results):
+    """The input gate and the top-plate switch in series with Cin at each corner, against the sampling target.
+
+    Their worst corners lie apart (the gate at the cold ones, the switch where vcm_in is highest),
+    so each is sized alone and the sum is held here.
+    """
+    per_corner = [(corner.name, corner_worst(CELLS["int1_sw_in"], targets, levels, corner, vcm_in, by_cell),
+                   corner_worst(CELLS["int1_sw_top"], targets, levels, corner, vcm_in, by_cell))
+                  for corner, (vcm_in, by_cell) in zip(corner_list, results)]
+    found = series_worst(per_corner)
+    rc_ns = found.ohm * targets.cin_f * 1e9
+    if rc_ns > targets.targets["sampling_rc_ns"]:
+        raise SwitchError(f"the input gate and the top-plate switch in series reach {rc_ns:.2f} ns with Cin at "
+                          f"{found.corner}, above {targets.targets['sampling_rc_ns']:g} ns")
+    return rc_ns, found.corner
 
 
 def size_all(targets, corner_list, out, jobs=JOBS, command="humsig switches"):
@@ -234,7 +259,7 @@ def size_all(targets, corner_list, out, jobs=JOBS, command="humsig switches"):
     width_lists = {kind: widths(kind) for kind in ("n", "p")}
 
     # one finger of every width at every corner
-    finger_results = _side_by_side(_finger_job, corner_list, (width_lists, levels, runs), jobs)
+    finger_results = _side_by_side(_finger_job, corner_list, (width_lists, levels, targets.offsets, runs), jobs)
     picks = {}
     for name, cell in CELLS.items():
         table = _table(cell, targets, levels, corner_list, finger_results, width_lists)
@@ -248,14 +273,14 @@ def size_all(targets, corner_list, out, jobs=JOBS, command="humsig switches"):
     # the drawn cells, every finger an instance, at every corner
     netlists = out / "spice"
     schematic.write_all({name: pick.sizes for name, pick in picks.items()}, netlists, command)
-    cell_results = _side_by_side(_cells_job, corner_list, (netlists.resolve(), levels, runs), jobs)
+    cell_results = _side_by_side(_cells_job, corner_list, (netlists.resolve(), levels, targets.offsets, runs), jobs)
     sized = []
     for name, cell in CELLS.items():
         confirmed = confirmed_worst(cell, targets, levels, corner_list, cell_results)
         sized.append(Sized(name, picks[name].sizes, picks[name].worst, confirmed, targets.limit_ohm(cell),
                            targets.load_f(cell), targets.targets[cell.target], cell.pole))
     vcm = {corner.name: vcm_in for corner, (vcm_in, _) in zip(corner_list, cell_results)}
-    return sized, vcm
+    return sized, vcm, sampling(targets, levels, corner_list, cell_results)
 
 
 # records
@@ -281,7 +306,7 @@ def size_text(sizes):
     return ", ".join(f"{kind} {size['fingers']} x {size['finger_um']:g} um" for kind, size in sizes.items())
 
 
-def write_sizes(sized, vcm, path, source):
+def write_sizes(sized, vcm, path, source, series=None):
     lines = [f"# written by humsig switches from {source}; rerun it rather than editing", ""]
     for entry in sized:
         cell = CELLS[entry.cell]
@@ -295,6 +320,8 @@ def write_sizes(sized, vcm, path, source):
         else:
             lines.append(f"target_{cell.target} = {_value(entry.target)}")
         lines += [f"margin_pct = {_value(round(entry.margin_pct, 2))}", ""]
+    if series is not None:
+        lines += ["[sampling]", f"rc_ns = {_value(series[0])}", f"corner = {_value(series[1])}", ""]
     lines.append("[vcm_in]")
     lines += [f"{name} = {_value(round(level, 4))}" for name, level in vcm.items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
