@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -99,7 +99,7 @@ Findings
      - In fs the pfet is fast and the nfet slow, so vcm_in reaches 1.06 V at 125 C and 1.95 V (0.28 V at sf, -40 C, 1.6 V). A 1/0.15 NMOS passing it has 26.6 kohm there and, as the p2 switch, puts a pole at 6.4 MHz beside the 6 MHz crossover. No corner or crossing held fs at 125 C.
      - medium
      - The switches are sized over 0.28 V to 1.06 V, the p2 switch for a pole above 30 MHz there, and fs at 125 C at 1.6 V and 1.95 V joins the crossings.
-     - vcm_in reaches 1.08 V at fs, 125 C and 1.95 V and 0.309 V at sf, -40 C and 1.6 V in the sizing's prediction (``doc/studies/ota_prediction.rst``). Not built yet: the switch bench over the vcm_in range.
+     - vcm_in reaches 1.08 V at fs, 125 C and 1.95 V and 0.309 V at sf, -40 C and 1.6 V in the sizing's prediction (``doc/studies/ota_prediction.rst``). The switch bench measures every summing-node switch up to the corner's summing-node level (finding W1), and the row p2_pole holds the p2 switch's pole at 30 MHz or more: 33.0 MHz at fs, 125 C and 1.95 V (``doc/switches.rst``).
    * - B1
      - Found while building int1_caps. The planned 5.82 um pitch holds only the KLayout deck's 1.2 um between bottom plates. Magic's rules ask 1.34 um from capm to unrelated met3, and a summing-node bus on met4 between rows needs its own room beside the pads of the other side.
      - medium
@@ -213,6 +213,59 @@ Behavioural loop
      - low
      - None yet.
      - The step bench reads 5.1 mV at most on the nominal part at the CI corners. Mismatch is not simulated by any project bench yet (``integrator1:spec:mc_yield``).
+
+Switches
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The first sizing passed each vcm_in switch only up to the corner's vcm_in from the architecture's replica. The summing node sits up to 50 mV higher by the reference-to-input common-mode difference, and the OTA's own replica gives 1.08 V at fs, 125 C and 1.95 V against 1.06 V. At 1.11 V the 2.8 um p2 switch reads 10.5 kohm, a pole of 16.3 MHz against 30 MHz, and the 1.5 um chopper 60 MHz against 100 MHz. Above 1.06 V the resistance doubles about every 50 mV.
+     - high
+     - The sizing and the switch bench pass the top-plate and reset switches up to the replica's vcm_in plus 25 mV and the p2 switch and chopper up to vcm_in plus 75 mV at every corner (``replica_margin_v`` and ``summing_offset_v`` in the design file). The p2 switch grows to 2 x 4 um and the chopper to 2.8 um.
+     - ``humsig switches`` (``doc/studies/switch_sizes.rst``): p2 pole 33.0 MHz and chopper 102 MHz at fs, 125 C and 1.95 V, 1.137 V. Rows p2_pole and the switch bench in ``signoff run``.
+   * - W2
+     - The top-plate switch had a target of its own (4.5 ns with Cin), which made it 4 um wide and let it leak 79 nA at ff, 125 C with a terminal 0.2 V below its gate, while the input gate in series with it is slowest at the cold corners, where the top-plate switch is fastest.
+     - medium
+     - The input gate and the top-plate switch are held in series at each corner within 45 ns (``sampling_rc_ns``), and the top-plate switch alone within 20 ns. It shrinks to 1.8 um.
+     - ``humsig switches`` fails when the sum passes 45 ns; it reads 40.51 ns at ss_cold, which settles Cin to 2e-5 in 438 ns of the 480 ns of p1. ``tests/test_switches.py`` holds a case just past the limit.
+   * - W3
+     - A white-noise source sized from 4kT Ron at one input level gives the wrong kT/C at every other level, because the input gate's resistance moves 7.9 times over the input range at tt and 289 times at ss_cold. At tt a source sized at 0.8 V gives 4.1 kT/C at 0.3 V.
+     - medium
+     - The source beside each sampling switch draws once a clock with an rms of sqrt(kT/C), held for the clock, which puts kT/C on the capacitor at any resistance.
+     - Row ktc_transient (``python3 -m humsig.benches.ktc`` on the extracted input gate), ``doc/switches.rst``.
+   * - W4
+     - .noise of the extracted input gate integrates to 0.78 to 0.83 of kT/Cin at tt and ss_hot, at 0.3 V, 0.8 V and 1.3 V. A resting RC holds kT/C at any resistance, so the shortfall is the kit's channel noise at zero drain voltage (0.71 to 0.89 of 4kT/Ron).
+     - note
+     - The transient sources are sized from kT/C, not from the model's density. The .noise check within 10 % stays in as a listed miss.
+     - ``tests/test_ktc.py::test_gate_noise_within_tolerance`` (listed miss); ``release:ktc_noise`` keeps the figures.
+   * - W5
+     - The CMFB gates grew from 1 / 2 um to 6 x 0.7 um NMOS and 9 x 0.7 um PMOS. With vcmfb floating the output common mode moves 16.5 mV at ff_cold (8.1 mV at the swing edge) and 7.9 mV at tt, against 4.3 mV and 1.5 mV with the small gates.
+     - low
+     - None yet. The gain bench runs on the OTA with the new gates in every ``signoff run``.
+     - ota_gain in ``signoff run``. The step and stability benches of ``doc/ota.rst`` were not rerun with the new gates.
+   * - W6
+     - At ff, 125 C and 1.6 V the dipping summing node stays at about +0.19 V on a -3 dBFS input, where the off switches, at their sizes before W1 and W2, leak 0.15 nA in all (3 ppm of the 1.1 pC packet a clock). A full-scale step with the 50 mV common-mode difference brings it to about +0.05 V (8 ppm); at 0 V it would be 21 ppm, at -0.1 V 205 ppm. The dip depth is from the architecture's formula, not a simulation.
+     - low
+     - None in the switches, which are at their least width for the targets.
+     - Not built yet: the charge check at ff, 125 C and 1.6 V with full-scale steps and the 50 mV difference (``integrator1:spec:loop_states``).
+   * - W7
+     - The 45 ns row of the input gate settles 2e-5 in 487 ns, longer than p1, and the lead of p1e over p1 is specified nowhere.
+     - low
+     - The series check of W2 holds 45 ns for the sum; the clock generator must leave p1 at least 11 time constants after p1e.
+     - ``humsig switches``; the clock generator is a later phase (``release:modulator_tile``).
+   * - W8
+     - At fs, 125 C and 1.95 V the rising summing node reaches about 1.6 V, where the chopper is off and the p2 switch carries 58 uA down to 0.3 uA. The chopper's resistance adds 19 nV/rtHz to 24 nV/rtHz at each input there.
+     - note
+     - None yet.
+     - Not built yet: the settling bench at that crossing (``integrator1:spec:settling``) and the OTA noise budget.
 
 Checked and found to close
 --------------------------

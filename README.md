@@ -2,22 +2,23 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables and exists as a schematic, on which `signoff run` holds the gain and current rows (`doc/ota.rst`); it has no layout yet. integrator1 is not signed off, because the OTA's layout, the switches and the assembled integrator are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables and exists as a schematic, on which `signoff run` holds the gain and current rows (`doc/ota.rst`); it has no layout yet. integrator1 is not signed off, because the OTA's layout and the assembled integrator are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
 
 ## On a fresh machine
 
     make            # sizes the reference design, builds its netlists and GDS and runs its loop, into build/
     make check      # runs the tests and signs off the built cells
 
-`make` creates a Python environment in `.venv` from `requirements.txt` on its first run, and sweeps the gm/ID tables (about 280 MB under `build/gmid/`) before it sizes the OTA. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step. Tests that fail on a known weakness stay in as listed misses (pytest's xfail), and the test step prints each with its reason.
+`make` creates a Python environment in `.venv` from `requirements.txt` on its first run, sizes the switches (about 2 minutes of ngspice sweeps on two cores), and sweeps the gm/ID tables (about 280 MB under `build/gmid/`) before it sizes the OTA. `make check` builds, runs the dummy-ring check, the tests and `signoff run signoff/integrator1.toml`, and prints the wall time of each step. Tests that fail on a known weakness stay in as listed misses (pytest's xfail), and the test step prints each with its reason.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `humsig caps DESIGN` | sizes the capacitors and builds the int1_caps netlist and GDS |
+| `humsig switches DESIGN [--corners ci\|all]` | sizes the integrator1 switches at every corner and crossing by ngspice sweeps, and writes `build/switches/int1_switches.toml`, their netlists and their GDS |
 | `humsig gmid [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 into `build/gmid/`, one ngspice run a table, side by side on the machine's cores |
-| `humsig ota DESIGN [--corners ci\|all] [--half-pair]` | sizes int1_ota and its bias cell from the tables, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the predicted figures at each corner |
+| `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the predicted figures at each corner |
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
 | `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
@@ -35,7 +36,7 @@ Sign-off is the command `signoff`, which the project needs and does not ship. It
 | path | contents |
 |---|---|
 | `designs/` | design files |
-| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`), netlister, tiler, dummy-ring check, behavioural loop, spectrum and bench scripts |
+| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, switch cells), dummy-ring check, behavioural loop, spectrum and bench scripts |
 | `benches/` | ngspice testbenches of the OTA, run by signoff |
 | `signoff/` | sign-off configuration (`integrator1.toml`, and `characterise.toml` with the crossings for `signoff sim` outside CI), locked limits and the pending list |
 | `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
