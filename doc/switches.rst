@@ -163,9 +163,18 @@ kT/C noise
 
 The kT/C bench (``python3 -m humsig.benches.ktc``, run by ``signoff run`` on the extracted input gate at each CI corner) holds the gate in its p1 state with ``in`` at 0.8 V and Cin on ``bot``, and integrates the output noise of a .noise analysis from three decades below to three decades above the pole. It then clocks the gate 1000 times (6 time constants on, 1 off) with a source in series on ``in`` that draws one value a clock of rms sqrt(kT/Cin), held for the clock, and takes the variance of the held voltage with the seed of the run.
 
-KTC_TABLE
+=======  ==========  ===========  ==========  ===============  =============  ==================
+corner   Ron (ohm)   noise R/Ron  kT/C (uV)   .noise / (kT/C)  held / (kT/C)  time constant (ns)
+=======  ==========  ===========  ==========  ===============  =============  ==================
+tt       168.7       0.852        55.81       0.810            1.006          0.224
+ss_hot   534.9       0.827        64.28       0.779            1.011          0.712
+ss_cold  14527       0.729        49.19       0.692            0.980          19.3
+ff_cold  57.33       0.851        49.19       0.818            0.999          0.0763
+=======  ==========  ===========  ==========  ===============  =============  ==================
 
-The transient holds the drawn variance within the row ktc_transient (0.9 to 1.1 of kT/Cin). The .noise falls short of kT/Cin by 17 % to 31 %, because the kit's fet models (tnoimod = 1) give 0.71 to 0.89 of 4kT/Ron at zero drain voltage, while a resting switch must hold kT/C whatever its resistance. A resistor of the same value in its place reads 0.998 of kT/C, and the gate reads 0.78 to 0.85 at 0.3 V, 0.8 V and 1.3 V, and an nfet alone 0.86 to 0.89 at L = 0.15 um to 1 um, so no sizing brings the model within 10 % (finding W4). The .noise check stays in ``tests/test_ktc.py`` as a listed miss, and ``release:ktc_noise`` stays open with these figures.
+These are the figures of the bench in ``signoff run signoff/integrator1.toml`` (seed 1, 1000 samples each).
+
+The transient holds the drawn variance within the row ktc_transient (0.9 to 1.1 of kT/Cin). The .noise falls short of kT/Cin by 18 % to 31 %, because the kit's fet models (tnoimod = 1) give 0.71 to 0.89 of 4kT/Ron at zero drain voltage, while a resting switch must hold kT/C whatever its resistance. A resistor of the same value in its place reads 0.998 of kT/C, and the gate reads 0.78 to 0.85 at 0.3 V, 0.8 V and 1.3 V, and an nfet alone 0.86 to 0.89 at L = 0.15 um to 1 um, so no sizing brings the model within 10 % (finding W4). The .noise check stays in ``tests/test_ktc.py`` as a listed miss, and ``release:ktc_noise`` stays open with these figures.
 
 The source is sized from kT/C and drawn once a clock, rather than as white noise of the switch's resistance, because the input gate's resistance moves by two decades over its input range and a white source sized at one level gives the wrong kT/C at every other (finding W3). trnoise cannot be seeded in this ngspice, so the source is trrandom, which repeats for a seed (``humsig.noise.sampled_source``). kT/C at 300 K and 1330.6 fF is 55.8 uV rms, which ``tests/test_ktc.py`` holds against the bench's own figure.
 
