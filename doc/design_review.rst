@@ -262,7 +262,7 @@ Switches
      - The series check of W2 holds 45 ns for the sum; the clock generator must leave p1 at least 11 time constants after p1e.
      - ``humsig switches``; the clock generator is a later phase (``release:modulator_tile``).
    * - W8
-     - At fs, 125 C and 1.95 V the rising summing node reaches about 1.6 V, where the chopper is off and the p2 switch carries 58 uA down to 0.3 uA. The chopper's resistance adds 19 nV/rtHz to 24 nV/rtHz at each input there.
+     - At fs, 125 C and 1.95 V the rising summing node reaches about 1.6 V, where the chopper is off and the p2 switch carries 58 uA down to 0.3 uA. The chopper's resistance adds 19 nV/rtHz to 24 nV/rtHz at each input there. These figures are at the sizes before W1.
      - note
      - None yet.
      - Not built yet: the settling bench at that crossing (``integrator1:spec:settling``) and the OTA noise budget.
