@@ -250,7 +250,7 @@ Switches
      - The CMFB gates grew from 1 / 2 um to 6 x 0.7 um NMOS and 9 x 0.7 um PMOS. With vcmfb floating the output common mode moves 16.5 mV at ff_cold (8.1 mV at the swing edge) and 7.9 mV at tt, against 4.3 mV and 1.5 mV with the small gates.
      - low
      - None yet. The gain bench runs on the OTA with the new gates in every ``signoff run``.
-     - ota_gain in ``signoff run``. The step and stability benches of ``doc/ota.rst`` were not rerun with the new gates.
+     - ota_gain in ``signoff run`` (102.06 dB at least, at ss_hot). The step and stability benches were rerun with the new gates at ss_hot only (``signoff sim signoff/characterise.toml ota_step --schematic --corner ss_hot``, and ``ota_stability``): settling 289.7 ns at most (289.9 ns before), phase margin 86.7 degrees, summing-node common-mode error 2.9 mV at most (1.5 mV before). The other corners of ``doc/ota.rst`` were not rerun.
    * - W6
      - At ff, 125 C and 1.6 V the dipping summing node stays at about +0.19 V on a -3 dBFS input, where the off switches, at their sizes before W1 and W2, leak 0.15 nA in all (3 ppm of the 1.1 pC packet a clock). A full-scale step with the 50 mV common-mode difference brings it to about +0.05 V (8 ppm); at 0 V it would be 21 ppm, at -0.1 V 205 ppm. The dip depth is from the architecture's formula, not a simulation.
      - low

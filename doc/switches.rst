@@ -181,4 +181,4 @@ The source is sized from kT/C and drawn once a clock, rather than as white noise
 Not run
 -------
 
-The benches run on the cells alone, not in the assembled integrator, so the dip depth, the charge lost to leakage and the charge injected at the summing nodes are not measured yet (``integrator1:spec:settling``, ``integrator1:spec:loop_states``). The OTA's step and stability benches (``doc/ota.rst``) were not rerun with the chopper and CMFB gates at these sizes. Mismatch is not simulated.
+The benches run on the cells alone, not in the assembled integrator, so the dip depth, the charge lost to leakage and the charge injected at the summing nodes are not measured yet (``integrator1:spec:settling``, ``integrator1:spec:loop_states``). The OTA's step and stability benches were rerun with the chopper and CMFB gates at these sizes at ss_hot only (finding W5), not at the other corners of ``doc/ota.rst``. Mismatch is not simulated.
