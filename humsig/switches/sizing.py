@@ -215,19 +215,17 @@ class Sized:
         return (self.limit_ohm / self.confirmed.ohm - 1) * 100
 
 
+def corner_entries(cell, targets, levels, corner, vcm_in, by_cell):
+    """(ohm, corner, level) of a cell's drawn netlist over its paths and levels at one corner."""
+    chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
+    return [(resistance.at(row, index), corner.name, level)
+            for row in by_cell[cell.name].values() for level, index in chosen]
+
+
 def confirmed_worst(cell, targets, levels, corner_list, results):
     """Worst on-resistance of a cell's drawn netlist over its paths, levels and corners."""
-    entries = []
-    for corner, (vcm_in, by_cell) in zip(corner_list, results):
-        chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
-        for row in by_cell[cell.name].values():
-            entries += [(resistance.at(row, index), corner.name, level) for level, index in chosen]
-    return worst(entries)
-
-
-def corner_worst(cell, targets, levels, corner, vcm_in, by_cell):
-    chosen = resistance.cell_levels(cell, targets.passed(cell), levels, vcm_in, targets.offsets)
-    return max(resistance.at(row, index) for row in by_cell[cell.name].values() for _, index in chosen)
+    return worst(entry for corner, (vcm_in, by_cell) in zip(corner_list, results)
+                 for entry in corner_entries(cell, targets, levels, corner, vcm_in, by_cell))
 
 
 def series_worst(per_corner):
@@ -241,8 +239,11 @@ def sampling(targets, levels, corner_list, results):
     Their worst corners lie apart (the gate at the cold ones, the switch where vcm_in is highest),
     so each is sized alone and the sum is held here.
     """
-    per_corner = [(corner.name, corner_worst(CELLS["int1_sw_in"], targets, levels, corner, vcm_in, by_cell),
-                   corner_worst(CELLS["int1_sw_top"], targets, levels, corner, vcm_in, by_cell))
+    def corner_worst(name, corner, vcm_in, by_cell):
+        return worst(corner_entries(CELLS[name], targets, levels, corner, vcm_in, by_cell)).ohm
+
+    per_corner = [(corner.name, corner_worst("int1_sw_in", corner, vcm_in, by_cell),
+                   corner_worst("int1_sw_top", corner, vcm_in, by_cell))
                   for corner, (vcm_in, by_cell) in zip(corner_list, results)]
     found = series_worst(per_corner)
     rc_ns = found.ohm * targets.cin_f * 1e9
