@@ -43,7 +43,8 @@ son outn vcm_out rst 0 reset
 .model reset sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * the input moves by microvolts a step, so the tolerances are far below the defaults
-* reltol 1e-4 misreads the gain by more than 1 dB, while 1e-5 agrees with 5e-6 within 0.01 dB
+* reltol 1e-4 misreads the gain by more than 1 dB; these settings stay within 0.1 dB of reltol 1e-6,
+* vntol 1e-10 and a 1 ns step, which tests/test_gain_convergence.py holds at tt
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
 
 .control

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import numpy as np
 
 from . import spectrum
@@ -27,3 +30,82 @@ def psd(path, traces, fs_hz, osr, title):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def gain_curves(path, curves, title):
+    """Step gain against the step's mid output, one trace a (label, steps) from humsig.benches.ota_gain."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(8, 4.5), dpi=120)
+    for label, steps in curves:
+        inverting = [step for step in steps if step.inverting]
+        axes.plot([step.midpoint_v for step in inverting], [step.gain_db for step in inverting], marker=".",
+                  linewidth=0.8, label=label)
+    for edge in (-0.71, 0.71):
+        axes.axvline(edge, color="gray", linestyle=":", linewidth=0.8)
+    axes.axhline(60, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("differential output at the step's middle (V)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def layout_picture(gds, cell, path, width=1600, height=1000):
+    """A PNG of one cell with every layer shown, drawn by KLayout without a window."""
+    from klayout import lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    colours = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech", "klayout",
+                   "tech", "sky130A.lyp")
+    if colours.is_file():
+        view.load_layer_props(str(colours))
+    view.max_hier()
+    view.select_cell(view.active_cellview().layout().cell(cell).cell_index(), 0)
+    view.zoom_fit()
+    view.save_image(str(path), width, height)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from .benches import BenchError, ota_gain
+    from .benches.wrdata import read_columns
+
+    parser = argparse.ArgumentParser(prog="python -m humsig.plot")
+    commands = parser.add_subparsers(dest="command", required=True)
+    gain = commands.add_parser("gain", help="gain against output from ota_gain runs, one curve a run folder")
+    gain.add_argument("folders", nargs="+", help="run folders that hold ota_gain.txt, labelled by their names")
+    gain.add_argument("--title", default="int1_ota, quasi-static staircase at 1.6 V")
+    gain.add_argument("--out", required=True)
+    picture = commands.add_parser("layout", help="picture of a cell")
+    picture.add_argument("gds")
+    picture.add_argument("cell")
+    picture.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    if args.command == "layout":
+        layout_picture(args.gds, args.cell, args.out)
+        return 0
+    curves = []
+    try:
+        for folder in map(Path, args.folders):
+            columns = read_columns(folder / ota_gain.DATA, ("level", "vout", "vin"))
+            curves.append((folder.name, ota_gain.step_gains(columns["level"], columns["vout"], columns["vin"])))
+    except BenchError as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+    gain_curves(args.out, curves, args.title)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
