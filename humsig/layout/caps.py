@@ -28,6 +28,37 @@ LEFT_NETS = ["vss", "outp", "drvp"]
 RIGHT_NETS = ["outn", "drvn"]
 
 
+def cut_array(box, layer, x1, y1, x2, y2):
+    """Square cuts centred in a window, returning the extent of the array."""
+    pitch = CUT + CUT_SPACE
+    count_x = int((x2 - x1 - CUT) / pitch + 1e-9) + 1
+    count_y = int((y2 - y1 - CUT) / pitch + 1e-9) + 1
+    start_x = (x1 + x2) / 2 - (count_x - 1) * pitch / 2
+    start_y = (y1 + y2) / 2 - (count_y - 1) * pitch / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            cx, cy = start_x + i * pitch, start_y + j * pitch
+            box(layer, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+    return (count_x - 1) * pitch + CUT, (count_y - 1) * pitch + CUT
+
+
+def mim(box, x, y, side):
+    """One cap_mim_m3_1 square with its capm corner at (x, y), drawn through box(layer, x1, y1, x2, y2) in um.
+
+    Returns the bottom plate (met3) and the top pad (met4) as (x1, y1, x2, y2).
+    """
+    box("capm", x, y, x + side, y + side)
+    plate = (x - PLATE_ENCLOSURE, y - PLATE_ENCLOSURE, x + side + PLATE_ENCLOSURE, y + side + PLATE_ENCLOSURE)
+    box("met3", *plate)
+    margin = PLATE_ENCLOSURE + 0.01
+    extent_x, extent_y = cut_array(box, "via3", x + margin, y + margin, x + side - margin, y + side - margin)
+    inset_x = (side - extent_x) / 2 - PAD_MARGIN
+    inset_y = (side - extent_y) / 2 - PAD_MARGIN
+    pad = (x + inset_x, y + inset_y, x + side - inset_x, y + side - inset_y)
+    box("met4", *pad)
+    return plate, pad
+
+
 class Geometry:
     def __init__(self, plan):
         self.side = plan.side_um
@@ -73,17 +104,6 @@ class Tiler:
     def cut(self, layer, x, y):
         self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
-    def cut_array(self, layer, x1, y1, x2, y2):
-        pitch = CUT + CUT_SPACE
-        count_x = int((x2 - x1 - CUT) / pitch + 1e-9) + 1
-        count_y = int((y2 - y1 - CUT) / pitch + 1e-9) + 1
-        start_x = (x1 + x2) / 2 - (count_x - 1) * pitch / 2
-        start_y = (y1 + y2) / 2 - (count_y - 1) * pitch / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                self.cut(layer, start_x + i * pitch, start_y + j * pitch)
-        return (count_x - 1) * pitch + CUT, (count_y - 1) * pitch + CUT
-
     def label(self, layer, net, x, y, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
         for purpose in (".pin", ".label"):
@@ -93,14 +113,7 @@ class Tiler:
         side = self.geometry.side
         x, y = self.geometry.origin(unit)
 
-        # plates and top-plate contacts
-        self.box("capm", x, y, x + side, y + side)
-        self.box("met3", x - PLATE_ENCLOSURE, y - PLATE_ENCLOSURE, x + side + PLATE_ENCLOSURE, y + side + PLATE_ENCLOSURE)
-        margin = PLATE_ENCLOSURE + 0.01
-        extent_x, extent_y = self.cut_array("via3", x + margin, y + margin, x + side - margin, y + side - margin)
-        inset_x = (side - extent_x) / 2 - PAD_MARGIN
-        inset_y = (side - extent_y) / 2 - PAD_MARGIN
-        self.box("met4", x + inset_x, y + inset_y, x + side - inset_x, y + side - inset_y)
+        mim(self.box, x, y, side)
 
         # bottom plate tab down to its met2 bus
         tab_x = x + side + PLATE_ENCLOSURE
