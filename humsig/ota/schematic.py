@@ -1,5 +1,8 @@
+import math
 import tomllib
 from pathlib import Path
+
+from ..layout import resistor as resistors
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -9,6 +12,8 @@ POLY = "sky130_fd_pr__res_high_po"
 FINGER_UM = 2.0
 # contacted diffusion beside each finger, as the device generator draws it
 DIFFUSION_UM = 0.29
+# the bias resistors are folded into segments of at most this length
+SEGMENT_UM = 20.0
 
 BIAS_PORTS = "ibias vcm_in vbp vbnc vbpc vref1 vbp2 vdd vss"
 CORE_PORTS = "inp inn outp outn vbn vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b rst vdd vss"
@@ -39,8 +44,12 @@ def _mim(name, top, bottom, side_um):
     return f"X{name} {top} {bottom} {MIM} w={side_um:g} l={side_um:g}"
 
 
+def resistor(length_um):
+    return resistors.Resistor(length_um, max(1, math.ceil(length_um / SEGMENT_UM - 1e-9)))
+
+
 def _poly(name, one, two, bulk, length_um):
-    return f"X{name} {one} {two} {bulk} {POLY} w=0.35 l={length_um:g}"
+    return "\n".join(resistors.netlist(name, resistor(length_um), one, two, bulk))
 
 
 def _nswitch(name, one, two, gate, size):
