@@ -1,0 +1,2 @@
+from .cell import CELL, build, read_sizes, write
+from .devices import LayoutError

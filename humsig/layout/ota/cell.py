@@ -1,0 +1,105 @@
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from ...ota import schematic
+from .. import caps, mos, resistor
+from ..layers import DBU, GRID
+from . import devices as reader
+from . import place, route, rows
+from .devices import LayoutError
+
+CELL = "int1_ota"
+PORTS = schematic.TOP_PORTS.split()
+
+BOTTOM_TAP = 0.6          # um, bottom-plate trunk inside the plate's outer edge
+TOP_TAP = 1.0             # um, top-plate trunk inside the plate's inner edge
+STRAP = 1.0               # met4 from the top pad down past the plate
+TOP_VIA_DROP = 1.6        # via3 below the plate, so its met3 keeps 1.34 um from capm
+TERMINAL_PAD = 400
+
+
+def _snap(value_um):
+    return round(value_um / DBU / GRID) * GRID
+
+
+def read_sizes(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise LayoutError(f"cannot read {path} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LayoutError(f"{path}: {error}") from None
+
+
+class Cell:
+    def __init__(self, name=CELL):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.painter = mos.Painter(self.layout, self.top)
+
+    def box_um(self, layer, x1, y1, x2, y2):
+        return self.painter.box(layer, _snap(x1), _snap(y1), _snap(x2), _snap(y2))
+
+
+def _capacitor(cell, element):
+    """A MIM in the band and the trunks that drop from its plates: (net, x, top) in database units."""
+    side = element.capacitor.side_um
+    plate_left = element.x_um
+    plate_right = plate_left + side + 2 * caps.PLATE_ENCLOSURE
+    caps.mim(cell.box_um, plate_left + caps.PLATE_ENCLOSURE, caps.PLATE_ENCLOSURE, side)
+    pad_bottom = caps.PLATE_ENCLOSURE + caps.PAD_MARGIN
+    if element.flipped:
+        bottom_x, top_x = plate_right - BOTTOM_TAP, plate_left + TOP_TAP
+    else:
+        bottom_x, top_x = plate_left + BOTTOM_TAP, plate_right - TOP_TAP
+    via = -TOP_VIA_DROP
+    cell.box_um("met4", top_x - STRAP / 2, via - 0.3, top_x + STRAP / 2, pad_bottom + 0.5)
+    cell.painter.square("via3", _snap(top_x), _snap(via), 200)
+    return [(element.capacitor.bottom, _snap(bottom_x), _snap(0.3)),
+            (element.capacitor.top, _snap(top_x), _snap(via) + 200)]
+
+
+def _resistor(cell, element):
+    resistance = element.resistance
+    drawn = resistor.draw(cell.painter, resistance.resistor, _snap(element.x_um), 0)
+    terminals = []
+    for net, terminal in ((resistance.one, drawn.one), (resistance.two, drawn.two)):
+        centre = terminal.center()
+        x, y = round(centre.x / GRID) * GRID, round(centre.y / GRID) * GRID
+        cell.painter.square("met1", x, y, TERMINAL_PAD - 80)
+        cell.painter.via1(x, y)
+        cell.painter.square("met2", x, y, TERMINAL_PAD)
+        cell.painter.via2(x, y)
+        terminals.append((net, x, y + route.TRUNK // 2))
+    return terminals
+
+
+def build(sizes, name=CELL):
+    drawn = reader.read(sizes)
+    plan = place.plan(drawn)
+    cell = Cell(name)
+
+    pins = []
+    for row in plan.rows:
+        pins += rows.draw(cell.painter, row)
+
+    terminals = []
+    for element in plan.band:
+        terminals += _capacitor(cell, element) if element.capacitor else _resistor(cell, element)
+
+    channel = [(net, plan.channel_track(net)) for net in plan.channel_nets]
+    by_net = route.tracks_of(pins, channel)
+    trunks = route.plan_trunks(by_net, terminals, place.NETS, PORTS)
+    route.draw(cell.painter, by_net, trunks, PORTS)
+    return cell, plan, trunks
+
+
+def write(sizes, folder):
+    cell, plan, trunks = build(sizes)
+    path = Path(folder) / "gds" / f"{CELL}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(path))
+    return path, cell, plan

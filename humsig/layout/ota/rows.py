@@ -1,0 +1,246 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import klayout.db as db
+
+from .. import mos
+from .devices import Finger, LayoutError
+
+# one diffusion island a finger, in database units
+END = 290                 # contacted diffusion beyond the gate
+ISLAND_GAP = 300          # diffusion to diffusion between fingers
+COLUMN_OFFSET = 140       # gate edge to the centre of its contact column
+STUB = 270                # met1 stubs down to the source and drain tracks, up to the gate tracks
+STUB_END = 160            # stub beyond its via1
+HEAD = 165                # half width of the poly head
+HEAD_BOTTOM = 130
+HEAD_TOP = 490
+GATE_CONTACT = 325        # gate licon centre above the finger's top edge
+NPC_HALF = 185
+LI_PAD_HALF = 200
+GATE_STUB_FOOT = 185      # below the gate licon centre, 0.14 clear of the column stripes
+
+TRACK_PITCH = 500
+TRACK_WIDTH = 300
+TRACK_END = 200
+SD_TRACK_FIRST = 600      # first source or drain track below the diffusion
+GATE_TRACK_FIRST = 800    # first gate track above the widest finger
+RING_TRACK_GAP = 700      # outer track centre to the inner edge of the ring
+RING_SIDE_GAP = 1000      # end finger cell to the inner edge of the ring
+BULK_STUB_OFFSET = 400    # bulk stubs outside the end finger cells
+WELL_ENCLOSURE = 180
+
+
+def pitch(finger):
+    return int(math.ceil((2 * END + finger.length + ISLAND_GAP) / 10) * 10)
+
+
+# patterns of base names, mirrored about the row's centre where the two sides meet
+
+def swap(sequence, sides):
+    return [sides.get(name, name) for name in reversed(sequence)]
+
+
+def interleave(counts):
+    """Names spread evenly, each in proportion to its count."""
+    places = []
+    for order, (name, count) in enumerate(counts):
+        places += [((index + 0.5) / count, order, name) for index in range(count)]
+    return [name for _, _, name in sorted(places)]
+
+
+def chunks(sequence, parts):
+    size, extra = divmod(len(sequence), parts)
+    out, start = [], 0
+    for index in range(parts):
+        end = start + size + (1 if index < extra else 0)
+        out.append(sequence[start:end])
+        start = end
+    return out
+
+
+def symmetric_half(pairs, counts, blocks):
+    """The left half of a mirrored group: pairs are (p side, n side) base names."""
+    if blocks:
+        return [a for a, _ in pairs for _ in range(counts[a])]
+    slots = interleave([(index, counts[a]) for index, (a, _) in enumerate(pairs)])
+    half, seen = [], {}
+    for index in slots:
+        a, b = pairs[index]
+        turn = seen.get(index, 0)
+        half.append(a if turn % 2 == 0 else b)
+        seen[index] = turn + 1
+    return half
+
+
+def centroid(a, b, count):
+    sequence = []
+    for index in range(count):
+        sequence += [a, b] if index % 2 == 0 else [b, a]
+    return sequence
+
+
+@dataclass
+class Row:
+    name: str
+    fingers: list
+    bulk: str
+    kind: str
+    y: int = 0            # bottom edge of the diffusion
+    sd_nets: list = field(default_factory=list)
+    gate_nets: list = field(default_factory=list)
+
+    def __post_init__(self):
+        for finger in self.fingers:
+            for net in (finger.source, finger.drain):
+                if net not in self.sd_nets:
+                    self.sd_nets.append(net)
+            if finger.gate not in self.gate_nets:
+                self.gate_nets.append(finger.gate)
+        if self.bulk not in self.sd_nets:
+            self.sd_nets.append(self.bulk)
+
+    @property
+    def width(self):
+        return sum(pitch(finger) for finger in self.fingers)
+
+    @property
+    def top_width(self):
+        return max(finger.width for finger in self.fingers)
+
+    def cells(self):
+        x = -self.width // 2
+        for finger in self.fingers:
+            yield x, finger
+            x += pitch(finger)
+
+    def sd_track(self, net):
+        return self.y - SD_TRACK_FIRST - self.sd_nets.index(net) * TRACK_PITCH
+
+    def gate_track(self, net):
+        return self.y + self.top_width + GATE_TRACK_FIRST + self.gate_nets.index(net) * TRACK_PITCH
+
+    def ring(self):
+        left = -self.width // 2 - RING_SIDE_GAP - mos.RING_WIDTH
+        bottom = self.sd_track(self.sd_nets[-1]) - RING_TRACK_GAP - mos.RING_WIDTH
+        top = self.gate_track(self.gate_nets[-1]) + RING_TRACK_GAP + mos.RING_WIDTH
+        return db.Box(left, bottom, -left, top)
+
+    def outline(self):
+        ring = self.ring()
+        return ring.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE) if self.kind == "p" else ring
+
+    def below(self):
+        """Distance from the diffusion's bottom edge down to the outline."""
+        return self.y - self.outline().bottom
+
+    def above(self):
+        return self.outline().top - self.y
+
+
+def build(name, slots, devices, sides=None):
+    """A row from a list of base names, 'dummy' taking the size of its nearest device."""
+    groups = devices
+    real = [slot for slot in slots if slot != "dummy"]
+    if not real:
+        raise LayoutError(f"row {name} holds no device")
+    fingers = []
+    for index, slot in enumerate(slots):
+        if slot == "dummy":
+            fingers.append(None)
+            continue
+        if not groups.get(slot):
+            raise LayoutError(f"row {name} wants more fingers of {slot} than the schematic has")
+        fingers.append(groups[slot].pop(0))
+    kinds = {finger.kind for finger in fingers if finger}
+    bulks = {finger.bulk for finger in fingers if finger}
+    if len(kinds) != 1 or len(bulks) != 1:
+        raise LayoutError(f"row {name} mixes device kinds or bulks: {sorted(kinds)} {sorted(bulks)}")
+    bulk = bulks.pop()
+    for index, finger in enumerate(fingers):
+        if finger is None:
+            near = min((abs(other - index), other) for other, item in enumerate(fingers) if item and not item.dummy)[1]
+            model = fingers[near]
+            fingers[index] = replace(model, name=f"{name}_dummy{index}", base="dummy",
+                                     drain=bulk, gate=bulk, source=bulk)
+    return Row(name, fingers, bulk, kinds.pop())
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+
+
+def draw(painter, row):
+    """Fingers, their stubs and the tap ring of a placed row; returns the pins on each track."""
+    box = painter.box
+    pins = []
+    implant, ring_implant = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+    y0 = row.y
+    for x, finger in row.cells():
+        step = pitch(finger)
+        centre = x + step // 2
+        left = centre - finger.length // 2
+        right = left + finger.length
+        width = finger.width
+
+        box("diff", left - END, y0, right + END, y0 + width)
+        box(implant, x, y0 - mos.IMPLANT, x + step, y0 + width + mos.IMPLANT)
+
+        # source column on the left, drain on the right, each down to its own track
+        rows = mos.contact_rows(width)
+        li_top = rows[-1] + mos.CONTACT // 2 + mos.LI_END
+        li_bottom = min(rows[0] - mos.CONTACT // 2 - mos.LI_END, li_top - mos.LI_STRIPE_MIN)
+        stripe_top = max(rows[-1] + mos.CONTACT // 2 + mos.M1_END,
+                         rows[0] - mos.CONTACT // 2 - mos.M1_END + mos.M1_STRIPE_MIN)
+        for column, net in ((left - COLUMN_OFFSET, finger.source), (right + COLUMN_OFFSET, finger.drain)):
+            for contact in rows:
+                painter.square("licon", column, y0 + contact, mos.CONTACT)
+                painter.square("mcon", column, y0 + contact, mos.CONTACT)
+            box("li", column - mos.CONTACT // 2, y0 + li_bottom, column + mos.CONTACT // 2, y0 + li_top)
+            track = row.sd_track(net)
+            box("met1", column - STUB // 2, track - STUB_END, column + STUB // 2, y0 + stripe_top)
+            painter.via1(column, track)
+            pins.append(Pin(net, column, track))
+
+        # gate with its head, contact and stub up to the gate track
+        head = y0 + width + HEAD_BOTTOM
+        contact = y0 + width + GATE_CONTACT
+        box("poly", left, y0 - mos.ENDCAP, right, y0 + width + HEAD_TOP)
+        box("poly", min(left, centre - HEAD), head, max(right, centre + HEAD), y0 + width + HEAD_TOP)
+        painter.square("licon", centre, contact, mos.CONTACT)
+        painter.square("mcon", centre, contact, mos.CONTACT)
+        box("npc", centre - NPC_HALF, contact - NPC_HALF, centre + NPC_HALF, contact + NPC_HALF)
+        box("li", centre - LI_PAD_HALF, contact - mos.CONTACT // 2, centre + LI_PAD_HALF, contact + mos.CONTACT // 2)
+        track = row.gate_track(finger.gate)
+        box("met1", centre - STUB // 2, contact - GATE_STUB_FOOT, centre + STUB // 2, track + STUB_END)
+        painter.via1(centre, track)
+        pins.append(Pin(finger.gate, centre, track))
+
+    # tap ring, its met1 along the bottom side and a stub up to the bulk track at each end
+    ring = row.ring()
+    inner = ring.enlarged(-mos.RING_WIDTH, -mos.RING_WIDTH)
+    for side in mos._ring_sides(ring, inner):
+        box("tap", side.left, side.bottom, side.right, side.top)
+        box(ring_implant, side.left - mos.IMPLANT, side.bottom - mos.IMPLANT,
+            side.right + mos.IMPLANT, side.top + mos.IMPLANT)
+    mos._ring_contacts(painter, ring, inner)
+    half = mos.RING_WIDTH // 2
+    rail_y = ring.bottom + half
+    box("met1", ring.left, rail_y - mos.CONTACT // 2 - mos.M1_END, ring.right, rail_y + mos.CONTACT // 2 + mos.M1_END)
+    x = ring.left + mos.RING_LICON_INSET
+    while x <= ring.right - mos.RING_LICON_INSET:
+        painter.square("mcon", x, rail_y, mos.CONTACT)
+        x += mos.CONTACT_PITCH * 2
+    track = row.sd_track(row.bulk)
+    for x in (-row.width // 2 - BULK_STUB_OFFSET, row.width // 2 + BULK_STUB_OFFSET):
+        box("met1", x - STUB // 2, rail_y, x + STUB // 2, track + STUB_END)
+        painter.via1(x, track)
+        pins.append(Pin(row.bulk, x, track))
+
+    if row.kind == "p":
+        well = row.outline()
+        box("nwell", well.left, well.bottom, well.right, well.top)
+    return pins
