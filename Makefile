@@ -54,10 +54,15 @@ $(SWITCHES): $(wildcard humsig/switches/*.py humsig/layout/*.py) humsig/netlist.
 # the OTA draws the input chopper and the CMFB gates at the switch cells' sizes
 OTA := $(BUILD)/ota/int1_ota.toml $(BUILD)/spice/int1_ota.spice
 
-ota: $(OTA)
+OTA_GDS := $(BUILD)/gds/int1_ota.gds
 
-$(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py $(DESIGN) $(SWITCHES) | tables
+ota: $(OTA) $(OTA_GDS)
+
+$(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py humsig/layout/resistor.py $(DESIGN) $(SWITCHES) | tables
 	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES)
+
+$(OTA_GDS): $(wildcard humsig/layout/ota/*.py humsig/layout/*.py) $(BUILD)/ota/int1_ota.toml | $(PYTHON)
+	$(PYTHON) -m humsig ota-layout $(BUILD)/ota/int1_ota.toml --out $(BUILD)
 
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)

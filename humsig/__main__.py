@@ -10,6 +10,7 @@ from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, ki
                plot, spectrum, studies, switches)
 from .switches import sizing as switch_sizing
 from .layout import caps as caps_layout
+from .layout import ota as ota_layout
 from .layout import switches as switch_layout
 
 
@@ -163,6 +164,15 @@ def ota_run(args):
                                      f"rerun it rather than editing\n\n" + text)
 
 
+def ota_layout_run(args):
+    path, cell, plan = ota_layout.write(ota_layout.read_sizes(args.sizes), args.out)
+    box = cell.top.dbbox()
+    fingers = sum(len(row.fingers) for row in plan.rows)
+    dummies = sum(1 for row in plan.rows for finger in row.fingers if finger.dummy)
+    print(f"{ota_layout.CELL} from {args.sizes}: {path}, {box.width():.2f} um x {box.height():.2f} um, "
+          f"{len(plan.rows)} rows, {fingers} fingers of which {dummies} are shorted dummies")
+
+
 def switches_run(args):
     targets = switches.load(args.design)
     chosen = corners.ci() if args.corners == "ci" else corners.every()
@@ -232,6 +242,10 @@ def main(argv=None):
     ota_command.add_argument("--sizes-table", help="write the drawn sizes as an RST table to this file")
     ota_command.add_argument("--switches", help="take the input chopper and CMFB gates from these switch sizes")
     ota_command.set_defaults(run=ota_run)
+    ota_layout_command = commands.add_parser("ota-layout", help="draw int1_ota and its bias cell from the OTA sizes")
+    ota_layout_command.add_argument("sizes")
+    ota_layout_command.add_argument("--out", default="build")
+    ota_layout_command.set_defaults(run=ota_layout_run)
     switches_command = commands.add_parser("switches", help="size the integrator1 switches and write their netlists and layouts")
     switches_command.add_argument("design")
     switches_command.add_argument("--out", default="build")
@@ -246,7 +260,7 @@ def main(argv=None):
             model.ModelError, conditions.ConditionsError, spectrum.SpectrumError, corners.CornerError,
             gmid.GmidError, ota.config.ConfigError, ota.sizing.SizingError,
             ota.schematic.SchematicError, switches.SwitchError,
-            switch_layout.LayoutError, switch_layout.mos.DeviceError) as error:
+            switch_layout.LayoutError, switch_layout.mos.DeviceError, ota_layout.LayoutError) as error:
         print(f"humsig: {error}", file=sys.stderr)
         return 1
     return 0
