@@ -77,11 +77,8 @@ def _resistor(cell, element):
     return terminals
 
 
-def build(sizes, name=CELL):
-    drawn = reader.read(sizes)
-    plan = place.plan(drawn)
+def assemble(name, plan, ports):
     cell = Cell(name)
-
     pins = []
     for row in plan.rows:
         pins += rows.draw(cell.painter, row)
@@ -92,8 +89,14 @@ def build(sizes, name=CELL):
 
     channel = [(net, plan.channel_track(net)) for net in plan.channel_nets]
     by_net = route.tracks_of(pins, channel)
-    trunks = route.plan_trunks(by_net, terminals, place.NETS, PORTS)
-    route.draw(cell.painter, by_net, trunks, PORTS)
+    trunks = route.plan_trunks(by_net, terminals, place.NETS)
+    route.draw(cell.painter, by_net, trunks, ports)
+    return cell, trunks
+
+
+def build(sizes, name=CELL):
+    plan = place.plan(reader.read(sizes))
+    cell, trunks = assemble(name, plan, PORTS)
     return cell, plan, trunks
 
 

@@ -65,20 +65,20 @@ class Groups:
         for index, part in enumerate(rows.chunks(half, parts)):
             middle = list(centre) if index == 0 else []
             row = part + middle + rows.swap(part, SIDES)
-            out.append(["dummy"] + row + ["dummy"] if dummies else row)
+            out.append(rows.ends(row) if dummies else row)
         return out
 
     def plain(self, bases, dummies=True):
         sequence = rows.interleave([(base, self.count(base)) for base in bases])
         out = []
         for part in rows.chunks(sequence, self.folds(bases, len(sequence))):
-            out.append(["dummy"] + part + ["dummy"] if dummies else part)
+            out.append(rows.ends(part) if dummies else part)
         return out
 
     def centroid(self, a, b):
         if self.count(a) != self.count(b):
             raise LayoutError(f"{a} and {b} differ in finger count")
-        return [["dummy"] + rows.centroid(a, b, self.count(a)) + ["dummy"]]
+        return [rows.ends(rows.centroid(a, b, self.count(a)))]
 
 
 def _cmfb(kind):
@@ -193,8 +193,13 @@ def plan(devices):
             terminals[net] = terminals.get(net, 0) + 1
     channel = sorted(net for net, count in terminals.items() if count > 1)
 
-    top = round((CHANNEL_TOP - 0.5 * len(channel)) * 1000) - CHANNEL_GAP
+    stack(placed, round((CHANNEL_TOP - 0.5 * len(channel)) * 1000) - CHANNEL_GAP)
+    return Plan(placed, elements, channel)
+
+
+def stack(placed, top):
+    """Rows one under the other from the given top edge down."""
     for row in placed:
         row.y = top - row.above()
         top = row.y - row.below() - ROW_GAP
-    return Plan(placed, elements, channel)
+    return placed

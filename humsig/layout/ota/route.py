@@ -72,7 +72,7 @@ def _mean_x(tracks):
     return sum(xs) / len(xs) if xs else 0.0
 
 
-def plan_trunks(by_net, terminals, sides, ports):
+def plan_trunks(by_net, terminals, sides):
     """Fixed trunks drop from the band's terminals; every other net on two or more tracks gets one free trunk."""
     trunks = []
     for net, x, top in terminals:

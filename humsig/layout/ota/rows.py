@@ -138,30 +138,33 @@ class Row:
         return self.outline().top - self.y
 
 
-def build(name, slots, devices, sides=None):
-    """A row from a list of base names, 'dummy' taking the size of its nearest device."""
-    groups = devices
-    real = [slot for slot in slots if slot != "dummy"]
-    if not real:
-        raise LayoutError(f"row {name} holds no device")
+def ends(sequence):
+    """A dummy at each end, each the size of the finger beside it."""
+    return [f"dummy:{sequence[0]}"] + list(sequence) + [f"dummy:{sequence[-1]}"]
+
+
+def build(name, slots, devices):
+    """A row from a list of base names; 'dummy:BASE' is a shorted finger of BASE's size."""
+    models = {base: items[0] for base, items in devices.items() if items}
     fingers = []
-    for index, slot in enumerate(slots):
-        if slot == "dummy":
-            fingers.append(None)
+    for slot in slots:
+        base = slot.partition(":")[2] if slot.startswith("dummy:") else slot
+        if base not in models:
+            raise LayoutError(f"row {name} wants {base}, which the schematic does not have")
+        if slot.startswith("dummy:"):
+            fingers.append(models[base])
             continue
-        if not groups.get(slot):
+        if not devices[slot]:
             raise LayoutError(f"row {name} wants more fingers of {slot} than the schematic has")
-        fingers.append(groups[slot].pop(0))
-    kinds = {finger.kind for finger in fingers if finger}
-    bulks = {finger.bulk for finger in fingers if finger}
+        fingers.append(devices[slot].pop(0))
+    kinds = {finger.kind for finger in fingers}
+    bulks = {finger.bulk for finger in fingers}
     if len(kinds) != 1 or len(bulks) != 1:
         raise LayoutError(f"row {name} mixes device kinds or bulks: {sorted(kinds)} {sorted(bulks)}")
     bulk = bulks.pop()
-    for index, finger in enumerate(fingers):
-        if finger is None:
-            near = min((abs(other - index), other) for other, item in enumerate(fingers) if item and not item.dummy)[1]
-            model = fingers[near]
-            fingers[index] = replace(model, name=f"{name}_dummy{index}", base="dummy",
+    for index, slot in enumerate(slots):
+        if slot.startswith("dummy:"):
+            fingers[index] = replace(fingers[index], name=f"{name}_dummy{index}", base="dummy",
                                      drain=bulk, gate=bulk, source=bulk)
     return Row(name, fingers, bulk, kinds.pop())
 
