@@ -217,12 +217,26 @@ def test_unreadable_sizes_are_refused(tmp_path):
         ota.read_sizes(garbled)
 
 
-def test_long_resistors_are_written_in_segments():
+def test_long_resistors_are_written_in_the_fewest_segments_on_the_grid():
     sizes = ota.read_sizes(SIZES)
     found = devices.read(sizes)
     for name, key in (("RREP", "replica_resistor_um"), ("RCN", "ncascode_resistor_um"),
                       ("RCP", "pcascode_resistor_um")):
         length = sizes["bias"][key]
         drawn = found.resistors[name].resistor
-        assert drawn.segments == math.ceil(length / schematic.SEGMENT_UM)
-        assert drawn.length_um == pytest.approx(length, abs=0.01)
+        assert drawn.length_um == pytest.approx(length, abs=1e-6)
+        assert length / drawn.segments <= schematic.SEGMENT_UM
+        fewer = [count for count in range(math.ceil(length / schematic.SEGMENT_UM), drawn.segments)
+                 if round(length * 1000) % (count * 5) == 0]
+        assert not fewer, name
+
+
+@pytest.mark.parametrize("length, segments", [(31.0, 1), (31.01, 2), (31.005, 3), (62.01, 3), (91.9, 4)])
+def test_a_resistor_splits_just_past_the_segment_length(length, segments):
+    assert schematic.resistor(length).segments == segments
+
+
+@pytest.mark.parametrize("length", ["long", 0.0, 12.3456])
+def test_a_garbled_resistor_length_is_refused(length):
+    with pytest.raises(schematic.SchematicError):
+        schematic.resistor(length)

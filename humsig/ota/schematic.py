@@ -3,17 +3,19 @@ import tomllib
 from pathlib import Path
 
 from ..layout import resistor as resistors
+from ..layout.layers import DBU, GRID
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-POLY = "sky130_fd_pr__res_high_po"
+POLY = resistors.MODEL
 
 FINGER_UM = 2.0
 # contacted diffusion beside each finger, as the device generator draws it
 DIFFUSION_UM = 0.29
-# the bias resistors are folded into segments of at most this length
-SEGMENT_UM = 20.0
+# resistors are folded into segments of at most this length, about the height of the decoupling MIM;
+# the kit adds a contact resistance each segment, so there are as few as the grid allows
+SEGMENT_UM = 31.0
 
 BIAS_PORTS = "ibias vcm_in vbp vbnc vbpc vref1 vbp2 vdd vss"
 CORE_PORTS = "inp inn outp outn vbn vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b rst vdd vss"
@@ -45,7 +47,18 @@ def _mim(name, top, bottom, side_um):
 
 
 def resistor(length_um):
-    return resistors.Resistor(length_um, max(1, math.ceil(length_um / SEGMENT_UM - 1e-9)))
+    """The fewest segments of at most SEGMENT_UM that each fall on the manufacturing grid."""
+    try:
+        total = round(length_um / DBU)
+        if abs(total - length_um / DBU) > 1e-6 or total <= 0:
+            raise SchematicError(f"resistor length {length_um} um is not a whole number of nm")
+    except TypeError:
+        raise SchematicError(f"resistor length {length_um!r} is not a number") from None
+    first = max(1, math.ceil(length_um / SEGMENT_UM - 1e-9))
+    for segments in range(first, first + 16):
+        if total % (segments * GRID) == 0:
+            return resistors.Resistor(length_um, segments)
+    raise SchematicError(f"resistor length {length_um} um splits into no segments on the {GRID * DBU:g} um grid")
 
 
 def _poly(name, one, two, bulk, length_um):

@@ -63,16 +63,32 @@ def _capacitor(cell, element):
 
 
 def _resistor(cell, element):
+    """A resistor inside its own p-tap ring, and the trunks that drop from its terminals."""
     resistance = element.resistance
-    drawn = resistor.draw(cell.painter, resistance.resistor, _snap(element.x_um), 0)
+    painter = cell.painter
+    margin = place.TAP_GAP + mos.RING_WIDTH
+    x0 = _snap(element.x_um) + margin
+    drawn = resistor.draw(painter, resistance.resistor, x0, margin)
+    ring = drawn.bounds.enlarged(margin, margin)
+    inner = drawn.bounds.enlarged(place.TAP_GAP, place.TAP_GAP)
+    for side in mos._ring_sides(ring, inner):
+        painter.box("tap", side.left, side.bottom, side.right, side.top)
+        painter.box("psdm", side.left - mos.IMPLANT, side.bottom - mos.IMPLANT,
+                    side.right + mos.IMPLANT, side.top + mos.IMPLANT)
+    mos._ring_contacts(painter, ring, inner)
+
     terminals = []
     for net, terminal in ((resistance.one, drawn.one), (resistance.two, drawn.two)):
         centre = terminal.center()
         x, y = round(centre.x / GRID) * GRID, round(centre.y / GRID) * GRID
-        cell.painter.square("met1", x, y, TERMINAL_PAD - 80)
-        cell.painter.via1(x, y)
-        cell.painter.square("met2", x, y, TERMINAL_PAD)
-        cell.painter.via2(x, y)
+        painter.via1(x, y)
+        painter.square("met2", x, y, TERMINAL_PAD)
+        if terminals and abs(terminals[0][1] - x) < route.COLUMN:
+            # a single segment has both terminals over one column, so the far one steps aside on met2
+            aside = terminals[0][1] + 3 * route.COLUMN // 2
+            painter.box("met2", x - TERMINAL_PAD // 2, y - TERMINAL_PAD // 2, aside + TERMINAL_PAD // 2, y + TERMINAL_PAD // 2)
+            x = aside
+        painter.via2(x, y)
         terminals.append((net, x, y + route.TRUNK // 2))
     return terminals
 

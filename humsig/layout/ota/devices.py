@@ -103,7 +103,7 @@ def read(sizes):
         text = "\n".join(schematic.bias(sizes) + schematic.core(sizes) + schematic.top(sizes))
     except KeyError as missing:
         raise LayoutError(f"OTA sizes have no {missing}") from None
-    except (TypeError, ValueError, AttributeError) as error:
+    except (TypeError, ValueError, AttributeError, schematic.SchematicError, mos.DeviceError) as error:
         raise LayoutError(f"OTA sizes are garbled: {error}") from None
     return parse(text)
 
@@ -142,6 +142,9 @@ def parse(text):
     for tag, parts in segments.items():
         one, two = parts[0][0][0], parts[-1][0][1]
         length = sum(params["l"] for _, params in parts)
-        width = parts[0][1]["w"]
-        resistors[tag] = Resistance(tag, one, two, resistor.Resistor(round(length, 2), len(parts), width))
+        try:
+            drawn = resistor.Resistor(round(length, 3), len(parts))
+        except mos.DeviceError as error:
+            raise LayoutError(f"{tag}: {error}") from None
+        resistors[tag] = Resistance(tag, one, two, drawn)
     return Devices(fingers, capacitors, resistors)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .. import resistor
+from .. import mos, resistor
 from . import rows
 from .devices import LayoutError
 
@@ -9,6 +9,7 @@ ROW_GAP = 2000            # outline to outline, keeps separate wells 1.27 um apa
 CHANNEL_GAP = 2000
 BAND_GAP = 3.0            # um between the capacitors and resistors of the top band
 CHANNEL_TOP = -3.0        # um below the band, first channel track
+TAP_GAP = 600             # resistor implant to its p-tap ring
 
 # the p and n sides, by base name and by net
 DEVICE_SIDES = [("SIPA", "SINA"), ("SIPB", "SINB"), ("SFPA", "SFNA"), ("SFPB", "SFNB"), ("STAP", "STBN"),
@@ -144,7 +145,8 @@ def _element(devices, name):
         return Element(name, capacitor.side_um + 0.28, capacitor=capacitor)
     if name in devices.resistors:
         resistance = devices.resistors[name]
-        return Element(name, resistor.footprint(resistance.resistor)[0], resistance=resistance)
+        margin = 2 * (TAP_GAP + mos.RING_WIDTH) / 1000
+        return Element(name, resistor.footprint(resistance.resistor)[0] + margin, resistance=resistance)
     raise LayoutError(f"the schematic has no capacitor or resistor {name}")
 
 
