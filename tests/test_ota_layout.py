@@ -155,6 +155,13 @@ def test_pair_well_is_its_own_and_holds_only_the_pair(built):
     count = sum(1 for _ in holds.each())
     assert count == len(pair.fingers)
 
+    # a p-tap guard ring on vss stands round the well
+    assert pair.guard == "vss"
+    ptap = (region(cell, "tap") & region(cell, "psdm")).merged()
+    rings = [polygon for polygon in ptap.each() if polygon.holes() and polygon.bbox().contains(mine.bbox())]
+    assert rings and all(not polygon.bbox().contains(mine.bbox()) or polygon.bbox() != mine.bbox() for polygon in rings)
+    assert min(rings, key=lambda polygon: polygon.bbox().area()).bbox() == pair.guard_ring()
+
 
 def test_every_port_is_labelled_on_metal(built):
     cell, _, _ = built

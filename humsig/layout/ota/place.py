@@ -180,6 +180,9 @@ def plan(devices):
     placed = []
     for name, slots in row_slots(groups):
         placed.append(rows.build(name, slots, groups.fingers))
+    for row in placed:
+        if row.name == "pair":
+            row.guard = "vss"
     left = sorted(f"{base} ({len(items)})" for base, items in groups.fingers.items() if items)
     if left:
         raise LayoutError(f"no row holds {', '.join(left)}")

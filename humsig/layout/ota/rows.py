@@ -29,6 +29,7 @@ RING_TRACK_GAP = 700      # outer track centre to the inner edge of the ring
 RING_SIDE_GAP = 1000      # end finger cell to the inner edge of the ring
 BULK_STUB_OFFSET = 400    # bulk stubs outside the end finger cells
 WELL_ENCLOSURE = 180
+GUARD_GAP = 500           # n-well to the p-tap guard ring round it
 
 
 def pitch(finger):
@@ -87,6 +88,7 @@ class Row:
     bulk: str
     kind: str
     y: int = 0            # bottom edge of the diffusion
+    guard: str = ""       # net of a p-tap ring round the row's well
     sd_nets: list = field(default_factory=list)
     gate_nets: list = field(default_factory=list)
 
@@ -126,9 +128,17 @@ class Row:
         top = self.gate_track(self.gate_nets[-1]) + RING_TRACK_GAP + mos.RING_WIDTH
         return db.Box(left, bottom, -left, top)
 
+    def well(self):
+        return self.ring().enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+
+    def guard_ring(self):
+        margin = GUARD_GAP + mos.RING_WIDTH
+        return self.well().enlarged(margin, margin)
+
     def outline(self):
-        ring = self.ring()
-        return ring.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE) if self.kind == "p" else ring
+        if self.guard:
+            return self.guard_ring()
+        return self.well() if self.kind == "p" else self.ring()
 
     def below(self):
         """Distance from the diffusion's bottom edge down to the outline."""
@@ -224,19 +234,7 @@ def draw(painter, row):
 
     # tap ring, its met1 along the bottom side and a stub up to the bulk track at each end
     ring = row.ring()
-    inner = ring.enlarged(-mos.RING_WIDTH, -mos.RING_WIDTH)
-    for side in mos._ring_sides(ring, inner):
-        box("tap", side.left, side.bottom, side.right, side.top)
-        box(ring_implant, side.left - mos.IMPLANT, side.bottom - mos.IMPLANT,
-            side.right + mos.IMPLANT, side.top + mos.IMPLANT)
-    mos._ring_contacts(painter, ring, inner)
-    half = mos.RING_WIDTH // 2
-    rail_y = ring.bottom + half
-    box("met1", ring.left, rail_y - mos.CONTACT // 2 - mos.M1_END, ring.right, rail_y + mos.CONTACT // 2 + mos.M1_END)
-    x = ring.left + mos.RING_LICON_INSET
-    while x <= ring.right - mos.RING_LICON_INSET:
-        painter.square("mcon", x, rail_y, mos.CONTACT)
-        x += mos.CONTACT_PITCH * 2
+    rail_y = _tap_ring(painter, ring, ring_implant)
     track = row.sd_track(row.bulk)
     for x in (-row.width // 2 - BULK_STUB_OFFSET, row.width // 2 + BULK_STUB_OFFSET):
         box("met1", x - STUB // 2, rail_y, x + STUB // 2, track + STUB_END)
@@ -244,6 +242,32 @@ def draw(painter, row):
         pins.append(Pin(row.bulk, x, track))
 
     if row.kind == "p":
-        well = row.outline()
+        well = row.well()
         box("nwell", well.left, well.bottom, well.right, well.top)
+
+    # the guard's rail is its own track, which the router takes to the guard net's trunks
+    if row.guard:
+        guard = row.guard_ring()
+        guard_y = _tap_ring(painter, guard, "psdm")
+        for x in (guard.left + mos.RING_LICON_INSET, guard.right - mos.RING_LICON_INSET):
+            painter.via1(x, guard_y)
+            pins.append(Pin(row.guard, x, guard_y))
     return pins
+
+
+def _tap_ring(painter, ring, implant):
+    """Tap ring with li and licons all round and met1 along its bottom side; returns the rail's centre."""
+    box = painter.box
+    inner = ring.enlarged(-mos.RING_WIDTH, -mos.RING_WIDTH)
+    for side in mos._ring_sides(ring, inner):
+        box("tap", side.left, side.bottom, side.right, side.top)
+        box(implant, side.left - mos.IMPLANT, side.bottom - mos.IMPLANT,
+            side.right + mos.IMPLANT, side.top + mos.IMPLANT)
+    mos._ring_contacts(painter, ring, inner)
+    rail_y = ring.bottom + mos.RING_WIDTH // 2
+    box("met1", ring.left, rail_y - mos.CONTACT // 2 - mos.M1_END, ring.right, rail_y + mos.CONTACT // 2 + mos.M1_END)
+    x = ring.left + mos.RING_LICON_INSET
+    while x <= ring.right - mos.RING_LICON_INSET:
+        painter.square("mcon", x, rail_y, mos.CONTACT)
+        x += mos.CONTACT_PITCH * 2
+    return rail_y
