@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, require
-from humsig.layout import ota
+from humsig.layout import mos, ota
 from humsig.layout.layers import DBU, LAYERS
 from humsig.layout.ota import cell as assembly
 from humsig.layout.ota import devices, place, rows
@@ -158,9 +158,9 @@ def test_pair_well_is_its_own_and_holds_only_the_pair(built):
     # a p-tap guard ring on vss stands round the well
     assert pair.guard == "vss"
     ptap = (region(cell, "tap") & region(cell, "psdm")).merged()
-    rings = [polygon for polygon in ptap.each() if polygon.holes() and polygon.bbox().contains(mine.bbox())]
-    assert rings and all(not polygon.bbox().contains(mine.bbox()) or polygon.bbox() != mine.bbox() for polygon in rings)
-    assert min(rings, key=lambda polygon: polygon.bbox().area()).bbox() == pair.guard_ring()
+    (guard,) = [polygon for polygon in ptap.each() if polygon.bbox() == pair.guard_ring()]
+    assert guard.holes() == 1
+    assert (db.Region(mine.bbox()) - db.Region(guard.bbox().enlarged(-mos.RING_WIDTH, -mos.RING_WIDTH))).is_empty()
 
 
 def test_every_port_is_labelled_on_metal(built):
