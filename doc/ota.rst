@@ -1,7 +1,7 @@
 int1_ota: first-integrator OTA and bias cell
 =============================================
 
-int1_ota is the fully differential, chopped two-stage OTA of integrator1 with its bias cell. The first stage is a PMOS-input folded cascode, the second a class-A NMOS common-source stage with PMOS loads and Miller compensation. The cell exists as a schematic only, written by ``humsig ota`` from the sizes that it derives from the tool's own gm/ID tables (``humsig gmid``). It has no layout yet.
+int1_ota is the fully differential, chopped two-stage OTA of integrator1 with its bias cell. The first stage is a PMOS-input folded cascode, the second a class-A NMOS common-source stage with PMOS loads and Miller compensation. Its schematic is written by ``humsig ota`` from the sizes that it derives from the tool's own gm/ID tables (``humsig gmid``), and its layout is drawn from the same sizes (document int1_ota layout).
 
 Ports
 -----
@@ -109,4 +109,6 @@ ff_cold_high_passives  106.6        86.5             86.2                 13.4  
 
 ota_current reads 74.49 uA at tt and 1.8 V in the run of ``make check`` (specification: at most 80 uA). The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these runs within 0.5 MHz on the unity-gain frequency at mid-swing and within 3 dB on the least gain at the CI corners; ``tests/test_ota_benches.py`` holds the comparison at tt. The common-mode loop, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project, has 67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold. The project has no bench of it yet.
 
-Not run: mismatch, noise and the chopped offset, any extracted view of the OTA (it has no layout), and the real switches of integrator1.
+The ota_gain and ota_current rows also hold on the extracted netlist of the layout in ``signoff run signoff/integrator1.toml``: the least gain is 102.13 dB at ss_hot and 1.6 V (104.20 dB at tt, 107.01 dB at ss_cold, 104.57 dB at ff_cold) and the current 74.50 uA at tt, against 74.49 uA on the schematic.
+
+Not run: mismatch, noise and the chopped offset, the step and stability benches on the extracted OTA, and the real switches of integrator1.

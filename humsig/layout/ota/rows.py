@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 import klayout.db as db
 
 from .. import mos
-from .devices import Finger, LayoutError
+from .devices import LayoutError
 
 # one diffusion island a finger, in database units
 END = 290                 # contacted diffusion beyond the gate

@@ -2,7 +2,7 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables and exists as a schematic, on which `signoff run` holds the gain and current rows (`doc/ota.rst`); it has no layout yet. integrator1 is not signed off, because the OTA's layout and the assembled integrator are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables (`doc/ota.rst`) and drawn by the tool's own row generator with the resistor generator and the capacitor tiler's MIM (`doc/ota_layout.rst`); it passes DRC, LVS and extraction, and `signoff run` holds the gain and current rows on its extracted netlist. integrator1 is not signed off, because the assembled integrator is not built yet and stands as an open item in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
 
 ## On a fresh machine
 
@@ -19,6 +19,7 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 | `humsig switches DESIGN [--corners ci\|all]` | sizes the integrator1 switches at every corner and crossing by ngspice sweeps, and writes `build/switches/int1_switches.toml`, their netlists and their GDS |
 | `humsig gmid [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 into `build/gmid/`, one ngspice run a table, side by side on the machine's cores |
 | `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the predicted figures at each corner |
+| `humsig ota-layout SIZES` | draws int1_ota with its bias cell from the OTA sizes into `build/gds/int1_ota.gds` |
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
 | `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
@@ -36,7 +37,7 @@ Sign-off is the command `signoff`, which the project needs and does not ship. It
 | path | contents |
 |---|---|
 | `designs/` | design files |
-| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, res_high_po_0p35 resistor generator, switch cells), dummy-ring check, behavioural loop, spectrum and bench scripts |
+| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, res_high_po_0p35 resistor generator, switch cells, the OTA's rows and routing in `humsig/layout/ota/`), dummy-ring check, behavioural loop, spectrum and bench scripts |
 | `benches/` | ngspice testbenches of the OTA, run by signoff |
 | `signoff/` | sign-off configuration (`integrator1.toml`, and `characterise.toml` with the crossings for `signoff sim` outside CI), locked limits and the pending list |
 | `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
