@@ -1,14 +1,21 @@
+import math
 import tomllib
 from pathlib import Path
+
+from ..layout import resistor as resistors
+from ..layout.layers import DBU, GRID
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-POLY = "sky130_fd_pr__res_high_po"
+POLY = resistors.MODEL
 
 FINGER_UM = 2.0
 # contacted diffusion beside each finger, as the device generator draws it
 DIFFUSION_UM = 0.29
+# resistors are folded into segments of at most this length, about the height of the decoupling MIM;
+# the kit adds a contact resistance each segment, so there are as few as the grid allows
+SEGMENT_UM = 31.0
 
 BIAS_PORTS = "ibias vcm_in vbp vbnc vbpc vref1 vbp2 vdd vss"
 CORE_PORTS = "inp inn outp outn vbn vbp vbnc vbpc vref1 vbp2 vcm_out ch chb p1 p1b p2 p2b rst vdd vss"
@@ -39,8 +46,23 @@ def _mim(name, top, bottom, side_um):
     return f"X{name} {top} {bottom} {MIM} w={side_um:g} l={side_um:g}"
 
 
+def resistor(length_um):
+    """The fewest segments of at most SEGMENT_UM that each fall on the manufacturing grid."""
+    try:
+        total = round(length_um / DBU)
+        if abs(total - length_um / DBU) > 1e-6 or total <= 0:
+            raise SchematicError(f"resistor length {length_um} um is not a whole number of nm")
+    except TypeError:
+        raise SchematicError(f"resistor length {length_um!r} is not a number") from None
+    first = max(1, math.ceil(length_um / SEGMENT_UM - 1e-9))
+    for segments in range(first, first + 16):
+        if total % (segments * GRID) == 0:
+            return resistors.Resistor(length_um, segments)
+    raise SchematicError(f"resistor length {length_um} um splits into no segments on the {GRID * DBU:g} um grid")
+
+
 def _poly(name, one, two, bulk, length_um):
-    return f"X{name} {one} {two} {bulk} {POLY} w=0.35 l={length_um:g}"
+    return "\n".join(resistors.netlist(name, resistor(length_um), one, two, bulk))
 
 
 def _nswitch(name, one, two, gate, size):
