@@ -39,9 +39,9 @@ studies: | $(PYTHON)
 	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES) --corners all \
 		--record doc/studies/ota_prediction.rst --sizes-table doc/studies/ota_sizes.rst
 
-# gm/ID tables of the CI corners and the crossings; the pair is sized at sf, -40 C
+# gm/ID tables of the CI corners and the crossings at the OTA's finger width; the pair is sized at sf, -40 C
 tables: | $(PYTHON)
-	$(PYTHON) -m humsig gmid --corners all --out $(BUILD)
+	$(PYTHON) -m humsig gmid $(DESIGN) --corners all --out $(BUILD)
 
 # switch sizes, netlists and layouts; the sizing sweeps every corner and crossing
 SWITCHES := $(BUILD)/switches/int1_switches.toml

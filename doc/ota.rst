@@ -58,20 +58,47 @@ The bias cell mirrors ibias into every branch. vcm_in is the gate of a diode-con
 Sizing
 ------
 
-``humsig ota designs/reference.toml`` sizes the cell from the tables swept at the CI corners and the crossings. The targets, currents and loads are in section ``[ota]`` of the design file. Every device is drawn as whole fingers of 2 um, the width at which the tables are swept, because the kit's models choose their bin by the total width and a single wide device does not simulate as its fingers do.
+``humsig ota designs/reference.toml`` sizes the cell from the tables swept at the CI corners and the crossings. The targets, currents and loads are in section ``[ota]`` of the design file, and so is the finger width, ``finger_um = 4.0``. Every device of int1_ota and int1_bias other than the switches is drawn as whole fingers of that one width, so that every mirror and every density copy has equal fingers. The switches inside the OTA (input chopper, fold and top choppers, CMFB gates and reset) keep their own sizes. Every finger is one instance after extraction, and a device wider than 8 um must be drawn in fingers of 4 um or more to hold down the time of transistor-level runs.
 
-* The pair's density is the highest that keeps its source-gate voltage at 1.10 V or less at sf, -40 C and 1.6 V.
+The kit's models choose their bin by each instance's width, so the tables are swept at the finger width and a table is refused for a device of another width. At L = 0.5 um in tt, a 4 um nfet_01v8 finger carries 12 % more current per um than a 2 um finger at 0.7 V on the gate, and a 4 um pfet_01v8 finger 16 % less at 1.1 V.
+
+* The pair's density is the highest that keeps its source-gate voltage at 1.10 V or less at sf, -40 C and 1.6 V. Each side takes an even number of fingers, because each row of the pair is drawn ABBA.
 * The other devices are biased at a fixed gm/ID in tt at 27 C (lengths and gm/ID in ``humsig/ota/sizing.py``).
 * Cc is the largest that keeps the loop time constant at 43 ns or less for an output at the swing edge (1.46 V differential) at every CI corner at 1.6 V, with the second stage's gain at the edge read from the tables, at the high passives corner where the corner has one.
 * The second stage carries (C_L + Cc) times the first stage's slew rate, so that the pull-up never limits slewing.
-* Each diode that copies a device's density (vref1, vbp2, the replica, the cascode gates) takes a whole number of that device's fingers, and each branch a whole number of the ibias mirror's unit fingers. Small integers are searched so that every ratio lands within a few per cent, because a rounded 1 uA branch can be 30 % off.
+* Every device takes the fewest whole fingers that keep its density at or below its target, one at least.
+* Each diode that copies a device's density (vref1, vbp2, the replica, the cascode gates) takes a whole number of that device's fingers, and each branch a whole number of the ibias mirror's unit fingers. Small integers are searched so that a branch that sets a current lands within 1 % and a diode that copies a density within 5 %, because a rounded 1 uA branch can be 30 % off. Of those, the one that spends the least branch current is drawn, and the tail and the loads may grow by up to a quarter so that their mirrors land exactly on a small branch. At 4 um the ibias mirror's unit finger carries 1 uA, twice its current at 2 um, and by the sizing's estimate the closest ratio alone would have drawn 87 uA from vdd at tt.
+* The top sources are balanced against what the sinks leave over from the pair with each mirror output taken at its share of its diode's current, read from the tt tables at its own drain voltage (0.94 for the sinks, 0.96 for the tail and the top sources and 0.91 for the common-mode tails). Balanced on the ratios alone, the 4 um cell put the summing-node common mode 19.2 mV from vcm_in at ff_cold, against the 20 mV that the step bench allows.
+
+The sizing prints the instance count of each cell, as drawn, for the netlist that it replaces and for the new one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - MOS fingers at 2 um
+     - MOS fingers at 4 um
+     - resistors
+     - MIMs
+   * - int1_bias
+     - 79
+     - 52
+     - 3
+     - 0
+   * - int1_ota, int1_bias included
+     - 623
+     - 466
+     - 5
+     - 9
+
+The MOS counts include the switches, of which the 16 CMFB gates alone take 240 fingers.
 
 The drawn sizes are in `doc/studies/ota_sizes.rst <studies/ota_sizes.rst>`_, and the sizing's own predictions at every corner and crossing in `doc/studies/ota_prediction.rst <studies/ota_prediction.rst>`_. Both are written by ``make studies``.
 
 Measured on the schematic
 -------------------------
 
-The figures below come from the project's testbenches run on the schematic of int1_ota with the extracted-layout loads of int1_caps at tt (30 fF a summing node stands in for the switches, which are not drawn yet). Each bench was run with ``signoff sim signoff/characterise.toml BENCH --schematic --corner CORNER`` for ota_gain, ota_stability and ota_step, at the CI corners and at the crossings that ``signoff/characterise.toml`` adds. ota_gain always runs at 1.6 V, because its row holds there, so fs_hot_1v95 repeats fs_hot_1v6 for the gain.
+The figures below come from the project's testbenches run on the schematic of int1_ota in 4 um fingers, as ``make ota`` writes it (466 MOS instances), with the extracted-layout loads of int1_caps at tt (30 fF a summing node stands in for the switches, which are not drawn yet). Each figure is from one run of ``signoff sim`` on that netlist, with the command below for each bench and corner. ota_gain always runs at 1.6 V, because its row holds there.
 
 .. list-table::
    :header-rows: 1
@@ -87,26 +114,52 @@ The figures below come from the project's testbenches run on the schematic of in
    * - ota_step
      - steps of 0.83 V differential from reset and into and out of +/-1.46 V with p2 held 2 us; the time to stay within 0.1 % of the step, and the summing-node common mode less vcm_in at each step's start
 
-The gain at -1.45 V is the staircase step from -1.4 V to -1.5 V, and the gain at 1.46 V is the ac gain of the stability bench at that level.
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - command
+   * - ota_gain
+     - ``signoff sim signoff/integrator1.toml ota_gain --schematic --corner CORNER`` at the CI corners, and ``signoff/characterise.toml`` in its place at the crossings
+   * - ota_current
+     - ``signoff sim signoff/integrator1.toml ota_current --schematic --corner tt``
+   * - ota_stability
+     - ``signoff sim signoff/characterise.toml ota_stability --schematic --corner CORNER``
+   * - ota_step
+     - ``signoff sim signoff/characterise.toml ota_step --schematic --corner CORNER``
+
+The gain at -1.45 V is the staircase step from -1.4 V to -1.5 V, and the gain at 1.46 V is the ac gain of the stability bench at that level. The common-mode error is the one of largest size over the six steps.
+
+At the CI corners every row holds with its design margin: the least gain is 102.6 dB against 63 dB, the phase margin at least 87.3 degrees against 65 degrees, and the slowest settling 298.4 ns at ss_hot against 400 ns.
+
+=======  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+corner   gain_min_db  gain at -1.45 V  gain at 1.46 V (ac)  ugf mid MHz  ugf edge MHz  pm min deg  edge crossover MHz  settle from reset ns  settle into edge ns  settle_ns_max  cm error mV
+=======  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+tt       104.1        81.0             90.7                 11.4         10.4          88.2        6.63                206.3                 209.2                209.2          6.5
+ss_hot   102.6        75.5             75.1                 8.5          5.7           87.3        3.71                252.2                 298.4                298.4          -0.9
+ss_cold  107.2        86.7             86.3                 12.6         10.4          91.2        6.56                220.8                 196.0                222.8          5.4
+ff_cold  104.2        84.6             95.2                 16.3         15.4          87.6        9.72                162.4                 164.1                164.1          12.3
+=======  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+
+ota_current reads 76.78 uA at tt and 1.8 V (specification: at most 80 uA), against 74.49 uA with the 2 um fingers. The bias branches spend more, because the unit finger of the ibias mirror carries twice the current.
+
+The crossings that ``signoff/characterise.toml`` adds were run in the same way. fs_hot_1v95 repeats fs_hot_1v6 for the gain and is left out of the table. Its step run settles in 219.8 ns with a common-mode error of -2.9 mV, but its stability run fails the bench's own check, because the loop gain at 1 Hz at +/-1.46 V has -23.9 degrees of phase (at most 10 degrees) from a pole and zero below 10 Hz. The 2 um netlist, run again with the same command, fails there in the same way (-20.6 degrees), so the bench at that crossing stays open.
 
 =====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
 corner                 gain_min_db  gain at -1.45 V  gain at 1.46 V (ac)  ugf mid MHz  ugf edge MHz  pm min deg  edge crossover MHz  settle from reset ns  settle into edge ns  settle_ns_max  cm error mV
 =====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
-tt                     104.0        80.8             90.8                 11.7         10.7          87.2        6.90                196.6                 206.6                206.6          3.6        
-ss_hot                 102.1        75.7             74.8                 8.4          5.7           86.5        3.75                245.7                 289.9                289.9          1.5        
-ss_cold                106.2        86.0             85.8                 12.9         10.5          90.2        6.74                210.1                 204.5                211.6          4.7        
-ff_cold                104.3        84.3             94.7                 16.8         15.7          86.1        10.07               153.0                 158.3                158.3          5.1        
-ff_hot_1v6             100.7        74.5             74.0                 9.5          6.5           85.7        4.26                216.7                 258.8                258.8          1.1        
-fs_hot_1v6             101.5        75.0             74.6                 9.4          6.4           83.3        4.21                198.7                 236.7                236.7          1.4        
-fs_hot_1v95            101.5        75.0             85.0                 9.8          8.4           83.1        5.50                181.1                 205.7                205.7          2.3        
-sf_cold_1v6            105.4        84.9             84.7                 14.2         11.7          88.3        7.51                186.3                 183.1                186.4          5.6        
-fs_cold_1v6            106.1        85.7             85.5                 14.3         11.7          88.1        7.57                182.5                 182.8                183.6          4.0        
-sf_room_1v6            103.5        80.3             80.1                 11.3         8.7           87.2        5.68                202.7                 218.1                218.1          4.5        
-fs_room_1v6            104.4        81.3             81.0                 11.4         8.8           86.5        5.72                198.3                 213.9                213.9          2.6        
-ss_hot_low_passives    98.7         71.7             71.4                 10.3         7.0           80.6        4.59                181.6                 223.6                223.6          1.3        
-ff_cold_high_passives  106.6        86.5             86.2                 13.4         10.9          92.0        6.92                212.8                 205.2                213.5          4.6        
+ff_hot_1v6             101.0        74.1             74.2                 9.6          6.5           86.4        4.18                222.4                 265.7                265.7          -1.6
+fs_hot_1v6             101.7        74.3             74.5                 9.5          6.4           85.0        4.13                217.2                 258.8                258.8          -3.0
+sf_cold_1v6            105.7        85.6             85.2                 13.8         11.5          89.5        7.28                196.1                 197.4                197.4          7.4
+fs_cold_1v6            106.2        86.2             85.8                 13.9         11.6          89.2        7.34                193.1                 196.3                196.3          4.5
+sf_room_1v6            103.7        80.6             80.3                 11.0         8.5           88.0        5.48                212.1                 231.2                231.2          5.3
+fs_room_1v6            104.4        81.3             81.0                 11.1         8.6           87.6        5.52                208.5                 226.4                226.4          2.2
+ss_hot_low_passives    98.9         71.3             71.5                 10.3         7.0           81.5        4.53                189.8                 227.5                227.5          -1.4
+ff_cold_high_passives  106.6        87.1             86.6                 13.1         10.7          93.0        6.69                223.1                 218.7                224.7          5.5
 =====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
 
-ota_current reads 74.49 uA at tt and 1.8 V in the run of ``make check`` (specification: at most 80 uA). The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these runs within 0.5 MHz on the unity-gain frequency at mid-swing and within 3 dB on the least gain at the CI corners; ``tests/test_ota_benches.py`` holds the comparison at tt. The common-mode loop, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project, has 67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold. The project has no bench of it yet.
+The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these runs within 0.5 MHz on the unity-gain frequency at mid-swing and within 1.5 dB on the least gain at the CI corners, and ``tests/test_ota_benches.py`` holds the comparison at tt. The predicted settling is 10 % to 23 % slower than the measured.
+
+The common-mode loop was last checked with the 2 um fingers, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project (67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold). It has not been checked with the 4 um fingers, and the project has no bench of it yet.
 
 Not run: mismatch, noise and the chopped offset, any extracted view of the OTA (it has no layout), and the real switches of integrator1.

@@ -112,33 +112,44 @@ def benchmark_run(args):
 
 def _sweep_tables(keys, folder, jobs):
     start = time.perf_counter()
-    for (device, process, temp), seconds in gmid.sweep_all(keys, folder, jobs=jobs):
+    for (device, process, temp, width), seconds in gmid.sweep_all(keys, folder, jobs=jobs):
         state = "current, not swept" if seconds is None else f"swept in {seconds:.1f} s"
-        print(f"{device} {process} {temp:g} C: {state}", flush=True)
+        print(f"{device} {process} {temp:g} C, {width:g} um fingers: {state}", flush=True)
     print(f"{len(keys)} tables under {folder}, {time.perf_counter() - start:.1f} s wall")
 
 
 def gmid_run(args):
     chosen = corners.ci() if args.corners == "ci" else corners.every()
-    _sweep_tables(gmid.tables_for(chosen), Path(args.out) / "gmid", args.jobs)
+    widths = ota.config.table_widths(args.design)
+    _sweep_tables(gmid.tables_for(chosen, widths), Path(args.out) / "gmid", args.jobs)
 
 
 def gmid_slice_run(args):
     folder = Path(args.out) / "gmid"
-    _sweep_tables([(device, "tt", 27.0) for device in gmid.DEVICES], folder, args.jobs)
-    for path in gmid.write_slice(folder, args.to):
+    _sweep_tables([(device, "tt", 27.0, width) for width in gmid.SLICE_WIDTHS for device in gmid.DEVICES],
+                  folder, args.jobs)
+    for path in gmid.write_slice(gmid.SLICE_WIDTHS, folder, args.to):
         print(f"slice {path}, {path.stat().st_size / 1e3:.0f} kB")
 
 
 def ota_run(args):
     chosen = corners.ci() if args.corners == "ci" else corners.every()
     switch_sizes = switch_layout.read_sizes(args.switches) if args.switches else None
-    targets, load, sized, drawn = ota.build(args.design, args.out, switch_sizes)
+    targets, load, sized, drawn, (before, after) = ota.build(args.design, args.out, switch_sizes)
     folder = Path(args.out) / "gmid"
     print(f"int1_ota from {args.design}: sizes in {Path(args.out) / 'ota' / 'int1_ota.toml'}, "
-          f"netlist in {Path(args.out) / 'spice' / 'int1_ota.spice'}")
+          f"netlist in {Path(args.out) / 'spice' / 'int1_ota.spice'}, {sized.finger_um:g} um fingers")
     for note in sized.notes:
         print(f"  {note}")
+
+    # every finger is one instance after extraction, which sets the time of every transistor-level run
+    print("  instances as drawn (MOS fingers with the switches; resistors and MIMs apart), int1_ota holding int1_bias:")
+    if isinstance(before, str):
+        print(f"    before: {before}")
+    for cell in ("int1_bias", "int1_ota"):
+        if not isinstance(before, str):
+            print(f"    {cell:9s} before {ota.instances.describe(before[cell])}")
+        print(f"    {cell:9s} now    {ota.instances.describe(after[cell])}")
     print(f"  second stage {sized.second_stage_ua:g} uA a side, supply at tt {ota.predict.supply_ua(sized, drawn):.1f} uA "
           f"with ibias (the specification's limit is {targets.current_ua:g} uA)")
 
@@ -212,13 +223,16 @@ def main(argv=None):
     benchmark_command = commands.add_parser("benchmark", help="time the batched model against a plain loop")
     benchmark_command.add_argument("design")
     benchmark_command.set_defaults(run=benchmark_run)
-    gmid_command = commands.add_parser("gmid", help="sweep the gm/ID tables of nfet_01v8 and pfet_01v8")
+    gmid_command = commands.add_parser("gmid", help="sweep the gm/ID tables of nfet_01v8 and pfet_01v8 at the "
+                                       "finger widths that the design's OTA is drawn with")
+    gmid_command.add_argument("design")
     gmid_command.add_argument("--corners", choices=("ci", "all"), default="ci",
                               help="the CI corners, or those and the crossings")
-    gmid_command.add_argument("--jobs", type=int, help="runs side by side, one per CPU of this process by default")
+    gmid_command.add_argument("--jobs", type=int, help=f"runs side by side, at most {gmid.MAX_JOBS}, one per CPU of "
+                              "this process by default")
     gmid_command.add_argument("--out", default="build")
     gmid_command.set_defaults(run=gmid_run)
-    slice_command = commands.add_parser("gmid-slice", help="write the slice of the tt, 27 C tables that the tests read")
+    slice_command = commands.add_parser("gmid-slice", help="write the slices of the tt, 27 C tables that the tests read")
     slice_command.add_argument("--jobs", type=int)
     slice_command.add_argument("--out", default="build", help="where the tables are kept")
     slice_command.add_argument("--to", default=str(gmid.SLICE_FOLDER))

@@ -18,7 +18,7 @@ from . import kit
 FORMAT = 1
 FOLDER = Path("build") / "gmid"
 SLICE_FOLDER = Path("tests") / "cases" / "gmid"
-COMMAND = "python -m humsig gmid"
+COMMAND = "python -m humsig gmid DESIGN"
 SLICE_COMMAND = "python -m humsig gmid-slice"
 SOURCE = Path(__file__).resolve()
 TIME_LIMIT_S = 600
@@ -28,9 +28,13 @@ DEVICES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__p
 POLARITY = {"nfet_01v8": 1.0, "pfet_01v8": -1.0}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# one finger of the OTA
-WIDTH_UM = 2.0
+# each table holds one finger of the width that it is swept at
 FINGERS = 1
+# the kit's least nfet_01v8 and pfet_01v8 width
+MIN_WIDTH_UM = 0.42
+
+# ngspice runs side by side, each on one thread
+MAX_JOBS = 3
 
 # the kit's subcircuits default ad, as, pd and ps to zero, which drops the junction
 # capacitance, so the diffusions are given as xschem's sky130 symbols draw them
@@ -47,6 +51,8 @@ PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "c
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
 LABELS = {"l_um": ("L", "um"), "vsb_v": ("VSB", "V"), "vds_v": ("VDS", "V"), "vgs_v": ("VGS", "V")}
 SLICE = {"lengths": (0.5, 1.0), "vds": (0.2, 0.5, 0.9), "vsb": (0.0, 0.2)}
+# the OTA's finger width and the next model bin down
+SLICE_WIDTHS = (2.0, 4.0)
 
 # these go by their logarithm along every axis, because weak inversion is exponential in VGS
 # and in the threshold, which moves with L and VSB
@@ -119,24 +125,28 @@ class Point:
         return f"L = {self.l:g} um, VGS = {self.vgs:g} V, VDS = {self.vds:g} V, VSB = {self.vsb:g} V"
 
 
-def table_name(device, process, temp):
-    return f"{device}_{process}_{float(temp):g}"
+def table_name(device, process, temp, width_um):
+    return f"{device}_{process}_{float(temp):g}_w{float(width_um):g}"
 
 
-def table_path(device, process, temp, folder=FOLDER):
-    return Path(folder) / f"{table_name(device, process, temp)}.npz"
+def table_path(device, process, temp, width_um, folder=FOLDER):
+    return Path(folder) / f"{table_name(device, process, temp, width_um)}.npz"
 
 
-def _check_request(device, process):
+def _check_request(device, process, width_um):
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r} (the tables hold {', '.join(DEVICES)})")
     if process not in PROCESSES:
         raise GmidError(f"unknown process corner {process!r} (the tables hold {', '.join(PROCESSES)})")
+    width = _finite_number(width_um, "the finger width")
+    if width < MIN_WIDTH_UM - TOLERANCE:
+        raise GmidError(f"a finger of {width:g} um is narrower than the kit's least {MIN_WIDTH_UM:g} um")
+    return width
 
 
-def settings(device, process, temp):
+def settings(device, process, temp, width_um):
     """Metadata that a table must carry to count as swept at the present settings."""
-    _check_request(device, process)
+    width = _check_request(device, process, width_um)
     try:
         root = str(kit.pdk_root())
     except kit.KitError as error:
@@ -147,18 +157,19 @@ def settings(device, process, temp):
         "model": DEVICES[device],
         "process": process,
         "temp": float(temp),
-        "width_um": WIDTH_UM,
+        "width_um": width,
         "fingers": FINGERS,
         "diffusion_um": DIFFUSION_UM,
         "kit": root,
     }
 
 
-def tables_for(corner_list):
+def tables_for(corner_list, widths):
     keys = []
-    for corner in corner_list:
-        process, temp = corner.devices
-        keys += [(device, process, float(temp)) for device in DEVICES]
+    for width in widths:
+        for corner in corner_list:
+            process, temp = corner.devices
+            keys += [(device, process, float(temp), float(width)) for device in DEVICES]
     return list(dict.fromkeys(keys))
 
 
@@ -168,8 +179,8 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def deck(device, process, temp, grid=GRID):
-    _check_request(device, process)
+def deck(device, process, temp, width_um, grid=GRID):
+    width = _check_request(device, process, width_um)
     model = DEVICES[device]
     sign = POLARITY[device]
     vgs = np.asarray(grid.vgs, dtype=float)
@@ -181,11 +192,11 @@ def deck(device, process, temp, grid=GRID):
     except kit.KitError as error:
         raise GmidError(str(error)) from None
 
-    area = WIDTH_UM * DIFFUSION_UM
-    perimeter = 2 * (WIDTH_UM + DIFFUSION_UM)
-    lines = [f"gm/ID sweep of {model} at {process}, {float(temp):g} C", header.rstrip()]
+    area = width * DIFFUSION_UM
+    perimeter = 2 * (width + DIFFUSION_UM)
+    lines = [f"gm/ID sweep of {model} at {process}, {float(temp):g} C, {width:g} um fingers", header.rstrip()]
     for index, length in enumerate(grid.lengths):
-        lines.append(f"xl{index} d g 0 b {model} l={_number(length)} w={_number(WIDTH_UM)} nf={FINGERS} "
+        lines.append(f"xl{index} d g 0 b {model} l={_number(length)} w={_number(width)} nf={FINGERS} "
                      f"ad={_number(area)} as={_number(area)} pd={_number(perimeter)} ps={_number(perimeter)}")
     lines += ["vg g 0 dc 0", "vd d 0 dc 0", "vb b 0 dc 0", "", ".control", "set num_threads=1",
               "set filetype=ascii", "set appendwrite"]
@@ -331,12 +342,12 @@ def _collect(device, grid, plots):
     }
 
 
-def sweep(device, process, temp, folder=FOLDER, grid=GRID):
+def sweep(device, process, temp, width_um, folder=FOLDER, grid=GRID):
     """Sweep one table into folder and return the seconds it took."""
     start = time.perf_counter()
-    meta = settings(device, process, temp)
-    text = deck(device, process, temp, grid)
-    run = Path(folder) / "runs" / table_name(device, process, temp)
+    meta = settings(device, process, temp, width_um)
+    text = deck(device, process, temp, width_um, grid)
+    run = Path(folder) / "runs" / table_name(device, process, temp, width_um)
     run.mkdir(parents=True, exist_ok=True)
     deck_path, log, raw = run / "sweep.sp", run / "sweep.log", run / "sweep.raw"
 
@@ -354,22 +365,22 @@ def sweep(device, process, temp, folder=FOLDER, grid=GRID):
 
     seconds = time.perf_counter() - start
     meta.update(generated=COMMAND, ngspice=version or "", seconds=round(seconds, 2), model_checks=checks)
-    path = table_path(device, process, temp, folder)
+    path = table_path(device, process, temp, width_um, folder)
     grids = {axis: np.asarray(points, dtype=float) for axis, points in grid.axes().items()}
     Table(meta, grids, values, source=str(path)).save(path)
     return seconds
 
 
-def current(device, process, temp, folder=FOLDER, grid=GRID):
+def current(device, process, temp, width_um, folder=FOLDER, grid=GRID):
     """Whether the table on disk is newer than this module and swept at the present settings."""
-    path = table_path(device, process, temp, folder)
+    path = table_path(device, process, temp, width_um, folder)
     try:
         if path.stat().st_mtime <= SOURCE.stat().st_mtime:
             return False
         table = Table.read(path)
     except (OSError, GmidError):
         return False
-    wanted = settings(device, process, temp)
+    wanted = settings(device, process, temp, width_um)
     if any(table.meta.get(key) != value for key, value in wanted.items()):
         return False
     return all(np.array_equal(table.grids[axis], np.asarray(values, dtype=float))
@@ -378,9 +389,9 @@ def current(device, process, temp, folder=FOLDER, grid=GRID):
 
 def sweep_all(keys, folder=FOLDER, grid=GRID, jobs=None):
     """Sweep every stale table of keys side by side, yielding each key with its seconds (None if current)."""
-    jobs = len(os.sched_getaffinity(0)) if jobs is None else jobs
-    if jobs < 1:
-        raise GmidError(f"jobs must be 1 or more, not {jobs}")
+    jobs = min(MAX_JOBS, len(os.sched_getaffinity(0))) if jobs is None else jobs
+    if not 1 <= jobs <= MAX_JOBS:
+        raise GmidError(f"jobs must be 1 to {MAX_JOBS}, not {jobs}")
     stale = []
     for key in dict.fromkeys(keys):
         if current(*key, folder=folder, grid=grid):
@@ -401,13 +412,14 @@ def sweep_all(keys, folder=FOLDER, grid=GRID, jobs=None):
             raise
 
 
-def write_slice(folder=FOLDER, out=SLICE_FOLDER, process="tt", temp=27.0):
+def write_slice(widths, folder=FOLDER, out=SLICE_FOLDER, process="tt", temp=27.0):
     paths = []
-    for device in DEVICES:
-        part = Table.load(device, process, temp, folder).slice(**SLICE)
-        path = table_path(device, process, temp, out)
-        part.save(path)
-        paths.append(path)
+    for width in widths:
+        for device in DEVICES:
+            part = Table.load(device, process, temp, width, folder).slice(**SLICE)
+            path = table_path(device, process, temp, width, out)
+            part.save(path)
+            paths.append(path)
     return paths
 
 
@@ -476,7 +488,7 @@ class Table:
         return float(self.meta["width_um"])
 
     def describe(self):
-        return f"the {self.device} table at {self.process}, {self.temp:g} C"
+        return f"the {self.device} table at {self.process}, {self.temp:g} C, {self.width_um:g} um fingers"
 
     @classmethod
     def read(cls, path):
@@ -510,16 +522,22 @@ class Table:
         return cls(meta, arrays, arrays, source=str(path))
 
     @classmethod
-    def load(cls, device, process, temp, folder=FOLDER):
-        _check_request(device, process)
+    def load(cls, device, process, temp, width_um, folder=FOLDER):
+        width = _check_request(device, process, width_um)
         temp = _finite_number(temp, "the temperature")
-        path = table_path(device, process, temp, folder)
+        path = table_path(device, process, temp, width, folder)
         if not path.is_file():
-            raise GmidError(f"no table for {device} at {process}, {temp:g} C under {folder}: run `{COMMAND}`")
+            raise GmidError(f"no table for {device} at {process}, {temp:g} C, {width:g} um fingers under {folder}: "
+                            f"run `{COMMAND}`")
         table = cls.read(path)
         if (table.device, table.process) != (device, process) or abs(table.temp - temp) > TOLERANCE:
             raise GmidError(f"{path} holds {table.device} at {table.process}, {table.temp:g} C, "
                             f"not {device} at {process}, {temp:g} C: run `{COMMAND}`")
+
+        # the kit's bin follows the finger width, so a table of another width reads the wrong model
+        if abs(table.width_um - width) > TOLERANCE:
+            raise GmidError(f"{path} is swept at {table.width_um:g} um fingers, not at the {width:g} um "
+                            f"of the device it is read for: run `{COMMAND}`")
         return table
 
     def save(self, path):

@@ -1,23 +1,24 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from humsig import __main__, gmid, kit
+from humsig import __main__, corners, gmid, kit
 from humsig.benches import read_values
-from conftest import ROOT, require
+from conftest import REFERENCE, ROOT, require
 
 SLICE = ROOT / "tests" / "cases" / "gmid"
 TINY = gmid.Grid(lengths=(0.5,), vgs=(0.6, 0.7, 0.8), vds=(0.5, 0.9), vsb=(0.0,))
-TT = [("nfet_01v8", "tt", 27.0), ("pfet_01v8", "tt", 27.0)]
+TT = [("nfet_01v8", "tt", 27.0, 4.0), ("pfet_01v8", "tt", 27.0, 4.0)]
 
 OP_DECK = """operating point of one finger
 {header}
-xm1 d g 0 b {model} l={l} w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 d g 0 b {model} l={l} w={w} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}
 vg g 0 dc {vg}
 vd d 0 dc {vd}
 vb b 0 dc {vb}
@@ -36,19 +37,20 @@ print id gm gds
 
 @pytest.fixture(scope="module")
 def nfet():
-    return gmid.Table.load("nfet_01v8", "tt", 27, folder=SLICE)
+    return gmid.Table.load("nfet_01v8", "tt", 27, 2.0, folder=SLICE)
 
 
 @pytest.fixture(scope="module")
 def pfet():
-    return gmid.Table.load("pfet_01v8", "tt", 27, folder=SLICE)
+    return gmid.Table.load("pfet_01v8", "tt", 27, 2.0, folder=SLICE)
 
 
-def operating_point(folder, device, l, vgs, vds, vsb):
+def operating_point(folder, device, l, vgs, vds, vsb, width=2.0):
     require("ngspice")
     sign = gmid.POLARITY[device]
     deck = folder / "op.sp"
-    deck.write_text(OP_DECK.format(header=kit.header("tt", 27).rstrip(), model=gmid.DEVICES[device], l=l,
+    deck.write_text(OP_DECK.format(header=kit.header("tt", 27).rstrip(), model=gmid.DEVICES[device], l=l, w=width,
+                                   area=width * 0.29, perimeter=2 * (width + 0.29),
                                    vg=sign * vgs, vd=sign * vds, vb=-sign * vsb))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
                             capture_output=True, text=True, timeout=120)
@@ -72,20 +74,32 @@ def rewrite(folder, name, arrays, **meta):
 
 # against ngspice
 
-@pytest.mark.parametrize("device, l, vgs, vds, vsb", [
-    ("nfet_01v8", 0.5, 0.7, 0.9, 0.0),
-    ("pfet_01v8", 1.0, 0.9, 0.5, 0.2),
+@pytest.mark.parametrize("device, l, vgs, vds, vsb, width", [
+    ("nfet_01v8", 0.5, 0.7, 0.9, 0.0, 2.0),
+    ("pfet_01v8", 1.0, 0.9, 0.5, 0.2, 2.0),
     # weak inversion, midway between two VGS points
-    ("nfet_01v8", 0.5, 0.3125, 0.9, 0.0),
+    ("nfet_01v8", 0.5, 0.3125, 0.9, 0.0, 2.0),
+    ("nfet_01v8", 0.5, 0.7, 0.9, 0.0, 4.0),
+    ("pfet_01v8", 1.0, 0.9, 0.5, 0.2, 4.0),
 ])
-def test_look_up_matches_ngspice(tmp_path, device, l, vgs, vds, vsb):
-    table = gmid.Table.load(device, "tt", 27, folder=SLICE)
+def test_look_up_matches_ngspice(tmp_path, device, l, vgs, vds, vsb, width):
+    table = gmid.Table.load(device, "tt", 27, width, folder=SLICE)
     point = table.at(l, vgs, vds, vsb)
-    direct = operating_point(tmp_path, device, l, vgs, vds, vsb)
-    print(device, point, direct)
+    direct = operating_point(tmp_path, device, l, vgs, vds, vsb, width)
+    print(device, width, point, direct)
     assert point.id == pytest.approx(direct["id"], rel=0.01)
     assert point.gm == pytest.approx(direct["gm"], rel=0.01)
     assert point.gds == pytest.approx(direct["gds"], rel=0.01)
+
+
+@pytest.mark.parametrize("device, vgs", [("nfet_01v8", 0.7), ("pfet_01v8", 1.1)])
+def test_finger_widths_read_their_own_bins(device, vgs):
+    # one 4 um finger and two 2 um fingers differ by more than 5 % at the same bias, so neither table
+    # stands in for the other
+    narrow = gmid.Table.load(device, "tt", 27, 2.0, folder=SLICE).at(0.5, vgs, 0.9)
+    wide = gmid.Table.load(device, "tt", 27, 4.0, folder=SLICE).at(0.5, vgs, 0.9)
+    print(f"{device}: {narrow.id_w * 1e6:.4f} uA/um at 2 um, {wide.id_w * 1e6:.4f} uA/um at 4 um")
+    assert abs(wide.id_w / narrow.id_w - 1) > 0.05
 
 
 # look-up
@@ -136,7 +150,7 @@ def test_between_grid_points(nfet, axis, ends, middle):
 ])
 @pytest.mark.parametrize("target", [25.0, 17.1, 12.0, 5.0])
 def test_by_gm_id(device, l, vds, vsb, target):
-    table = gmid.Table.load(device, "tt", 27, folder=SLICE)
+    table = gmid.Table.load(device, "tt", 27, 2.0, folder=SLICE)
     point = table.by_gm_id(l, target, vds, vsb)
     assert table.at(l, point.vgs, vds, vsb).gm_id == pytest.approx(target, rel=0.005)
     assert point.gm_id == pytest.approx(target, rel=0.005)
@@ -199,40 +213,85 @@ def test_undefined_ratios():
 
 # table files
 
-def test_slice_says_how_it_was_made(nfet, pfet):
-    for table in (nfet, pfet):
+@pytest.mark.parametrize("width", gmid.SLICE_WIDTHS)
+def test_slice_says_how_it_was_made(width):
+    for device in gmid.DEVICES:
+        table = gmid.Table.load(device, "tt", 27, width, folder=SLICE)
         assert table.meta["generated"] == "python -m humsig gmid-slice"
-        assert table.meta["width_um"] == 2.0 and table.meta["fingers"] == 1
+        assert table.meta["slice_of"] == f"{device}_tt_27_w{width:g}.npz"
+        assert table.meta["width_um"] == width and table.meta["fingers"] == 1
         assert table.meta["format"] == gmid.FORMAT
         assert list(table.grids["l_um"]) == [0.5, 1.0]
-    assert sum(path.stat().st_size for path in SLICE.glob("*.npz")) < 200e3
+    assert sum(path.stat().st_size for path in SLICE.glob("*.npz")) < 400e3
 
 
 def test_missing_table(tmp_path):
     folder = tmp_path / "gmid"
     with pytest.raises(gmid.GmidError) as caught:
-        gmid.Table.load("nfet_01v8", "ss", 125, folder=folder)
-    assert str(caught.value) == f"no table for nfet_01v8 at ss, 125 C under {folder}: run `python -m humsig gmid`"
+        gmid.Table.load("nfet_01v8", "ss", 125, 4.0, folder=folder)
+    assert str(caught.value) == (f"no table for nfet_01v8 at ss, 125 C, 4 um fingers under {folder}: "
+                                 "run `python -m humsig gmid DESIGN`")
 
 
-@pytest.mark.parametrize("device, process, message", [
-    ("nfet_nokit", "tt", "unknown device 'nfet_nokit'"),
-    ("nfet_01v8", "nokit", "unknown process corner 'nokit'"),
+@pytest.mark.parametrize("device, process, width, message", [
+    ("nfet_nokit", "tt", 2.0, "unknown device 'nfet_nokit'"),
+    ("nfet_01v8", "nokit", 2.0, "unknown process corner 'nokit'"),
+    ("nfet_01v8", "tt", 0.419, "a finger of 0.419 um is narrower than the kit's least 0.42 um"),
+    ("nfet_01v8", "tt", "4", "the finger width must be a finite number, not '4'"),
+    ("nfet_01v8", "tt", float("nan"), "the finger width must be a finite number, not nan"),
+    ("nfet_01v8", "tt", None, "the finger width must be a finite number, not None"),
 ])
-def test_unknown_request(device, process, message):
-    with pytest.raises(gmid.GmidError, match=message):
-        gmid.Table.load(device, process, 27, folder=SLICE)
+def test_unknown_request(device, process, width, message):
+    with pytest.raises(gmid.GmidError, match=re.escape(message)):
+        gmid.Table.load(device, process, 27, width, folder=SLICE)
+
+
+def test_least_width_is_a_request():
+    # 0.42 um passes the request and only then finds no table
+    with pytest.raises(gmid.GmidError, match="no table for nfet_01v8 at tt, 27 C, 0.42 um fingers"):
+        gmid.Table.load("nfet_01v8", "tt", 27, 0.42, folder=SLICE)
+
+
+@pytest.mark.parametrize("swept, wanted", [(2.0, 4.0), (4.0, 2.0)])
+def test_table_of_another_width_is_refused(tmp_path, swept, wanted):
+    for device in gmid.DEVICES:
+        shutil.copy(gmid.table_path(device, "tt", 27, swept, SLICE), gmid.table_path(device, "tt", 27, wanted, tmp_path))
+        with pytest.raises(gmid.GmidError, match=f"is swept at {swept:g} um fingers, not at the {wanted:g} um"):
+            gmid.Table.load(device, "tt", 27, wanted, folder=tmp_path)
+
+
+def test_width_tolerance(tmp_path):
+    path = gmid.table_path("nfet_01v8", "tt", 27, 4.0, tmp_path)
+    rewrite(tmp_path, path.name, arrays_of(gmid.table_path("nfet_01v8", "tt", 27, 4.0, SLICE)), width_um=4.0 + 0.5e-9)
+    gmid.Table.load("nfet_01v8", "tt", 27, 4.0, folder=tmp_path)
+    rewrite(tmp_path, path.name, arrays_of(gmid.table_path("nfet_01v8", "tt", 27, 4.0, SLICE)), width_um=4.0 + 2e-9)
+    with pytest.raises(gmid.GmidError, match="is swept at 4 um fingers"):
+        gmid.Table.load("nfet_01v8", "tt", 27, 4.0, folder=tmp_path)
+
+
+def test_table_names_carry_the_width():
+    assert gmid.table_name("pfet_01v8", "ss", -40, 4) == "pfet_01v8_ss_-40_w4"
+    assert gmid.table_name("nfet_01v8", "tt", 27.0, 0.7) == "nfet_01v8_tt_27_w0.7"
+
+
+def test_tables_for_every_width():
+    chosen = corners.ci()
+    keys = gmid.tables_for(chosen + chosen, (4.0, 2.0, 4.0))
+    processes = {corner.devices for corner in chosen}
+    assert len(keys) == 2 * 2 * len(processes)
+    assert {key[3] for key in keys} == {2.0, 4.0}
+    assert keys[0] == ("nfet_01v8", "tt", 27.0, 4.0)
 
 
 def test_truncated_table(tmp_path):
-    text = (SLICE / "nfet_01v8_tt_27.npz").read_bytes()
-    (tmp_path / "nfet_01v8_tt_27.npz").write_bytes(text[: len(text) // 2])
+    text = (SLICE / "nfet_01v8_tt_27_w2.npz").read_bytes()
+    (tmp_path / "nfet_01v8_tt_27_w2.npz").write_bytes(text[: len(text) // 2])
     with pytest.raises(gmid.GmidError, match="is not a readable table"):
-        gmid.Table.load("nfet_01v8", "tt", 27, folder=tmp_path)
+        gmid.Table.load("nfet_01v8", "tt", 27, 2.0, folder=tmp_path)
 
 
 def test_garbled_table(tmp_path):
-    arrays = arrays_of(SLICE / "nfet_01v8_tt_27.npz")
+    arrays = arrays_of(SLICE / "nfet_01v8_tt_27_w2.npz")
     spoilt = dict(arrays, gm=arrays["gm"].copy())
     spoilt["gm"][0, 1, 2, 40] = np.nan
     cases = [
@@ -242,28 +301,30 @@ def test_garbled_table(tmp_path):
         (dict(arrays, extra=np.zeros(3)), {}, "unknown extra"),
         (dict(arrays, meta=np.array("{format: 1")), {}, "metadata is not a JSON record"),
         (dict(arrays), {"format": 0}, "of format 0, and this humsig reads format 1"),
+        (dict(arrays), {"width_um": "2"}, "the metadata width_um is not a number"),
+        (dict(arrays), {"width_um": None}, "the metadata width_um is not a number"),
     ]
     for changed, meta, message in cases:
-        rewrite(tmp_path, "nfet_01v8_tt_27.npz", changed, **meta)
+        rewrite(tmp_path, "nfet_01v8_tt_27_w2.npz", changed, **meta)
         with pytest.raises(gmid.GmidError, match=message):
-            gmid.Table.load("nfet_01v8", "tt", 27, folder=tmp_path)
+            gmid.Table.load("nfet_01v8", "tt", 27, 2.0, folder=tmp_path)
 
 
 @pytest.mark.parametrize("name, device, process, temp, holds", [
-    ("nfet_01v8_ss_125.npz", "nfet_01v8", "ss", 125, "not nfet_01v8 at ss, 125 C"),
-    ("nfet_01v8_tt_125.npz", "nfet_01v8", "tt", 125, "not nfet_01v8 at tt, 125 C"),
-    ("pfet_01v8_tt_27.npz", "pfet_01v8", "tt", 27, "not pfet_01v8 at tt, 27 C"),
+    ("nfet_01v8_ss_125_w2.npz", "nfet_01v8", "ss", 125, "not nfet_01v8 at ss, 125 C"),
+    ("nfet_01v8_tt_125_w2.npz", "nfet_01v8", "tt", 125, "not nfet_01v8 at tt, 125 C"),
+    ("pfet_01v8_tt_27_w2.npz", "pfet_01v8", "tt", 27, "not pfet_01v8 at tt, 27 C"),
 ])
 def test_table_of_another_sweep(tmp_path, name, device, process, temp, holds):
-    shutil.copy(SLICE / "nfet_01v8_tt_27.npz", tmp_path / name)
+    shutil.copy(SLICE / "nfet_01v8_tt_27_w2.npz", tmp_path / name)
     with pytest.raises(gmid.GmidError, match=f"holds nfet_01v8 at tt, 27 C, {holds}"):
-        gmid.Table.load(device, process, temp, folder=tmp_path)
+        gmid.Table.load(device, process, temp, 2.0, folder=tmp_path)
 
 
 def test_save_and_read_back(tmp_path, nfet):
-    path = tmp_path / "nfet_01v8_tt_27.npz"
+    path = tmp_path / "nfet_01v8_tt_27_w2.npz"
     nfet.save(path)
-    again = gmid.Table.load("nfet_01v8", "tt", 27, folder=tmp_path)
+    again = gmid.Table.load("nfet_01v8", "tt", 27, 2.0, folder=tmp_path)
     assert again.meta == nfet.meta
     assert all(np.array_equal(again.values[name], nfet.values[name]) for name in gmid.QUANTITIES)
     assert not path.with_name(path.name + ".partial").exists()
@@ -311,28 +372,37 @@ def test_raw_file(tmp_path):
 
 # sweeps
 
-def test_tiny_sweep(tmp_path, nfet):
+@pytest.mark.parametrize("width", gmid.SLICE_WIDTHS)
+def test_tiny_sweep(tmp_path, width):
     require("ngspice")
-    seconds = gmid.sweep("nfet_01v8", "tt", 27, folder=tmp_path, grid=TINY)
+    seconds = gmid.sweep("nfet_01v8", "tt", 27, width, folder=tmp_path, grid=TINY)
     assert seconds > 0
-    run = tmp_path / "runs" / "nfet_01v8_tt_27"
-    assert "set num_threads=1" in (run / "sweep.sp").read_text()
+    run = tmp_path / "runs" / f"nfet_01v8_tt_27_w{width:g}"
+    deck = (run / "sweep.sp").read_text()
+    assert "set num_threads=1" in deck
+    assert f" w={width:g} nf=1 ad={width * 0.29:g} " in deck
     assert (run / "sweep.log").is_file() and not (run / "sweep.raw").exists()
 
-    table = gmid.Table.load("nfet_01v8", "tt", 27, folder=tmp_path)
-    assert table.meta["generated"] == "python -m humsig gmid" and table.meta["model_checks"] == []
+    table = gmid.Table.load("nfet_01v8", "tt", 27, width, folder=tmp_path)
+    assert table.meta["generated"] == "python -m humsig gmid DESIGN" and table.meta["model_checks"] == []
+    assert table.meta["width_um"] == width
     assert list(table.grids["vgs_v"]) == [0.6, 0.7, 0.8]
+    sliced_table = gmid.Table.load("nfet_01v8", "tt", 27, width, folder=SLICE)
     for vgs in TINY.vgs:
-        swept, sliced = table.at(0.5, vgs, 0.9), nfet.at(0.5, vgs, 0.9)
+        swept, sliced = table.at(0.5, vgs, 0.9), sliced_table.at(0.5, vgs, 0.9)
         for name in ("id", "gm", "gds", "cgg", "cdb"):
             assert getattr(swept, name) == pytest.approx(getattr(sliced, name), rel=1e-4), name
 
 
 def test_stale_tables_are_swept_again(tmp_path):
     require("ngspice")
-    first = dict(gmid.sweep_all(TT, tmp_path, TINY, jobs=2))
+    first = dict(gmid.sweep_all(TT, tmp_path, TINY, jobs=3))
     assert set(first) == set(TT) and all(seconds > 0 for seconds in first.values())
     assert all(seconds is None for seconds in dict(gmid.sweep_all(TT, tmp_path, TINY, jobs=2)).values())
+
+    # the same devices at another width are other tables
+    narrow = [key[:3] + (2.0,) for key in TT]
+    assert not any(gmid.current(*key, folder=tmp_path, grid=TINY) for key in narrow)
 
     # a table older than the module, and one of another grid
     older = gmid.SOURCE.stat().st_mtime - 10
@@ -347,17 +417,33 @@ def test_sweep_that_ngspice_cannot_run(tmp_path, monkeypatch):
     require("ngspice")
     monkeypatch.setitem(gmid.DEVICES, "nfet_01v8", "sky130_fd_pr__nfet_nokit")
     with pytest.raises(gmid.GmidError, match=r"ngspice failed on .*sweep.sp: .*unknown subckt"):
-        gmid.sweep("nfet_01v8", "tt", 27, folder=tmp_path, grid=TINY)
-    assert "unknown subckt" in (tmp_path / "runs" / "nfet_01v8_tt_27" / "sweep.log").read_text()
-    assert not gmid.table_path("nfet_01v8", "tt", 27, tmp_path).exists()
+        gmid.sweep("nfet_01v8", "tt", 27, 4.0, folder=tmp_path, grid=TINY)
+    assert "unknown subckt" in (tmp_path / "runs" / "nfet_01v8_tt_27_w4" / "sweep.log").read_text()
+    assert not gmid.table_path("nfet_01v8", "tt", 27, 4.0, tmp_path).exists()
 
 
 def test_uneven_vgs_grid():
     with pytest.raises(gmid.GmidError, match="evenly spaced"):
-        gmid.deck("nfet_01v8", "tt", 27, gmid.Grid(vgs=(0.0, 0.1, 0.3)))
+        gmid.deck("nfet_01v8", "tt", 27, 4.0, gmid.Grid(vgs=(0.0, 0.1, 0.3)))
 
 
-def test_command_refuses_no_jobs(tmp_path, capsys):
-    assert __main__.main(["gmid", "--jobs", "0", "--out", str(tmp_path)]) == 1
-    assert "jobs must be 1 or more, not 0" in capsys.readouterr().err
+@pytest.mark.parametrize("jobs, message", [("0", "jobs must be 1 to 3, not 0"), ("4", "jobs must be 1 to 3, not 4")])
+def test_command_refuses_jobs_out_of_range(tmp_path, capsys, jobs, message):
+    assert __main__.main(["gmid", str(REFERENCE), "--jobs", jobs, "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "gmid").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("finger_um = 4.0\n", "", "missing key 'finger_um'"),
+    ("finger_um = 4.0", 'finger_um = "four"', "'finger_um' must be a number"),
+    ("finger_um = 4.0", "finger_um = 3.9", "finger_um = 3.9 is outside the plausible 4 to 10"),
+])
+def test_command_takes_the_widths_from_the_design(tmp_path, capsys, old, new, message):
+    design = tmp_path / "design.toml"
+    text = REFERENCE.read_text()
+    assert old in text
+    design.write_text(text.replace(old, new))
+    assert __main__.main(["gmid", str(design), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
     assert not (tmp_path / "gmid").exists()

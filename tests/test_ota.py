@@ -8,10 +8,12 @@ import sys
 import pytest
 
 from humsig import corners, gmid, kit, ota
-from humsig.ota import config, predict, schematic, sizing
+from humsig.ota import config, instances, predict, schematic, sizing
 from conftest import REFERENCE, ROOT, require
 
 TABLES = ROOT / "build" / "gmid"
+SLICE = ROOT / "tests" / "cases" / "gmid"
+FINGER_UM = 4.0
 
 
 @pytest.fixture(scope="module")
@@ -35,9 +37,10 @@ def write_design(tmp_path, old, new):
 # design file
 
 def test_reference_section_reads():
-    targets, currents, load = config.load(REFERENCE)
+    targets, currents, load, finger_um = config.load(REFERENCE)
     assert targets.edge_time_constant_s == 43e-9 and currents.tail_ua == 5.0
     assert load.cin == pytest.approx(33 * 40.32e-15, rel=1e-3)
+    assert finger_um == FINGER_UM and config.table_widths(REFERENCE) == (FINGER_UM,)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -48,6 +51,11 @@ def test_reference_section_reads():
     ("summing_f = 196.0e-15", "summing_f = 196.0", "outside the plausible"),
     ("tail_ua = 5.0", "tail_ua = 6.0\ntail_current = 6.0", "unknown key tail_current"),
     ("[ota]", "[ota_first]", "missing section [ota]"),
+    ("finger_um = 4.0\n", "", "missing key 'finger_um'"),
+    ("finger_um = 4.0", 'finger_um = "4 um"', "'finger_um' must be a number"),
+    ("finger_um = 4.0", "finger_um = true", "'finger_um' must be a number"),
+    ("finger_um = 4.0", "finger_um = 3.99", "finger_um = 3.99 is outside the plausible 4 to 10"),
+    ("finger_um = 4.0", "finger_um = 10.01", "finger_um = 10.01 is outside the plausible 4 to 10"),
 ])
 def test_design_section_refused(tmp_path, old, new, message):
     with pytest.raises(config.ConfigError, match=re.escape(message)):
@@ -57,6 +65,8 @@ def test_design_section_refused(tmp_path, old, new, message):
 def test_design_edges_accepted(tmp_path):
     path = write_design(tmp_path, "tail_ua = 5.0", "tail_ua = 100.0")
     assert config.load(path)[1].tail_ua == 100.0
+    for width in (4.0, 10.0):
+        assert config.load(write_design(tmp_path, "finger_um = 4.0", f"finger_um = {width}"))[3] == width
 
 
 def test_garbled_design(tmp_path):
@@ -75,8 +85,84 @@ def test_mim_side_stays_at_or_below():
 
 
 def test_missing_table_is_an_error(tmp_path):
-    with pytest.raises(gmid.GmidError, match="no table"):
+    with pytest.raises(gmid.GmidError, match="no table for nfet_01v8 at tt, 27 C, 4 um fingers"):
         ota.size(REFERENCE, tmp_path)
+
+
+def test_tables_of_another_width_are_refused(tmp_path):
+    # 2 um tables under the names of the 4 um ones
+    for device in gmid.DEVICES:
+        shutil.copy(gmid.table_path(device, "tt", 27, 2.0, SLICE), gmid.table_path(device, "tt", 27, FINGER_UM, tmp_path))
+    with pytest.raises(gmid.GmidError, match="is swept at 2 um fingers, not at the 4 um"):
+        ota.size(REFERENCE, tmp_path)
+
+
+# finger counts
+
+@pytest.mark.parametrize("share, fingers", [(1.0, 2), (1.000001, 3), (0.999999, 2), (1e-4, 1)])
+def test_fingers_just_past_a_whole_finger(share, fingers):
+    # two fingers of 4 um at 0.5 uA/um hold 4 uA
+    assert sizing.fingers_for(share * 4e-6, 0.5e-6, 4.0) == fingers
+
+
+def test_even_fingers():
+    assert [sizing.even(count) for count in (1, 2, 3, 4)] == [2, 2, 4, 4]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_spends_the_least_branch_within_the_tolerance(order):
+    # (branch, diode, value): 5/8 exact at 5 units, 3/5 4 % low at 3 units, 2/3 7 % high at 2 units
+    choices = [(5, 8, 0.625), (3, 5, 0.6), (2, 3, 2 / 3)][::order]
+    assert sizing.choose(0.625, choices, 0.05)[:2] == (3, 5)
+    assert sizing.choose(0.625, choices, 0.01)[:2] == (5, 8)
+    assert sizing.choose(0.625, choices, 0.0667)[:2] == (2, 3)
+
+
+def test_choice_just_past_the_tolerance():
+    choices = [(1, 1, 1.0401), (4, 1, 1.0)]
+    assert sizing.choose(1.0, choices, 0.04)[0] == 4
+    assert sizing.choose(1.0, choices, 0.0402)[0] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_closest_where_none_is_within(order):
+    choices = [(1, 1, 1.3), (2, 1, 0.8), (3, 1, 1.15)][::order]
+    assert sizing.choose(1.0, choices, 0.01)[0] == 3
+    # on a tie the smaller branch
+    assert sizing.choose(1.0, [(3, 1, 1.2), (2, 1, 0.8)][::order], 0.01)[0] == 2
+
+
+def test_every_device_is_drawn_in_fingers_of_the_design_width(sized):
+    _, _, sizes, drawn = sized
+    assert sizes.finger_um == FINGER_UM
+    for section in ("bias", "core"):
+        for name, device in drawn[section].items():
+            if isinstance(device, dict):
+                assert device["finger_um"] == FINGER_UM and device["fingers"] >= 1, name
+    assert drawn["core"]["pair"]["fingers"] % 2 == 0
+    # the switches inside the OTA keep their own widths
+    assert drawn["switches"]["fold"]["finger_um"] == 2.0 and drawn["switches"]["cmfb"]["n"]["finger_um"] == 1.0
+
+
+def test_sizes_file_gives_every_device_its_finger_width(sized, tmp_path):
+    _, _, sizes, drawn = sized
+    path = tmp_path / "int1_ota.toml"
+    ota.write_sizes(drawn, sizes, path, REFERENCE)
+    written = schematic.load(path)
+    for section in ("bias", "core"):
+        for name, device in written[section].items():
+            if isinstance(device, dict):
+                assert device["finger_um"] == FINGER_UM, name
+    for name, device in written["switches"].items():
+        assert "finger_um" in device or all("finger_um" in part for part in device.values()), name
+
+
+def test_schematic_refuses_a_device_without_its_width(sized, tmp_path):
+    _, _, _, drawn = sized
+    spoilt = json.loads(json.dumps(drawn))
+    del spoilt["core"]["sink"]["finger_um"]
+    with pytest.raises(schematic.SchematicError, match="MSINKP: the sizes give no finger_um"):
+        schematic.write(spoilt, tmp_path / "int1_ota.spice")
 
 
 def test_diodes_copy_the_density_they_stand_for(sized):
@@ -92,11 +178,32 @@ def test_diodes_copy_the_density_they_stand_for(sized):
 def test_top_sources_carry_what_the_sinks_leave(sized):
     _, _, sizes, drawn = sized
     bias, core = drawn["bias"], drawn["core"]
+    shares = sizes.drain_shares
     unit = sizes.currents.ibias_ua / bias["reference"]["fingers"]
     tail = bias["tail_sink"]["fingers"] * unit * core["tail"]["fingers"] / bias["tail_diode"]["fingers"]
-    needed = core["sink"]["fingers"] * unit - tail / 2
-    provided = core["top"]["fingers"] / core["cm_diode"]["fingers"] * core["cm_tail"]["fingers"] * unit
-    assert provided == pytest.approx(needed, rel=0.03)
+    needed = core["sink"]["fingers"] * unit * shares["sink"] - tail * shares["tail"] / 2
+    provided = (core["top"]["fingers"] / core["cm_diode"]["fingers"] * core["cm_tail"]["fingers"] * unit
+                * shares["cm_tail"] * shares["top"])
+    assert provided == pytest.approx(needed, rel=0.01)
+
+
+def test_drain_share_against_the_table():
+    # a pmos top source of L = 1 um at 0.5 uA a 4 um finger: its diode's gate voltage, then 0.2 V across
+    pfet = gmid.Table.load("pfet_01v8", "tt", 27.0, FINGER_UM, TABLES)
+    share = sizing.drain_share(pfet, 1.0, 0.125e-6, 0.2)
+    vsg = pfet.by_id_w(1.0, 0.125e-6, 1.0)
+    for _ in range(20):
+        vsg = pfet.by_id_w(1.0, 0.125e-6, vsg.vgs)
+    assert share == pytest.approx(pfet.at(1.0, vsg.vgs, 0.2).id / (0.125e-6 * FINGER_UM), rel=1e-4)
+    assert 0.9 < share < 1.0
+    # at the diode's own drain voltage the share is one
+    assert sizing.drain_share(pfet, 1.0, 0.125e-6, vsg.vgs) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_every_drain_share_lies_below_one(sized):
+    _, _, sizes, _ = sized
+    assert sorted(sizes.drain_shares) == ["cm_tail", "sink", "tail", "top"]
+    assert all(0.85 < share < 1.0 for share in sizes.drain_shares.values())
 
 
 # schematic
@@ -111,8 +218,81 @@ def test_schematic_draws_kit_devices_finger_by_finger(sized, tmp_path):
     assert devices and all(" w=" in line and " nf=1 " in line for line in devices)
     pair = [line for line in devices if line.startswith("XMINP")]
     assert len(pair) == drawn["core"]["pair"]["fingers"]
+    assert all(f" w={FINGER_UM:g} " in line for line in pair)
+    chopper = [line for line in devices if line.startswith("XSIPA")]
+    assert chopper and all(f" w={drawn['switches']['input']['finger_um']:g} " in line for line in chopper)
     header = next(line for line in text.splitlines() if line.startswith(".subckt int1_ota "))
     assert header.split()[2:] == schematic.TOP_PORTS.split()
+
+
+# instance counts
+
+def test_instance_count_of_the_drawn_sizes(sized, tmp_path):
+    _, _, _, drawn = sized
+    path = tmp_path / "int1_ota.spice"
+    schematic.write(drawn, path)
+    totals = instances.count(path.read_text())
+    bias = sum(device["fingers"] for device in drawn["bias"].values() if isinstance(device, dict))
+    core = drawn["core"]
+    # one tail, four common-mode pair devices, and two of every other device
+    twice = ("pair", "sink", "ncascode", "top", "pcascode", "cm_tail", "cm_diode", "driver", "load")
+    own = core["tail"]["fingers"] + 2 * sum(core[name]["fingers"] for name in twice) + 4 * core["cm_pair"]["fingers"]
+    switches = drawn["switches"]
+    gates = 16 * (switches["cmfb"]["n"]["fingers"] + switches["cmfb"]["p"]["fingers"])
+    own += 4 * (switches["input"]["fingers"] + switches["fold"]["fingers"] + switches["top"]["fingers"])
+    own += 2 * switches["reset"]["fingers"] + gates
+    assert totals["int1_bias"] == {"mos": bias, "resistor": 3}
+    assert totals["int1_ota_core"] == {"mos": own, "resistor": 2, "mim": 8}
+    assert totals["int1_ota"] == {"mos": bias + own, "resistor": 5, "mim": 9}
+
+
+NETLIST = """* counted
+.subckt inner a b
+XM1 a b b b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XR1 a b b sky130_fd_pr__res_high_po w=0.35 l=10
+.ends inner
+.subckt outer a b
+XI1 a b inner
+XI2 b a inner
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends outer
+"""
+
+
+def test_instance_count_holds_the_subcircuits():
+    totals = instances.count(NETLIST)
+    assert totals["inner"] == {"mos": 1, "resistor": 1}
+    assert totals["outer"] == {"mos": 2, "resistor": 2, "mim": 1}
+    assert instances.describe(totals["outer"]) == "2 MOS, 2 resistors, 1 MIMs"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends outer\n", "", "subcircuit outer has no .ends"),
+    ("XI2 b a inner", "XI2 b a nokit_cell", "subcircuit nokit_cell is not defined"),
+    ("XC1 a b", "C1 a b", "cannot count 'C1'"),
+    ("XI1 a b inner", "XI1 a b outer", "subcircuit outer holds itself"),
+    (".subckt outer a b", ".subckt inner a b", "a subcircuit needs a name of its own"),
+    (".ends inner\n", "", ".subckt inside inner"),
+])
+def test_instance_count_refuses_a_garbled_netlist(old, new, message):
+    assert old in NETLIST
+    with pytest.raises(instances.CountError, match=re.escape(message)):
+        instances.count(NETLIST.replace(old, new))
+
+
+def test_build_counts_the_netlist_before_and_after(tmp_path):
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "gmid").symlink_to(TABLES)
+    *_, (before, after) = ota.build(REFERENCE, out)
+    assert before.startswith("no netlist at")
+    *_, (again, second) = ota.build(REFERENCE, out)
+    assert again == after == second
+    assert after["int1_ota"]["mos"] > after["int1_bias"]["mos"] > 0
+
+    (out / "spice" / "int1_ota.spice").write_text(".subckt int1_ota a\nXM1 a a a a nokit_device\n")
+    *_, (garbled, _) = ota.build(REFERENCE, out)
+    assert "cannot be counted" in garbled
 
 
 def test_every_switch_on_a_summing_node_is_an_nmos(sized, tmp_path):
@@ -130,12 +310,12 @@ def test_every_switch_on_a_summing_node_is_an_nmos(sized, tmp_path):
 def test_vcm_in_against_a_hand_calculation(sized):
     _, _, sizes, drawn = sized
     tt = corner("tt")
-    pfet = gmid.Table.load("pfet_01v8", "tt", 27.0, TABLES)
+    pfet = gmid.Table.load("pfet_01v8", "tt", 27.0, FINGER_UM, TABLES)
 
     # res_high_po: 325 ohm/sq, tc1 0.514e-3 about 30 C, body 0.35 um narrowed to 0.3262 um
     resistance = 325.0 * (1 + 0.514e-3 * (27 - 30)) * drawn["bias"]["replica_resistor_um"] / 0.3262
     current = 10e-6 / drawn["bias"]["reference"]["fingers"] * drawn["bias"]["replica_sink"]["fingers"]
-    density = current / (drawn["bias"]["replica"]["fingers"] * 2.0)
+    density = current / (drawn["bias"]["replica"]["fingers"] * FINGER_UM)
     vsg = 0.9
     for _ in range(10):
         vsg = pfet.by_id_w(0.5, density, vsg).vgs
@@ -179,9 +359,9 @@ def test_vcm_in_follows_the_plan_across_corners(sized):
 def test_unity_gain_frequency_against_a_hand_calculation(sized):
     _, load, sizes, drawn = sized
     tt = corner("tt")
-    pfet = gmid.Table.load("pfet_01v8", "tt", 27.0, TABLES)
+    pfet = gmid.Table.load("pfet_01v8", "tt", 27.0, FINGER_UM, TABLES)
     level, _, _ = predict.vcm_in(sizes, tt, TABLES)
-    density = sizes.currents.tail_ua / 2 * 1e-6 / (drawn["core"]["pair"]["fingers"] * 2.0)
+    density = sizes.currents.tail_ua / 2 * 1e-6 / (drawn["core"]["pair"]["fingers"] * FINGER_UM)
     vsg = pfet.by_id_w(0.5, density, 1.0).vgs
     pair = pfet.by_id_w(0.5, density, level + vsg - 0.2)
     gm1 = pair.gm * drawn["core"]["pair"]["fingers"]

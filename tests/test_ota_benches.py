@@ -391,6 +391,11 @@ def test_stability_deck_at_tt(tmp_path):
     missing = [str(path) for path in cells if not path.is_file()]
     assert not missing, f"run 'make gds' first, {', '.join(missing)} not found"
 
+    # the netlist under test holds the input pair in fingers of the design's width
+    width = ota.config.load(ROOT / "designs" / "reference.toml")[3]
+    pair = [line for line in cells[0].read_text().splitlines() if line.startswith("XMINP")]
+    assert pair and all(f" w={width:g} " in line for line in pair)
+
     deck = (ROOT / "benches" / "ota_stability.sp").read_text()
     title, body = deck.split("\n", 1)
     (tmp_path / "cells.spice").write_text("".join(path.read_text() for path in cells))

@@ -2,7 +2,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .. import corners, gmid
-from . import config, predict, schematic, sizing
+from . import config, instances, predict, schematic, sizing
 
 CELL = "int1_ota"
 ROWS = ("vcm_in_v", "pair_vsg_v", "tail_vsd_v", "first_stage_db", "gain_min_db", "gain_edge_db", "ugf_mhz",
@@ -15,9 +15,9 @@ def at_low_supply(corner_list, vdd=1.6):
 
 
 def size(design_path, folder=gmid.FOLDER):
-    targets, currents, load = config.load(design_path)
+    targets, currents, load, finger_um = config.load(design_path)
     worst = at_low_supply(corners.ci())
-    sized = sizing.size(targets, load, currents, ("tt", 27.0), targets.pair_vsg_corner, worst, folder)
+    sized = sizing.size(targets, load, currents, ("tt", 27.0), targets.pair_vsg_corner, worst, finger_um, folder)
     return targets, load, sized, sizing.schematic(sized)
 
 
@@ -57,16 +57,36 @@ def take_switches(drawn, switch_sizes):
     return drawn
 
 
+def counted(path):
+    """Instance counts of int1_bias and int1_ota in a netlist, or the reason there are none."""
+    try:
+        totals = instances.count(Path(path).read_text())
+    except OSError as error:
+        return f"no netlist at {path} ({error.strerror})"
+    except instances.CountError as error:
+        return f"{path} cannot be counted ({error})"
+    missing = [cell for cell in ("int1_bias", CELL) if cell not in totals]
+    if missing:
+        return f"{path} holds no {', '.join(missing)}"
+    return {cell: totals[cell] for cell in ("int1_bias", CELL)}
+
+
 def build(design_path, out, switch_sizes=None):
+    """Sizes and netlist, and the instance counts of the netlist that was there before and of the new one."""
     out = Path(out)
     targets, load, sized, drawn = size(design_path, out / "gmid")
     if switch_sizes is not None:
         take_switches(drawn, switch_sizes)
     sizes_path = out / "ota" / f"{CELL}.toml"
+    netlist = out / "spice" / f"{CELL}.spice"
+    before = counted(netlist)
     write_sizes(drawn, sized, sizes_path, design_path)
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    schematic.write(schematic.load(sizes_path), out / "spice" / f"{CELL}.spice", f" in {sizes_path}")
-    return targets, load, sized, drawn
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write(schematic.load(sizes_path), netlist, f" in {sizes_path}")
+    after = counted(netlist)
+    if isinstance(after, str):
+        raise sizing.SizingError(after)
+    return targets, load, sized, drawn, (before, after)
 
 
 def predicted(sized, load, corner_list, folder, pair_fingers=None):
@@ -94,7 +114,7 @@ def sizes_table(drawn):
     for section, entries in DEVICES.items():
         for name, kind, role in entries:
             device = drawn[section][name]
-            width = device.get("finger_um", sizing.FINGER_UM)
+            width = device["finger_um"]
             rows.append((name, f"{kind}fet_01v8", f"{device['fingers']} x {width:g}", f"{device['l']:g}", role))
     bias, compensation, cmfb = drawn["bias"], drawn["compensation"], drawn["cmfb"]
     passives = [("replica_resistor", "res_high_po", "0.35", f"{bias['replica_resistor_um']:g}", "0.2 V replica drop"),

@@ -8,6 +8,7 @@ TARGET_KEYS = ("unity_gain_hz", "edge_time_constant_s", "phase_margin_deg", "edg
                "first_stage_db", "current_ua", "settle_ns", "settle_margin", "gain_margin_db", "pair_vsg_max_v")
 CURRENT_KEYS = ("tail_ua", "top_ratio", "ibias_ua", "replica_ua", "branch_ua", "cascode_bias_ua", "cm_tail_ua")
 LOAD_KEYS = ("summing_f", "output_f", "switches_f", "next_stage_f")
+DRAWING_KEYS = ("finger_um",)
 
 # plausible ranges, so that a unit slip (pF for F, mA for uA) is refused
 RANGES = {
@@ -17,6 +18,8 @@ RANGES = {
     "tail_ua": (1, 100), "top_ratio": (1.0, 3.0), "ibias_ua": (1, 100), "replica_ua": (0.2, 20),
     "branch_ua": (0.2, 20), "cascode_bias_ua": (0.2, 20), "cm_tail_ua": (0.2, 20),
     "summing_f": (0, 2e-12), "output_f": (0, 5e-12), "switches_f": (0, 1e-12), "next_stage_f": (0, 2e-12),
+    # a device wider than 8 um must be drawn in fingers of 4 um or more, and the OTA has one finger width
+    "finger_um": (4.0, 10.0),
 }
 
 # largest step and output kick per side, from the architecture's settling budget
@@ -40,7 +43,7 @@ def load(path):
         raise ConfigError(f"{path}: missing section [ota]")
 
     values = {}
-    for key in TARGET_KEYS + CURRENT_KEYS + LOAD_KEYS:
+    for key in TARGET_KEYS + CURRENT_KEYS + LOAD_KEYS + DRAWING_KEYS:
         if key not in section:
             raise ConfigError(f"{path} [ota]: missing key '{key}'")
         value = section[key]
@@ -61,4 +64,9 @@ def load(path):
     load = Load(cin=choice.cin_units * choice.unit_f, c1f=choice.c1f_units * choice.unit_f,
                 summing=values["summing_f"], output=values["output_f"], switches=values["switches_f"],
                 next_stage=values["next_stage_f"], largest_step_v=LARGEST_STEP_V, kick_v=KICK_V)
-    return targets, currents, load
+    return targets, currents, load, values["finger_um"]
+
+
+def table_widths(path):
+    """The finger widths that the sizing reads gm/ID tables at."""
+    return (load(path)[3],)

@@ -2,7 +2,6 @@ import math
 
 from .. import gmid, kit
 
-FINGER_UM = gmid.WIDTH_UM
 POLY_WIDTH_UM = 0.35
 # the kit narrows a 0.35 um res_high_po body by its etch bias and a current-crowding term
 POLY_EFFECTIVE_UM = POLY_WIDTH_UM - 0.001 - 0.0672 * (0.69 - POLY_WIDTH_UM)
@@ -14,9 +13,9 @@ FOLD_V = 0.2
 FIRST_OUTPUT_V = 0.65
 
 
-def tables(process, temp, folder=gmid.FOLDER):
-    return (gmid.Table.load("nfet_01v8", process, temp, folder),
-            gmid.Table.load("pfet_01v8", process, temp, folder))
+def tables(process, temp, width_um, folder=gmid.FOLDER):
+    return (gmid.Table.load("nfet_01v8", process, temp, width_um, folder),
+            gmid.Table.load("pfet_01v8", process, temp, width_um, folder))
 
 
 def _resistance(length_um, corner):
@@ -25,10 +24,10 @@ def _resistance(length_um, corner):
 
 def vcm_in(sizes, corner, folder=gmid.FOLDER):
     """VDD less the replica's source-gate voltage and the drop across its resistor."""
-    _, pfet = tables(*corner.devices, folder=folder)
+    _, pfet = tables(*corner.devices, sizes.finger_um, folder=folder)
     current = sizes.replica_ua * 1e-6
     drop = current * _resistance(sizes.replica_resistor_um, corner)
-    density = current / (sizes.fingers["replica"] * FINGER_UM)
+    density = current / sizes.width("replica")
 
     # the replica is a diode, so its source-drain voltage is its source-gate voltage
     vsg = 1.0
@@ -41,16 +40,16 @@ def vcm_in(sizes, corner, folder=gmid.FOLDER):
 
 
 def predict_first_stage(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=None):
-    nfet, pfet = tables(*corner.devices, folder=folder)
+    nfet, pfet = tables(*corner.devices, sizes.finger_um, folder=folder)
     currents = sizes.currents
     pair_a = currents.tail_ua / 2 * 1e-6
     top_a = currents.top_ratio * pair_a
     pair_fingers = pair_fingers or sizes.fingers["pair"]
     level, _, _ = vcm_in(sizes, corner, folder)
 
-    pair = pfet.by_id_w(sizes.lengths["pair"], pair_a / (pair_fingers * FINGER_UM), 1.0)
+    pair = pfet.by_id_w(sizes.lengths["pair"], pair_a / (pair_fingers * sizes.finger_um), 1.0)
     source = level + pair.vgs
-    pair = pfet.by_id_w(sizes.lengths["pair"], pair_a / (pair_fingers * FINGER_UM), source - FOLD_V)
+    pair = pfet.by_id_w(sizes.lengths["pair"], pair_a / (pair_fingers * sizes.finger_um), source - FOLD_V)
     sink = nfet.by_id_w(sizes.lengths["sink"], (pair_a + top_a) / sizes.width("sink"), FOLD_V)
     ncascode = nfet.by_id_w(sizes.lengths["ncascode"], top_a / sizes.width("ncascode"),
                             FIRST_OUTPUT_V - FOLD_V, FOLD_V)
@@ -78,17 +77,17 @@ def predict_first_stage(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=No
 
 def predict_second_stage_gain(sizes, corner, folder=gmid.FOLDER, swing_v=None, vcm_out=0.8):
     """Gain of one side at mid-swing and with its output at the swing edge near each rail."""
-    nfet, pfet = tables(*corner.devices, folder=folder)
+    nfet, pfet = tables(*corner.devices, sizes.finger_um, folder=folder)
     current = sizes.second_stage_ua * 1e-6
     length_driver, length_load = sizes.lengths["driver"], sizes.lengths["load"]
     drivers, loads = sizes.fingers["driver"], sizes.fingers["load"]
     half = (swing_v if swing_v is not None else EDGE_V) / 2
-    bias = pfet.by_id_w(length_load, current / (loads * FINGER_UM), corner.vdd - vcm_out)
+    bias = pfet.by_id_w(length_load, current / sizes.width("load"), corner.vdd - vcm_out)
 
     def gain(vout):
         # the cmfb holds the load's gate, so near vdd the load leaves saturation and the driver follows
         upper = pfet.at(length_load, bias.vgs, corner.vdd - vout)
-        driver = nfet.by_id_w(length_driver, upper.id * loads / (drivers * FINGER_UM), vout)
+        driver = nfet.by_id_w(length_driver, upper.id * loads / sizes.width("driver"), vout)
         return driver.gm * drivers / (driver.gds * drivers + upper.gds * loads)
 
     low, high = gain(vcm_out - half), gain(vcm_out + half)
@@ -105,7 +104,7 @@ def figures(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=None, vcm_out=
     """The sizing's own estimate of each figure that the benches measure, at one corner."""
     first = predict_first_stage(sizes, load, corner, folder, pair_fingers)
     a1 = 10 ** (first["a1_db"] / 20)
-    nfet, _ = tables(*corner.devices, folder=folder)
+    nfet, _ = tables(*corner.devices, sizes.finger_um, folder=folder)
 
     # differential gain is the first stage's times the mean of the two sides' second stages
     row = predict_second_stage_gain(sizes, corner, folder, swing_v=0.71, vcm_out=vcm_out)
@@ -151,7 +150,7 @@ def figures(sizes, load, corner, folder=gmid.FOLDER, pair_fingers=None, vcm_out=
 
 
 def first_output_capacitance(sizes, devices, folder=gmid.FOLDER, vcm_out=0.8):
-    nfet, _ = tables(*devices, folder=folder)
+    nfet, _ = tables(*devices, sizes.finger_um, folder=folder)
     driver = nfet.by_id_w(sizes.lengths["driver"], sizes.second_stage_ua * 1e-6 / sizes.width("driver"), vcm_out)
     # the cascode drains and the common-mode pair's gate add about 40 fF
     return driver.cgg * sizes.fingers["driver"] + 40e-15

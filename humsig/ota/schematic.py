@@ -6,7 +6,6 @@ PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po"
 
-FINGER_UM = 2.0
 # contacted diffusion beside each finger, as the device generator draws it
 DIFFUSION_UM = 0.29
 
@@ -25,7 +24,9 @@ def _mos(name, kind, drain, gate, source, bulk, device):
     The kit's models pick their bin by the total width, so a single w=16 nf=8 device
     does not simulate as eight 2 um fingers do.
     """
-    finger = device.get("finger_um", FINGER_UM)
+    if "finger_um" not in device:
+        raise SchematicError(f"{name}: the sizes give no finger_um")
+    finger = device["finger_um"]
     length = device["l"]
     area = finger * DIFFUSION_UM
     perimeter = 2 * (finger + DIFFUSION_UM)

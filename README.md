@@ -17,8 +17,8 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 |---|---|
 | `humsig caps DESIGN` | sizes the capacitors and builds the int1_caps netlist and GDS |
 | `humsig switches DESIGN [--corners ci\|all]` | sizes the integrator1 switches at every corner and crossing by ngspice sweeps, and writes `build/switches/int1_switches.toml`, their netlists and their GDS |
-| `humsig gmid [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 into `build/gmid/`, one ngspice run a table, side by side on the machine's cores |
-| `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the predicted figures at each corner |
+| `humsig gmid DESIGN [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 at the OTA's finger width (`finger_um` in the design's `[ota]`) into `build/gmid/`, one single-threaded ngspice run a table and at most three side by side |
+| `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the instance counts of the netlist it replaces and of the new one and the predicted figures at each corner |
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
 | `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
