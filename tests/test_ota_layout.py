@@ -105,7 +105,7 @@ def test_gate_area_of_every_device_is_its_sized_area(built):
         for key, entry in sizes[section].items():
             if not isinstance(entry, dict):
                 continue
-            width = entry.get("finger_um", schematic.FINGER_UM)
+            width = entry["finger_um"]
             expected = entry["fingers"] * width * entry["l"]
             bases = [base for base, name in BASES.items() if name == (section, key)]
             assert bases, f"{section}.{key} is drawn by no device"
@@ -247,3 +247,35 @@ def test_a_resistor_splits_just_past_the_segment_length(length, segments):
 def test_a_garbled_resistor_length_is_refused(length):
     with pytest.raises(schematic.SchematicError):
         schematic.resistor(length)
+
+
+def _depths(slots):
+    return {net: index for index, slot in enumerate(slots) for net in slot}
+
+
+def _pairs_level(slots, uses):
+    depth = _depths(slots)
+    return all(depth[a] == depth[b] for a, b in place.NET_SIDES if a in depth and b in depth)
+
+
+# a cmfb refresh row in miniature: r1pt and outp on the left half only, their partners mirrored on the right
+REFRESH_USES = [(-4, "vref1"), (-4, "r1pt"), (-3, "vcm_out"), (-3, "r1pb"), (-2, "vcmfb"), (-2, "r1pt"),
+                (-1, "outp"), (-1, "r1pb"), (1, "r1nb"), (1, "outn"), (2, "r1nt"), (2, "vcmfb"),
+                (3, "r1nb"), (3, "vcm_out"), (4, "r1nt"), (4, "vref1")]
+
+
+def test_side_pairs_share_a_track_depth_in_a_mirrored_row():
+    slots = rows.track_slots(REFRESH_USES, place.NETS, last=["vss"])
+    assert _pairs_level(slots, REFRESH_USES)
+    depth = _depths(slots)
+    assert abs(depth["vcmfb"] - depth["outp"]) > 1
+    assert slots[-1] == ("vss",)
+
+
+def test_first_appearance_order_leaves_side_pairs_at_different_depths():
+    assert not _pairs_level(rows.track_slots(REFRESH_USES, {}), REFRESH_USES)
+
+
+def test_an_interleaved_pair_keeps_two_tracks():
+    uses = [(-2, "outp"), (-1, "outn"), (1, "outp"), (2, "outn")]
+    assert rows.track_slots(uses, place.NETS) == [("outp",), ("outn",)]

@@ -23,6 +23,10 @@ NET_SIDES = [("inp", "inn"), ("gp", "gn"), ("fp", "fn"), ("cnp", "cnn"), ("cpp",
              ("r2pt", "r2nt"), ("r2pb", "r2nb")]
 
 
+# the pair's gates and drains keep a vss trunk at each side, so ch and chb couple to them alike
+SHIELDS = {"gp": "vss", "gn": "vss", "fp": "vss", "fn": "vss"}
+
+
 def _both(pairs):
     sides = {}
     for a, b in pairs:
@@ -32,6 +36,9 @@ def _both(pairs):
 
 SIDES = _both(DEVICE_SIDES)
 NETS = _both(NET_SIDES)
+
+# the chopper clocks have their trunks at mirrored columns too
+TRUNK_SIDES = _both(NET_SIDES + [("ch", "chb")])
 
 # top band, from the centre outwards on the p side; the n side mirrors it
 BAND_SIDE = ["CCP", "CSP", "CR1P", "CR2P", "RZP"]
@@ -90,9 +97,9 @@ def row_slots(groups):
     """Rows from the top of the cell down, each a list of base names."""
     named = []
 
-    def add(name, slot_rows):
+    def add(name, slot_rows, mirrored=True):
         for index, slots in enumerate(slot_rows):
-            named.append((f"{name}{index}" if len(slot_rows) > 1 else name, slots))
+            named.append((f"{name}{index}" if len(slot_rows) > 1 else name, slots, mirrored))
 
     add("cmfb_p", groups.mirrored(_cmfb("p"), blocks=True, dummies=False))
     add("cmfb_n", groups.mirrored(_cmfb("n"), blocks=True, dummies=False))
@@ -102,20 +109,20 @@ def row_slots(groups):
     switches = ["STAP", "STAN"]
     cascodes = groups.mirrored([("MPCP", "MPCN")])
     add("pcascode", [switches + cascodes[0] + rows.swap(switches, SIDES)] + cascodes[1:])
-    add("cm_diode", groups.plain(["MCMD", "MCMDD"]))
-    add("tail", groups.plain(["MTAIL"]))
-    add("pair", groups.centroid("MINP", "MINN"))
+    add("cm_diode", groups.plain(["MCMD", "MCMDD"]), mirrored=False)
+    add("tail", groups.plain(["MTAIL"]), mirrored=False)
+    add("pair", groups.centroid("MINP", "MINN"), mirrored=False)
     add("chopper", groups.mirrored([("SIPA", "SINA"), ("SIPB", "SINB"), ("SFPA", "SFNA"), ("SFPB", "SFNB")],
                                    blocks=True, dummies=False, centre=["SRSTO", "SRSTC"]))
     add("ncascode", groups.mirrored([("MNCP", "MNCN")]))
     add("sink", groups.mirrored([("MSINKP", "MSINKN")]))
     add("cm_tail", groups.mirrored([("MCMTA", "MCMTB")]))
     add("cm_pair", groups.mirrored([("MCMPA", "MCMPB"), ("MCMRA", "MCMRB")]))
-    add("bias_n", groups.plain(["MBIN", "MBTS", "MBLS", "MREPS", "MBCPS"]))
-    add("bias_diodes", [groups.plain(["MBCND"])[0] + groups.plain(["MBRD"])[0]])
+    add("bias_n", groups.plain(["MBIN", "MBTS", "MBLS", "MREPS", "MBCPS"]), mirrored=False)
+    add("bias_diodes", [groups.plain(["MBCND"])[0] + groups.plain(["MBRD"])[0]], mirrored=False)
     add("bias_p", [groups.plain(["MBTD", "MBRS", "MBCNS"])[0] + groups.plain(["MBLD"])[0]
-                   + groups.plain(["MBCPD"])[0]])
-    add("replica", groups.plain(["MREP"]))
+                   + groups.plain(["MBCPD"])[0]], mirrored=False)
+    add("replica", groups.plain(["MREP"]), mirrored=False)
     return named
 
 
@@ -178,8 +185,11 @@ def band(devices):
 def plan(devices):
     groups = Groups(devices)
     placed = []
-    for name, slots in row_slots(groups):
-        placed.append(rows.build(name, slots, groups.fingers))
+    for name, slots, mirrored in row_slots(groups):
+        row = rows.build(name, slots, groups.fingers)
+        row.mirrored = mirrored
+        row.order_tracks(NETS)
+        placed.append(row)
     for row in placed:
         if row.name == "pair":
             row.guard = "vss"

@@ -81,6 +81,38 @@ def centroid(a, b, count):
     return sequence
 
 
+def track_slots(uses, sides, last=()):
+    """Track depths from a row's (cell centre, net) uses, left to right.
+
+    A side pair whose two nets keep to opposite halves shares one depth, so the
+    pair sees the same neighbours and stub crossings. Such pairs take the depths
+    nearest the row, and every other net follows in order of first appearance.
+    """
+    halves, order = {}, []
+    for x, net in uses:
+        if net not in halves:
+            order.append(net)
+        halves.setdefault(net, set()).add((x > 0) - (x < 0))
+    for net in last:
+        if net not in halves:
+            order.append(net)
+            halves[net] = {0}
+
+    paired, shared, taken = [], [], set()
+    for net in order:
+        if net in taken:
+            continue
+        partner = sides.get(net)
+        one = halves[net]
+        if partner in halves and len(one) == 1 and 0 not in one and halves[partner] == {-side for side in one}:
+            paired.append((net, partner))
+            taken |= {net, partner}
+        else:
+            shared.append((net,))
+            taken.add(net)
+    return paired + shared
+
+
 @dataclass
 class Row:
     name: str
@@ -89,18 +121,23 @@ class Row:
     kind: str
     y: int = 0            # bottom edge of the diffusion
     guard: str = ""       # net of a p-tap ring round the row's well
+    mirrored: bool = False
     sd_nets: list = field(default_factory=list)
     gate_nets: list = field(default_factory=list)
 
     def __post_init__(self):
-        for finger in self.fingers:
-            for net in (finger.source, finger.drain):
-                if net not in self.sd_nets:
-                    self.sd_nets.append(net)
-            if finger.gate not in self.gate_nets:
-                self.gate_nets.append(finger.gate)
-        if self.bulk not in self.sd_nets:
-            self.sd_nets.append(self.bulk)
+        self.order_tracks({})
+
+    def order_tracks(self, sides):
+        sd_uses, gate_uses = [], []
+        for x, finger in self.cells():
+            centre = x + pitch(finger) // 2
+            sd_uses += [(centre, finger.source), (centre, finger.drain)]
+            gate_uses.append((centre, finger.gate))
+        self.sd_nets = track_slots(sd_uses, sides, last=[self.bulk])
+        self.gate_nets = track_slots(gate_uses, sides)
+        self._sd_depth = {net: index for index, slot in enumerate(self.sd_nets) for net in slot}
+        self._gate_depth = {net: index for index, slot in enumerate(self.gate_nets) for net in slot}
 
     @property
     def width(self):
@@ -117,15 +154,15 @@ class Row:
             x += pitch(finger)
 
     def sd_track(self, net):
-        return self.y - SD_TRACK_FIRST - self.sd_nets.index(net) * TRACK_PITCH
+        return self.y - SD_TRACK_FIRST - self._sd_depth[net] * TRACK_PITCH
 
     def gate_track(self, net):
-        return self.y + self.top_width + GATE_TRACK_FIRST + self.gate_nets.index(net) * TRACK_PITCH
+        return self.y + self.top_width + GATE_TRACK_FIRST + self._gate_depth[net] * TRACK_PITCH
 
     def ring(self):
         left = -self.width // 2 - RING_SIDE_GAP - mos.RING_WIDTH
-        bottom = self.sd_track(self.sd_nets[-1]) - RING_TRACK_GAP - mos.RING_WIDTH
-        top = self.gate_track(self.gate_nets[-1]) + RING_TRACK_GAP + mos.RING_WIDTH
+        bottom = self.sd_track(self.sd_nets[-1][0]) - RING_TRACK_GAP - mos.RING_WIDTH
+        top = self.gate_track(self.gate_nets[-1][0]) + RING_TRACK_GAP + mos.RING_WIDTH
         return db.Box(left, bottom, -left, top)
 
     def well(self):
@@ -202,13 +239,17 @@ def draw(painter, row):
         box("diff", left - END, y0, right + END, y0 + width)
         box(implant, x, y0 - mos.IMPLANT, x + step, y0 + width + mos.IMPLANT)
 
-        # source column on the left, drain on the right, each down to its own track
+        # source column on the left, drain on the right, each down to its own track.
+        # The right half of a mirrored row is flipped to mirror the left half's columns.
         rows = mos.contact_rows(width)
         li_top = rows[-1] + mos.CONTACT // 2 + mos.LI_END
         li_bottom = min(rows[0] - mos.CONTACT // 2 - mos.LI_END, li_top - mos.LI_STRIPE_MIN)
         stripe_top = max(rows[-1] + mos.CONTACT // 2 + mos.M1_END,
                          rows[0] - mos.CONTACT // 2 - mos.M1_END + mos.M1_STRIPE_MIN)
-        for column, net in ((left - COLUMN_OFFSET, finger.source), (right + COLUMN_OFFSET, finger.drain)):
+        columns = ((left - COLUMN_OFFSET, finger.source), (right + COLUMN_OFFSET, finger.drain))
+        if row.mirrored and centre > 0:
+            columns = ((left - COLUMN_OFFSET, finger.drain), (right + COLUMN_OFFSET, finger.source))
+        for column, net in columns:
             for contact in rows:
                 painter.square("licon", column, y0 + contact, mos.CONTACT)
                 painter.square("mcon", column, y0 + contact, mos.CONTACT)
