@@ -105,7 +105,7 @@ def assemble(name, plan, ports):
 
     channel = [(net, plan.channel_track(net)) for net in plan.channel_nets]
     by_net = route.tracks_of(pins, channel)
-    trunks = route.plan_trunks(by_net, terminals, place.NETS)
+    trunks = route.plan_trunks(by_net, terminals, place.TRUNK_SIDES, place.SHIELDS)
     route.draw(cell.painter, by_net, trunks, ports)
     return cell, trunks
 

@@ -7,6 +7,7 @@ TRUNK = 400               # met3 trunk width
 COLUMN = 800              # trunk pitch
 TRUNK_END = 200           # trunk beyond its outer via2
 Y_MARGIN = 400            # trunks sharing a column keep this much apart in height
+MET2_SPACE = 140
 
 
 @dataclass
@@ -72,8 +73,20 @@ def _mean_x(tracks):
     return sum(xs) / len(xs) if xs else 0.0
 
 
-def plan_trunks(by_net, terminals, sides):
-    """Fixed trunks drop from the band's terminals; every other net on two or more tracks gets one free trunk."""
+def _shield_span(low, high, tracks):
+    """A shield trunk over low..high, stretched to the nearest track of its own net."""
+    if not tracks:
+        raise LayoutError("a shield net reaches no track")
+    nearest = min((track.y for track in tracks), key=lambda y: 0 if low <= y <= high else min(abs(y - low), abs(y - high)))
+    return min(low, nearest - TRUNK_END), max(high, nearest + TRUNK_END)
+
+
+def plan_trunks(by_net, terminals, sides, shields=None):
+    """Fixed trunks drop from the band's terminals; every other net on two or more tracks gets one free trunk.
+
+    A net in shields has a trunk of its shield net on the column at each side of its own.
+    """
+    shields = shields or {}
     trunks = []
     for net, x, top in terminals:
         if net not in by_net:
@@ -88,7 +101,25 @@ def plan_trunks(by_net, terminals, sides):
     with_fixed = {trunk.net for trunk in trunks}
     columns = Columns(list(trunks))
     wanted = sorted((net for net, tracks in by_net.items() if net not in with_fixed and len(tracks) > 1),
-                    key=lambda net: (-(_span(by_net[net])[1] - _span(by_net[net])[0]), net))
+                    key=lambda net: (net not in shields, -(_span(by_net[net])[1] - _span(by_net[net])[0]), net))
+
+    def fits(index, low, high, net):
+        if not columns.free(index, low, high):
+            return False
+        if net in shields:
+            shield_low, shield_high = _shield_span(low, high, by_net.get(shields[net], []))
+            return all(columns.free(beside, shield_low, shield_high) for beside in (index - 1, index + 1))
+        return True
+
+    def take(index, low, high, net):
+        columns.take(index, low, high)
+        trunks.append(Trunk(net, columns.x(index), high, low))
+        if net in shields:
+            shield_low, shield_high = _shield_span(low, high, by_net[shields[net]])
+            for beside in (index - 1, index + 1):
+                columns.take(beside, shield_low, shield_high)
+                trunks.append(Trunk(shields[net], columns.x(beside), shield_high, shield_low))
+
     done = set()
     for net in wanted:
         if net in done:
@@ -100,18 +131,16 @@ def plan_trunks(by_net, terminals, sides):
             preferred = (_mean_x(by_net[net]) - _mean_x(by_net[partner])) / 2
             for index in columns.nearest(preferred):
                 mirror = -index - 1
-                if index != mirror and columns.free(index, low, high) and columns.free(mirror, other_low, other_high):
-                    columns.take(index, low, high)
-                    columns.take(mirror, other_low, other_high)
-                    trunks.append(Trunk(net, columns.x(index), high, low))
-                    trunks.append(Trunk(partner, columns.x(mirror), other_high, other_low))
+                apart = abs(index - mirror) > (2 if net in shields or partner in shields else 0)
+                if apart and fits(index, low, high, net) and fits(mirror, other_low, other_high, partner):
+                    take(index, low, high, net)
+                    take(mirror, other_low, other_high, partner)
                     break
             done |= {net, partner}
             continue
         for index in columns.nearest(_mean_x(by_net[net])):
-            if columns.free(index, low, high):
-                columns.take(index, low, high)
-                trunks.append(Trunk(net, columns.x(index), high, low))
+            if fits(index, low, high, net):
+                take(index, low, high, net)
                 break
         done.add(net)
     missing = sorted(set(wanted) - {trunk.net for trunk in trunks})
@@ -125,6 +154,7 @@ def draw(painter, by_net, trunks, ports):
     reach = {}
     for trunk in trunks:
         reach.setdefault(trunk.net, []).append(trunk)
+    spans = {}
     for net, tracks in by_net.items():
         for track in tracks:
             xs = list(track.xs)
@@ -136,6 +166,14 @@ def draw(painter, by_net, trunks, ports):
                 raise LayoutError(f"track of {net} at {track.y} reaches nothing")
             half = rows.TRACK_WIDTH // 2
             box("met2", min(xs) - rows.TRACK_END, track.y - half, max(xs) + rows.TRACK_END, track.y + half)
+            spans.setdefault(track.y, []).append((min(xs) - rows.TRACK_END, max(xs) + rows.TRACK_END, net))
+
+    # side pairs share a depth, so their two tracks must keep apart along it
+    for y, found in spans.items():
+        found.sort()
+        for (_, right, net), (left, _, other) in zip(found, found[1:]):
+            if left - right < MET2_SPACE:
+                raise LayoutError(f"tracks of {net} and {other} at {y} come within {left - right} of each other")
     for trunk in trunks:
         box("met3", trunk.x - TRUNK // 2, trunk.bottom, trunk.x + TRUNK // 2, trunk.top)
 
