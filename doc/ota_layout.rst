@@ -25,7 +25,11 @@ MIM capacitors     9
 Rows
 ----
 
-A row is a line of fingers, each with its source on the left and its drain on the right, every gate parallel. Each source and drain has a met1 stub down to a met2 track of its net below the row, and each gate a stub up to a track above it. A net that reaches more than one track, or a port, has a vertical met3 trunk at its own column, with a via2 wherever it crosses one of its tracks. Side nets (gp and gn, fp and fn, and so on) have their trunks at mirrored columns. Trunks from the band fall from the capacitor plates and resistor terminals at their own columns, and every row track of that net reaches them.
+A row is a line of fingers, each with its source on the left and its drain on the right, every gate parallel. In a mirrored row the fingers right of the axis are flipped, so their columns mirror those of the left half. Each source and drain has a met1 stub down to a met2 track of its net below the row, and each gate a stub up to a track above it.
+
+The tracks are ordered from the row outwards. A side pair whose p net keeps to the left half and whose n net keeps to the right half (r1pt and r1nt, outp and outn, inp and inn, fp and fn in the chopper row, ta and tb in the pcascode row) shares one depth, with the p track on the left and the n track on the right. Such pairs take the depths nearest the row. Every other net follows in order of first appearance from the left, and the bulk comes last unless a dummy has placed it earlier. A pair whose fingers alternate across the whole row (outp and outn in the load row) needs two tracks at neighbouring depths. In the CMFB rows this puts vref1 and vcm_out between the outputs and vcmfb. The generator refuses a layout in which two tracks at one depth come within 0.14 um of each other.
+
+A net that reaches more than one track, or a port, has a vertical met3 trunk at its own column, with a via2 wherever it crosses one of its tracks. Side nets (gp and gn, fp and fn, and so on) and the clocks ch and chb have their trunks at mirrored columns. The trunks of gp, gn, fp and fn have a vss trunk in the column at each side, so the clock trunks couple to both gates alike. Trunks from the band fall from the capacitor plates and resistor terminals at their own columns, and every row track of that net reaches them.
 
 The input pair is a common-centroid row (ABBA) with a dummy at each end. With an even finger count a side the row maps each side onto itself about the axis, and with an odd count it maps one side onto the other, with the two centroids a fifth of a finger apart. Every mirror and pair of matched sources is interdigitated with a dummy at each end of each row; side pairs are spread over the left half of the row and mirrored, so the row maps the p device onto the n device. A row longer than 80 um is folded into rows of equal length from the same half. The switches keep their fingers together, with no dummies.
 
