@@ -35,7 +35,7 @@ studies: | $(PYTHON)
 	$(PYTHON) -m humsig study c1f-drop $(DESIGN) --out doc/studies/c1f_drop.rst
 	$(PYTHON) -m humsig switches $(DESIGN) --out $(BUILD) --record doc/studies/switch_sizes.rst
 	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES) --half-pair \
-		--record doc/studies/half_input_pair.rst
+		--record doc/studies/half_input_pair_prediction.rst
 	$(PYTHON) -m humsig ota $(DESIGN) --out $(BUILD) --switches $(SWITCHES) --corners all \
 		--record doc/studies/ota_prediction.rst --sizes-table doc/studies/ota_sizes.rst
 

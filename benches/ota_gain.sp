@@ -44,7 +44,8 @@ son outn vcm_out rst 0 reset
 
 * the input moves by microvolts a step, so the tolerances are far below the defaults
 * reltol 1e-4 misreads the gain by more than 1 dB; these settings stay within 0.1 dB of reltol 1e-6,
-* vntol 1e-10 and a 1 ns step, which tests/test_gain_convergence.py holds at tt
+* vntol 1e-10 and a 1 ns step on the schematic at tt (tests/test_gain_convergence.py), while on the
+* extracted netlist those tighter settings stop with a time step too small at the ideal sources
 .option reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
 
 .control

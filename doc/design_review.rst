@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -266,6 +266,51 @@ Switches
      - note
      - None yet.
      - Not built yet: the settling bench at that crossing (``integrator1:spec:settling``) and the OTA noise budget.
+
+OTA layout
+----------
+
+The review worked the extracted netlist of int1_ota in 4 um fingers (``signoff extract signoff/integrator1.toml int1_ota``), summing the extracted capacitance between each pair of nets, with two scratch decks outside the project: a switched-capacitor CMFB with ideal 2 kohm switches, the typical MIM values and every extracted capacitance on the CMFB nets, and the input chopper with the 2 x 8 pair fingers and the extracted couplings on gp, gn, inp and inn. The figures after each fix are from the re-extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The met2 tracks of the CMFB rows were ordered by first appearance, so r1pt was the second track and r1nt the ninth, and vcmfb ran beside outp with outn a track further away. The refresh capacitors saw 7.49 fF (p) against 15.86 fF (n) of wiring between their plates, and vcmfb 29.77 fF to outp against 19.36 fF to outn. In the CMFB deck vcmfb settled 31.1 mV off at +/-1.46 V differential, while a 10 mV common-mode step moved it by 6.53 mV, so the output common mode moves by about 48 mV at full swing and the high output reaches 1.578 V at 1.6 V, past the 1.53 V that the switches and the gain were sized to.
+     - high
+     - In a mirrored row a side pair whose p net stays in the left half and whose n net in the right half shares one track depth, nearest the row, and the right half's fingers are flipped so that their contacts mirror the left. vcmfb is two tracks from both outputs. After the fix the refresh plates see 14.51 fF on both sides, vcmfb 11.98 fF to outp and 11.76 fF to outn.
+     - ``tests/test_ota_layout.py`` holds the track order on a small refresh row, and a first-appearance order fails it. The CMFB deck was not rerun on the mended layout.
+   * - X2
+     - The gp trunk ran 0.8 um from the chb trunk for 13 um and gn beside ch for 14 um: gp-chb 1.37 fF against gp-ch 0.31 fF, and gn-ch 1.55 fF against gn-chb 0.22 fF. Each gate saw mostly one clock, and the charge that the clock edges left on the summing nodes kept its sign through chopping, 3.78 fC a clock in the chopper deck, 2.85 mV at the input, 57 times the 50 uV stretch row.
+     - medium
+     - ch and chb run at mirrored columns, and gp, gn, fp and fn each have a vss trunk on either side. Each gate now sees ch and chb within 0.05 fF (gp 0.21 fF and 0.20 fF, gn 0.21 fF and 0.25 fF).
+     - The re-extracted couplings above. The chopped offset is not measured yet (``release:chopped_offset``).
+   * - X3
+     - o1p and o1n carry 83.2 fF and 81.5 fF of wiring, from 195 um met3 trunks that run from the nulling resistors in the band of passives down to the common-mode pair row, against the 40 fF that the sizing assumes at the first-stage output.
+     - medium
+     - None yet. Moving the nulling resistors beside the drivers would shorten the trunks.
+     - The gain, stability and step benches on the extracted OTA, which carry the wiring (``doc/ota.rst``).
+   * - X4
+     - The same track order unbalanced the chopper row (inp on track 2 and inn on track 12, fp-vbp 3.91 fF against fn-vbp 0.17 fF) and the PMOS cascode row (ta on track 2, tb on track 7).
+     - low
+     - The fix of X1. fp-vbp and fn-vbp now read 0.13 fF and 0.16 fF.
+     - As X1.
+   * - X5
+     - The mirrored rows interleave A B A B, so the two devices' centroids sit one finger pitch apart (1.13 um in the drivers, 1.88 um in the loads, top sources and NMOS cascodes, 2.88 um in the sinks and common-mode tails). The second-stage load diode sits 174 um from the loads, and the tail diode 113 um from the tail.
+     - low
+     - None yet. The sinks, top sources and folding nodes are chopped, and the second stage's offset is divided by the first stage's gain.
+     - Not measured: no mismatch run of the extracted OTA exists (``integrator1:spec:mc_yield``).
+   * - B3
+     - The kit's res_high_po_0p35 adds 963 ohm at each segment (its head resistance and a 0.247 um longer body) to the sheet estimate from which the bias drops are sized. Drawn in 4, 2 and 4 segments (``build/spice/int1_ota.spice``), the replica, NMOS cascode and PMOS cascode resistors come out 5.8 %, 3.4 % and 3.8 % above their sheet values at tt, so their drops sit 7 mV to 12 mV above 0.2 V.
+     - low
+     - None yet in the sizing. Every bench runs on the drawn segments, so the measured figures carry it.
+     - ``tests/test_resistor.py`` (extracted resistance against the sheet estimate, and the end resistance per segment).
 
 Checked and found to close
 --------------------------

@@ -10,17 +10,19 @@ The cell is mirror-symmetric about a vertical axis, the p side on the left. From
 
 - a band of the passive devices: on each side the Miller capacitor, the CMFB sense capacitor, the two refresh capacitors and the nulling resistor, mirrored, and in the middle the three bias resistors and the vcm_in decoupling MIM;
 - a channel of met2 tracks that joins the trunks falling from the band;
-- the device rows, each in its own tap ring: CMFB transmission gates (two PMOS rows, two NMOS rows), second-stage loads (two rows), drivers, chopped top sources, PMOS cascodes with the top chopper at their ends, the vtop and vdump diodes, the tail, the input pair, the NMOS switch row (input chopper, fold chopper and both resets), NMOS cascodes, folding sinks (two rows), common-mode tails, common-mode pairs, and the bias cell (two rows of the ibias mirror, the vbnc and vref1 diodes, the PMOS mirror with the vbp2 and vbpc diodes, the replica in its own well).
+- the device rows, each in its own tap ring: CMFB transmission gates (two PMOS rows, two NMOS rows), second-stage loads, drivers, chopped top sources, PMOS cascodes with the top chopper at their ends, the vtop and vdump diodes, the tail, the input pair, the NMOS switch row (input chopper, fold chopper and both resets), NMOS cascodes, folding sinks, common-mode tails, common-mode pairs, and the bias cell (the ibias mirror, the vbnc and vref1 diodes, the PMOS mirror with the vbp2 and vbpc diodes, the replica in its own well).
 
 =================  ======================================================
-figure             value at the 2 um sizes
+figure             value at the 4 um sizes
 =================  ======================================================
-outline            161.66 um x 287.50 um, 46,476 um2 (int1_ota.area_um2)
-rows               23, none longer than 80 um
-MOS instances      665, of which 42 are shorted dummies
-resistor segments  16
+outline            160.10 um x 279.33 um, 44,720 um2 (int1_ota.area_um2)
+rows               20, none longer than 80 um
+MOS instances      502, of which 36 are shorted dummies
+resistor segments  12
 MIM capacitors     9
 =================  ======================================================
+
+The outline and counts are those that ``humsig ota-layout build/ota/int1_ota.toml`` prints and the area that ``signoff run`` reports for int1_ota, at commit c9e2097. A row is folded only where it would pass 80 um, and at the 4 um sizes none is.
 
 Rows
 ----
@@ -48,10 +50,10 @@ The MIMs are squares drawn by the capacitor tiler's own unit function. A bottom 
 ========  ==========  ========  ===========
 resistor  length um   segments  segment um
 ========  ==========  ========  ===========
-RREP      160.8       6         26.8
-RCP       120.6       4         30.15
-RCN       91.9        4         22.975
-RZP, RZN  9.48        1         9.48
+RREP      67.0        4         16.75
+RCP       100.5       4         25.125
+RCN       57.4        2         28.7
+RZP, RZN  9.69        1         9.69
 ========  ==========  ========  ===========
 
 Verification
