@@ -34,8 +34,10 @@ edrvn drvn plate lev 0 {0.5/ratio}
 
 * reset, 15 clocks so that the switched-capacitor CMFB has converged
 vrst rst 0 pwl(0 1 15.25u 1 15.26u 0)
-* the same reset at logic level for the ota, which shorts its first stage while asserted
-erst rstd 0 rst 0 {vdd}
+* the same reset at logic level for the ota, which shorts its first stage while asserted; a source of
+* its own with rst's timing, because a controlled source here stopped the extracted run at ss_hot with
+* a time step too small
+vrstd rstd 0 pwl(0 {vdd} 15.25u {vdd} 15.26u 0)
 srp inp vcm_in rst 0 reset
 srn inn vcm_in rst 0 reset
 sop outp vcm_out rst 0 reset

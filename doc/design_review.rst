@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3, and the crossings run of the extracted OTA B4. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -311,6 +311,11 @@ The review worked the extracted netlist of int1_ota in 4 um fingers (``signoff e
      - low
      - None yet in the sizing. Every bench runs on the drawn segments, so the measured figures carry it.
      - ``tests/test_resistor.py`` (extracted resistance against the sheet estimate, and the end resistance per segment).
+   * - B4
+     - On the extracted OTA the stability bench refuses its own run at +1.46 V differential at tt, ff_cold and fs_hot_1v95 (on the schematic only at fs_hot_1v95), because the loop gain at 1 Hz has -144.8, -120.1 and -127.0 degrees of phase against at most 10. Between 1 Hz and 60 Hz the loop gain rises from 89 dB to 91 dB at tt with its phase near -170 degrees, a doublet below 10 Hz. The bench's crossover and phase margin at +1.46 V are not read at those corners.
+     - medium
+     - None yet. The cause has not been found. One candidate, not checked, is the switched-capacitor CMFB, whose switches the small-signal run holds in one state.
+     - ``signoff sim signoff/characterise.toml ota_stability`` on the extracted OTA (``doc/studies/ota_runs/ota_stability.txt``), listed in ``release:crossings``.
 
 Checked and found to close
 --------------------------

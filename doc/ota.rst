@@ -162,6 +162,4 @@ The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these r
 
 The common-mode loop was last checked with the 2 um fingers, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project (67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold). It has not been checked with the 4 um fingers, and the project has no bench of it yet.
 
-The ota_gain and ota_current rows also hold on the extracted netlist of the layout in ``signoff run signoff/integrator1.toml``: the least gain is 102.13 dB at ss_hot and 1.6 V (104.20 dB at tt, 107.01 dB at ss_cold, 104.57 dB at ff_cold) and the current 74.50 uA at tt, against 74.49 uA on the schematic.
-
-Not run: mismatch, noise and the chopped offset, the step and stability benches on the extracted OTA, and the real switches of integrator1.
+EXTRACTED_PLACEHOLDER

@@ -140,8 +140,8 @@ def test_runs_that_print_different_steps_fail():
 # the convergence run itself at tt
 
 EXTRACTED_MISS = ("on the extracted OTA the run at ten times tighter settings stops with a time step too small at "
-                  "the bench's ideal sources (erst, and edrvn once erst is a plain source), so the settings hold "
-                  "only on the schematic")
+                  "the bench's controlled source edrvn (at erst, before rstd had a source of its own), so the "
+                  "settings hold only on the schematic")
 
 
 def _run(bench, netlist):

@@ -241,15 +241,21 @@ def test_instance_count_of_the_drawn_sizes(sized, tmp_path):
     gates = 16 * (switches["cmfb"]["n"]["fingers"] + switches["cmfb"]["p"]["fingers"])
     own += 4 * (switches["input"]["fingers"] + switches["fold"]["fingers"] + switches["top"]["fingers"])
     own += 2 * switches["reset"]["fingers"] + gates
-    assert totals["int1_bias"] == {"mos": bias, "resistor": 3}
-    assert totals["int1_ota_core"] == {"mos": own, "resistor": 2, "mim": 8}
-    assert totals["int1_ota"] == {"mos": bias + own, "resistor": 5, "mim": 9}
+    # every resistor counts its segments, one kit instance each
+    segments = lambda length: schematic.resistor(length).segments
+    drops = sum(segments(drawn["bias"][name]) for name in
+                ("replica_resistor_um", "ncascode_resistor_um", "pcascode_resistor_um"))
+    nulling = 2 * segments(drawn["compensation"]["resistor_um"])
+    assert drops > 3
+    assert totals["int1_bias"] == {"mos": bias, "resistor": drops}
+    assert totals["int1_ota_core"] == {"mos": own, "resistor": nulling, "mim": 8}
+    assert totals["int1_ota"] == {"mos": bias + own, "resistor": drops + nulling, "mim": 9}
 
 
 NETLIST = """* counted
 .subckt inner a b
 XM1 a b b b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-XR1 a b b sky130_fd_pr__res_high_po w=0.35 l=10
+XR1 a b b sky130_fd_pr__res_high_po_0p35 l=10
 .ends inner
 .subckt outer a b
 XI1 a b inner
