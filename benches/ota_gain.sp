@@ -34,9 +34,8 @@ edrvn drvn plate lev 0 {0.5/ratio}
 
 * reset, 15 clocks so that the switched-capacitor CMFB has converged
 vrst rst 0 pwl(0 1 15.25u 1 15.26u 0)
-* the same reset at logic level for the ota, which shorts its first stage while asserted; a source of
-* its own with rst's timing, because a controlled source here stopped the extracted run at ss_hot with
-* a time step too small
+* the same reset at logic level for the ota, which shorts its first stage while asserted, from a source
+* of its own with rst's timing
 vrstd rstd 0 pwl(0 {vdd} 15.25u {vdd} 15.26u 0)
 srp inp vcm_in rst 0 reset
 srn inn vcm_in rst 0 reset
@@ -48,7 +47,8 @@ son outn vcm_out rst 0 reset
 * reltol 1e-4 misreads the gain by more than 1 dB; these settings stay within 0.1 dB of reltol 1e-6,
 * vntol 1e-10 and a 1 ns step on the schematic at tt (tests/test_gain_convergence.py), while on the
 * extracted netlist those tighter settings stop with a time step too small at the ideal sources
-.option reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
+* gear integration, because trapezoidal stopped the extracted run at ss_hot with a time step too small
+.option reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17 method=gear
 
 .control
 set num_threads=1

@@ -320,4 +320,4 @@ The review worked the extracted netlist of int1_ota in 4 um fingers (``signoff e
 Checked and found to close
 --------------------------
 
-The current budget (about 60 uA against 80 uA; the built OTA reads 74.49 uA at tt with its bias cell and ibias, finding O1), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).
+The current budget (about 60 uA against 80 uA; the built OTA reads 76.79 uA at tt with its bias cell and ibias on its extracted netlist in 4 um fingers, in ``signoff run``, and read 74.49 uA with the 2 um fingers, finding O1), the refp PMOS switch (1.1 kohm at ss and -40 C) and the 0.003 bound of loop_dc closed in the review. The capacitor units closed as planned, and the built array confirms them: 33 and 68 units of 40.32 fF give 1.331 pF and 2.742 pF, a counted ratio 0.019 % above a1. The array with its ring measures 147.72 um by 82.14 um, 12 134 um2 (``make``, the report of ``humsig caps``).

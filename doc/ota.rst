@@ -78,20 +78,20 @@ The sizing prints the instance count of each cell, as drawn, for the netlist tha
    * - cell
      - MOS fingers at 2 um
      - MOS fingers at 4 um
-     - resistors
+     - resistor segments at 4 um
      - MIMs
    * - int1_bias
      - 79
      - 52
-     - 3
+     - 10
      - 0
    * - int1_ota, int1_bias included
      - 623
      - 466
-     - 5
+     - 12
      - 9
 
-The MOS counts include the switches, of which the 16 CMFB gates alone take 240 fingers.
+The MOS counts include the switches, of which the 16 CMFB gates alone take 240 fingers. Each resistor is drawn in straight segments, each a kit instance of its own.
 
 The drawn sizes are in `doc/studies/ota_sizes.rst <studies/ota_sizes.rst>`_, and the sizing's own predictions at every corner and crossing in `doc/studies/ota_prediction.rst <studies/ota_prediction.rst>`_. Both are written by ``make studies``.
 
@@ -162,4 +162,53 @@ The sizing's predictions (``doc/studies/ota_prediction.rst``) agree with these r
 
 The common-mode loop was last checked with the 2 um fingers, broken at the reference gates of the first stage's common-mode pairs in a scratch deck outside the project (67.2 degrees of phase margin at tt, 71.3 at ss_hot and 63.3 at ff_cold). It has not been checked with the 4 um fingers, and the project has no bench of it yet.
 
-EXTRACTED_PLACEHOLDER
+Measured after extraction
+-------------------------
+
+The layout (document int1_ota layout, picture below) is extracted by ``signoff`` with parasitics = "c", and every figure in this section comes from the benches run on that netlist. The rows ota_gain and ota_current hold on it in ``signoff run signoff/integrator1.toml`` at every CI corner. The characterisation below was run once outside CI, on the layout of commit c9e2097, with ``signoff sim signoff/characterise.toml BENCH`` for ota_gain, ota_stability and ota_step over the CI corners and the crossings. The gain at the CI corners is from ``signoff sim signoff/integrator1.toml ota_gain`` with the final gain deck (gear integration, and rstd from a source of its own), because the earlier deck stopped at ss_hot with a time step too small. The crossings' gain comes from the earlier deck. The printed output of every run is kept in ``doc/studies/ota_runs/``.
+
+.. image:: int1_ota_layout.png
+   :width: 100%
+
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+corner                 gain_min_db  gain at -1.45 V  gain at 1.46 V (ac)  ugf mid MHz  ugf edge MHz  pm min deg  edge crossover MHz  settle from reset ns  settle into edge ns  settle_ns_max  cm error mV
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+tt                     104.32       81.2             fails check          --           --            --          --                  185.4                 223.6                223.6          -2.9
+ss_hot                 102.69       77.7             75.2                 7.9          4.7           79.2        3.22                185.1                 209.5                245.5          -4.8
+ss_cold                107.38       87.0             86.8                 11.7         7.3           83.3        5.85                197.2                 283.2                283.2          4.7
+ff_cold                104.43       84.9             fails check          --           --            --          --                  152.1                 182.4                182.4          3.2
+ff_hot_1v6             101.09       74.9             74.3                 8.8          5.1           77.5        3.57                171.2                 235.9                235.9          -6.7
+fs_hot_1v6             101.86       75.3             74.6                 8.7          4.9           76.2        3.53                152.0                 236.1                236.1          -7.3
+fs_hot_1v95            101.86       75.3             fails check          --           --            --          --                  172.1                 236.1                236.1          -9.1
+sf_cold_1v6            105.85       85.9             85.7                 12.8         8.6           80.4        6.39                166.2                 247.4                247.4          5.3
+fs_cold_1v6            106.40       86.5             86.3                 12.9         8.5           80.2        6.45                150.2                 232.8                232.8          3.4
+sf_room_1v6            103.95       80.8             80.6                 10.2         7.5           79.5        4.77                168.2                 245.4                245.4          2.8
+fs_room_1v6            104.63       81.6             81.3                 10.3         7.6           79.2        4.80                181.2                 219.3                219.3          -2.9
+ss_hot_low_passives    99.27        71.8             71.7                 9.3          5.4           72.3        3.79                173.4                 211.8                211.8          -6.7
+ff_cold_high_passives  106.76       87.3             87.1                 12.2         8.0           85.1        5.97                174.5                 276.1                276.1          4.1
+=====================  ===========  ===============  ===================  ===========  ============  ==========  ==================  ====================  ===================  =============  ===========
+
+Every row holds with its design margin where it is read. The least gain is 102.69 dB at ss_hot among the CI corners and 99.27 dB at ss_hot_low_passives among the crossings, against 63 dB. The slowest step settles in 283 ns at ss_cold against 400 ns, and the largest common-mode error is 9.1 mV at fs_hot_1v95 against 20 mV. The phase margin is 72 degrees at ss_hot_low_passives and at least 76 degrees elsewhere, 8 to 9 degrees below the schematic's. The first-stage outputs carry about 83 fF of wiring each against the 40 fF that the sizing assumes (finding X3), a likely cause that no run has separated. At tt, ff_cold and fs_hot_1v95 the stability bench refuses its own run at +1.46 V, because the loop gain already has -145, -120 and -127 degrees of phase at 1 Hz (finding B4), so the margins there are not read. The current is 76.79 uA at tt and 1.8 V (specification: at most 80 uA), against 76.78 uA on the schematic.
+
+.. image:: ota_gain_extracted.png
+   :width: 100%
+
+The plot is the gain of each step of the staircase against the output at the step's middle at the four CI corners, drawn by ``python -m humsig.plot gain`` with the four run folders ``build/signoff/integrator1.sim.ota_gain/spec/ota_gain/CORNER_vdd_1.6`` of that run and ``--out doc/ota_gain_extracted.png``. The gain falls below 90 dB only beyond 1.3 V differential, and stays above 77 dB at -1.45 V at every CI corner (71.8 dB at ss_hot_low_passives).
+
+Simulation cost
+---------------
+
+Every finger is one instance after extraction. The extracted netlist holds 502 MOS instances with the 4 um fingers (466 sized fingers and 36 shorted dummies), 12 resistor segments and 9 MIMs, against 665 MOS instances (623 and 42 dummies) and 16 resistor segments with the 2 um fingers. The 16 CMFB transmission gates keep 240 fingers of 0.7 um, half of the MOS instances.
+
+The rate was taken from the ota_current deck at tt as signoff writes it (run.sp and cells.spice of the extracted netlist) with its stop time set to 4 us and to 14 us and its measurements removed, each run alone on one core as ``OMP_NUM_THREADS=1 /usr/bin/time taskset -c 5 ngspice -b rate_14us.sp``, and the time a simulated microsecond is the difference of the two runs over 10 us. Five rounds alternated the two netlists on a machine that was running other jobs, and the spread is wide.
+
+==============  =============  ======================  ===================
+fingers         MOS instances  s per us, median of 5   range of the rounds
+==============  =============  ======================  ===================
+2 um            665            1.22                    0.86 to 1.40
+4 um            502            0.95                    0.74 to 1.33
+==============  =============  ======================  ===================
+
+The extracted OTA alone therefore runs at about 1 s a simulated microsecond, slower than the 0.88 s that the 2 um schematic took, because the extracted netlist carries its wiring capacitance. The loop deck's 0.4 s a microsecond needs the finger merge of the loop bench and fewer CMFB fingers.
+
+Not run: mismatch, noise and the chopped offset on the extracted OTA, the common-mode loop's own margin with the 4 um fingers, and the real switches of integrator1 at the OTA's inputs (30 fF stands in for them in every bench).
