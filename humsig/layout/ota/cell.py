@@ -1,4 +1,3 @@
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -6,6 +5,7 @@ import klayout.db as db
 from ...ota import schematic
 from .. import caps, mos, resistor
 from ..layers import DBU, GRID
+from ..switches import read_sizes
 from . import devices as reader
 from . import place, route, rows
 from .devices import LayoutError
@@ -22,15 +22,6 @@ TERMINAL_PAD = 400
 
 def _snap(value_um):
     return round(value_um / DBU / GRID) * GRID
-
-
-def read_sizes(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise LayoutError(f"cannot read {path} ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"{path}: {error}") from None
 
 
 class Cell:

@@ -3,13 +3,10 @@ from dataclasses import dataclass
 
 from ...ota import schematic
 from .. import mos, resistor
+from ..switches import LayoutError
 
 KINDS = {schematic.NFET: "n", schematic.PFET: "p"}
 TOP = "int1_ota"
-
-
-class LayoutError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
