@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py humsig/layout/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds switches ota loop studies tables setup ringcheck test signoff check clean
+.PHONY: all gds switches ota integrator loop studies tables setup ringcheck test signoff check clean
 
-all: gds switches ota loop
+all: gds switches ota integrator loop
 
 setup: | $(PYTHON)
 
@@ -64,17 +64,25 @@ $(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py humsig/layout/resistor.py $
 $(OTA_GDS): $(wildcard humsig/layout/ota/*.py humsig/layout/*.py) $(BUILD)/ota/int1_ota.toml | $(PYTHON)
 	$(PYTHON) -m humsig ota-layout $(BUILD)/ota/int1_ota.toml --out $(BUILD)
 
+# integrator1 from its own cells
+INTEGRATOR := $(BUILD)/spice/integrator1.spice
+
+integrator: $(INTEGRATOR)
+
+$(INTEGRATOR): $(wildcard humsig/integrator/*.py) | $(PYTHON)
+	$(PYTHON) -m humsig integrator --out $(BUILD)
+
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -rx tests
 
-signoff: gds switches ota
+signoff: gds switches ota integrator
 	signoff run signoff/integrator1.toml
 
 check:
-	@for step in gds switches ota ringcheck test signoff; do \
+	@for step in gds switches ota integrator ringcheck test signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step: $$(( $$(date +%s) - start )) s wall"; \

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, kit, loop, model, netlist, plan,
-               plot, spectrum, studies, switches)
+from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, integrator, kit, loop, model, netlist,
+               plan, plot, spectrum, studies, switches)
+from .integrator import schematic as integrator_schematic
 from .switches import sizing as switch_sizing
 from .layout import caps as caps_layout
 from .layout import ota as ota_layout
@@ -212,6 +213,13 @@ def switches_run(args):
             f"{series[1]}, against {targets.targets['sampling_rc_ns']:g} ns.\n")
 
 
+def integrator_run(args):
+    path = integrator_schematic.write(Path(args.out) / "spice" / f"{integrator.CELL}.spice",
+                                      f"humsig integrator --out {args.out}")
+    drawn = integrator.instances()
+    print(f"{integrator.CELL}: {path}, {len(drawn)} instances of {len({i.cell for i in drawn})} cells")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="humsig")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -267,6 +275,9 @@ def main(argv=None):
     switches_command.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, at most 2")
     switches_command.add_argument("--record", help="also write the table to this RST file")
     switches_command.set_defaults(run=switches_run)
+    integrator_command = commands.add_parser("integrator", help="write the integrator1 netlist from its own cells")
+    integrator_command.add_argument("--out", default="build")
+    integrator_command.set_defaults(run=integrator_run)
     args = parser.parse_args(argv)
     try:
         args.run(args)
@@ -274,7 +285,8 @@ def main(argv=None):
             model.ModelError, conditions.ConditionsError, spectrum.SpectrumError, corners.CornerError,
             gmid.GmidError, ota.config.ConfigError, ota.sizing.SizingError,
             ota.schematic.SchematicError, switches.SwitchError,
-            switch_layout.LayoutError, switch_layout.mos.DeviceError, ota_layout.LayoutError) as error:
+            switch_layout.LayoutError, switch_layout.mos.DeviceError, ota_layout.LayoutError,
+            integrator.IntegratorError) as error:
         print(f"humsig: {error}", file=sys.stderr)
         return 1
     return 0
