@@ -76,7 +76,7 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q -rx tests
+	$(PYTHON) -m pytest -q -rx --durations=20 tests
 
 signoff: gds switches ota integrator
 	signoff run signoff/integrator1.toml
