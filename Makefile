@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py humsig/layout/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds switches ota loop studies tables setup ringcheck test signoff check clean
+.PHONY: all gds switches ota gates loop studies tables setup ringcheck test signoff check clean
 
-all: gds switches ota loop
+all: gds switches ota gates loop
 
 setup: | $(PYTHON)
 
@@ -64,13 +64,21 @@ $(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py humsig/layout/resistor.py $
 $(OTA_GDS): $(wildcard humsig/layout/ota/*.py humsig/layout/*.py) $(BUILD)/ota/int1_ota.toml | $(PYTHON)
 	$(PYTHON) -m humsig ota-layout $(BUILD)/ota/int1_ota.toml --out $(BUILD)
 
+# logic gates that drive the reference switches and the output reset gates
+GATES := $(foreach cell,int1_inv int1_nand2 int1_nor2,$(BUILD)/spice/$(cell).spice $(BUILD)/gds/$(cell).gds)
+
+gates: $(GATES)
+
+$(GATES) &: humsig/gates.py humsig/layout/gates.py humsig/layout/mos.py humsig/layout/switches.py $(DESIGN) | $(PYTHON)
+	$(PYTHON) -m humsig gates $(DESIGN) --out $(BUILD)
+
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -rx tests
 
-signoff: gds switches ota
+signoff: gds switches ota gates
 	signoff run signoff/integrator1.toml
 
 check:

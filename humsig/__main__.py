@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (benchmark, capacitors, conditions, corners, ota, design, gmid, kit, loop, model, netlist, plan,
-               plot, spectrum, studies, switches)
+from . import (benchmark, capacitors, conditions, corners, ota, design, gates, gmid, kit, loop, model, netlist,
+               plan, plot, spectrum, studies, switches)
 from .switches import sizing as switch_sizing
 from .layout import caps as caps_layout
+from .layout import gates as gate_layout
 from .layout import ota as ota_layout
 from .layout import switches as switch_layout
 
@@ -212,6 +213,20 @@ def switches_run(args):
             f"{series[1]}, against {targets.targets['sampling_rc_ns']:g} ns.\n")
 
 
+def gates_run(args):
+    sizes = gates.load(args.design)
+    out = Path(args.out)
+    gates.write(sizes, out / "spice", f"humsig gates {args.design}")
+    drawn = gate_layout.write(sizes, out / "gds")
+    print(f"integrator1 gates from {args.design}: netlists in {out / 'spice'}, layouts in {out / 'gds'}")
+    for path, cell in drawn:
+        name = cell.top.name
+        box = cell.top.dbbox()
+        devices = ", ".join(f"{kind} {size['fingers']} x {size['finger_um']:g} um" for kind, size in sizes[name].items())
+        print(f"  {name:10s} {devices}, {gates.instances(name, sizes)} instances, "
+              f"{box.width():.2f} um x {box.height():.2f} um")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="humsig")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -267,13 +282,17 @@ def main(argv=None):
     switches_command.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, at most 2")
     switches_command.add_argument("--record", help="also write the table to this RST file")
     switches_command.set_defaults(run=switches_run)
+    gates_command = commands.add_parser("gates", help="write the netlists and layouts of the integrator1 logic gates")
+    gates_command.add_argument("design")
+    gates_command.add_argument("--out", default="build")
+    gates_command.set_defaults(run=gates_run)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (design.DesignError, capacitors.SizingError, plan.PlanError, kit.KitError, loop.LoopError,
             model.ModelError, conditions.ConditionsError, spectrum.SpectrumError, corners.CornerError,
             gmid.GmidError, ota.config.ConfigError, ota.sizing.SizingError,
-            ota.schematic.SchematicError, switches.SwitchError,
+            ota.schematic.SchematicError, switches.SwitchError, gates.GateError,
             switch_layout.LayoutError, switch_layout.mos.DeviceError, ota_layout.LayoutError) as error:
         print(f"humsig: {error}", file=sys.stderr)
         return 1
