@@ -99,7 +99,7 @@ Layout
 
 Every device is drawn by the project's device generator with its own tap ring, in one row ordered nb, na, pa, pb (n and p for the inverter). Rings of one kind share their common side, and the NMOS and PMOS rings stand 0.7 um apart as in the transmission gates. A source on the supply is tied through mcon to the ring below it, and a drain on the supply (nb of the nand2 and pb of the nor2) is carried on its met2 bus to the ring side at its right. The output joins the drains on met2 and the inner node of a series pair joins the sources on met1. Each input runs on a met2 line above the rings, reached from the gate bars by met2 stubs, with input a on the lower line because its devices are the inner pair. The ports are labelled in the top cell, a, b and y on met2 and vdd and vss on the met1 of the ring tops.
 
-Every cell passes drc (KLayout and Magic), lvs and pex in ``signoff run signoff/integrator1.toml --only drc,lvs,pex`` (run on a configuration that lists the three cells alone, with the same ports). Extraction with parasitics = "c" gives 3.3 fF of wiring in int1_inv, 6.3 fF in int1_nand2 and 6.8 fF in int1_nor2.
+Every cell passes drc (KLayout and Magic), lvs and pex in ``signoff run signoff/integrator1.toml --only drc,lvs,pex``. Extraction with parasitics = "c" gives 3.3 fF of wiring in int1_inv, 6.3 fF in int1_nand2 and 6.8 fF in int1_nor2.
 
 Tests
 -----

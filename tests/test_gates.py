@@ -175,3 +175,14 @@ def test_every_port_is_labelled_on_met1_or_met2(name):
     found = labels(gate_layout.build(name, SIZES))
     assert sorted(found) == sorted(PORTS[name].split())
     assert set(found.values()) <= {"met1", "met2"}
+
+
+@pytest.mark.parametrize("n_um, p_um", [(0.84, 0.42), (0.42, 0.84)])
+def test_input_lines_clear_the_taller_ring(n_um, p_um):
+    sizes = {"int1_inv": {"n": {"fingers": 1, "finger_um": n_um, "l": 0.15},
+                          "p": {"fingers": 1, "finger_um": p_um, "l": 0.15}}}
+    cell = gate_layout.build("int1_inv", sizes)
+    taps = gate_layout.mos.db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*LAYERS["tap"])))
+    line = [shape.box for shape in cell.top.shapes(cell.layout.layer(*LAYERS["met2.pin"])).each()
+            if shape.is_box() and shape.box.top > taps.bbox().top]
+    assert line and min(box.bottom for box in line) > taps.bbox().top

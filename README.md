@@ -17,6 +17,7 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 |---|---|
 | `humsig caps DESIGN` | sizes the capacitors and builds the int1_caps netlist and GDS |
 | `humsig switches DESIGN [--corners ci\|all]` | sizes the integrator1 switches at every corner and crossing by ngspice sweeps, and writes `build/switches/int1_switches.toml`, their netlists and their GDS |
+| `humsig gates DESIGN` | writes the netlists and GDS of the integrator1 logic gates (int1_inv, int1_nand2, int1_nor2) from the design's `[gates]` sizes and prints their instance counts and drawn sizes (`doc/gates.rst`) |
 | `humsig gmid DESIGN [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 at the OTA's finger width (`finger_um` in the design's `[ota]`) into `build/gmid/`, one single-threaded ngspice run a table and at most three side by side |
 | `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the instance counts of the netlist it replaces and of the new one and the predicted figures at each corner |
 | `humsig ota-layout SIZES` | draws int1_ota with its bias cell from the OTA sizes into `build/gds/int1_ota.gds` |
@@ -38,7 +39,7 @@ Sign-off is the command `signoff`, which the project needs and does not ship. It
 | path | contents |
 |---|---|
 | `designs/` | design files |
-| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, res_high_po_0p35 resistor generator, switch cells, the OTA's rows and routing in `humsig/layout/ota/`), dummy-ring check, behavioural loop, spectrum and bench scripts |
+| `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, res_high_po_0p35 resistor generator, switch cells, the logic gates, the OTA's rows and routing in `humsig/layout/ota/`), dummy-ring check, behavioural loop, spectrum and bench scripts |
 | `benches/` | ngspice testbenches of the OTA, run by signoff |
 | `signoff/` | sign-off configuration (`integrator1.toml`, and `characterise.toml` with the crossings for `signoff sim` outside CI), locked limits and the pending list |
 | `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
