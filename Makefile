@@ -75,10 +75,17 @@ $(GATES) &: humsig/gates.py humsig/layout/gates.py humsig/layout/mos.py humsig/l
 # integrator1 from its own cells
 INTEGRATOR := $(BUILD)/spice/integrator1.spice
 
-integrator: $(INTEGRATOR)
+INTEGRATOR_GDS := $(BUILD)/gds/integrator1.gds
+
+integrator: $(INTEGRATOR) $(INTEGRATOR_GDS)
 
 $(INTEGRATOR): $(wildcard humsig/integrator/*.py) | $(PYTHON)
 	$(PYTHON) -m humsig integrator --out $(BUILD)
+
+# the layout takes every cell's ports from its labels, so it follows the cells' GDS
+$(INTEGRATOR_GDS): $(wildcard humsig/layout/integrator/*.py) $(INTEGRATOR) $(BUILD)/gds/$(CELL).gds $(OTA_GDS) \
+		$(SWITCHES) $(GATES) | $(PYTHON)
+	$(PYTHON) -m humsig integrator-layout --out $(BUILD)
 
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)

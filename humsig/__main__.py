@@ -11,6 +11,7 @@ from . import (benchmark, capacitors, conditions, corners, ota, design, gates, g
 from .integrator import schematic as integrator_schematic
 from .switches import sizing as switch_sizing
 from .layout import caps as caps_layout
+from .layout import integrator as integrator_layout
 from .layout import gates as gate_layout
 from .layout import ota as ota_layout
 from .layout import switches as switch_layout
@@ -235,6 +236,14 @@ def gates_run(args):
               f"{box.width():.2f} um x {box.height():.2f} um")
 
 
+def integrator_layout_run(args):
+    folder = Path(args.out) / "gds"
+    path, assembly = integrator_layout.write(folder, args.out)
+    box = assembly.top.dbbox()
+    print(f"{integrator.CELL}: {path}, {box.width():.2f} um x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2, {len(assembly.placed)} instances")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="humsig")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -293,6 +302,10 @@ def main(argv=None):
     integrator_command = commands.add_parser("integrator", help="write the integrator1 netlist from its own cells")
     integrator_command.add_argument("--out", default="build")
     integrator_command.set_defaults(run=integrator_run)
+    integrator_layout_command = commands.add_parser("integrator-layout",
+                                                    help="draw integrator1 from the GDS of its own cells in OUT/gds")
+    integrator_layout_command.add_argument("--out", default="build")
+    integrator_layout_command.set_defaults(run=integrator_layout_run)
     gates_command = commands.add_parser("gates", help="write the netlists and layouts of the integrator1 logic gates")
     gates_command.add_argument("design")
     gates_command.add_argument("--out", default="build")
@@ -305,7 +318,7 @@ def main(argv=None):
             gmid.GmidError, ota.config.ConfigError, ota.sizing.SizingError,
             ota.schematic.SchematicError, switches.SwitchError, gates.GateError,
             switch_layout.LayoutError, switch_layout.mos.DeviceError, ota_layout.LayoutError,
-            integrator.IntegratorError) as error:
+            integrator.IntegratorError, integrator_layout.AssemblyError) as error:
         print(f"humsig: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,2 @@
+from .cell import CELL, build, write
+from .parts import AssemblyError
