@@ -16,6 +16,7 @@ ARRAY_SIDE = {"int1_sw_top": ("top", "vcm_in"), "int1_sw_p2": ("sum", "top"), "i
               "int1_sw_rout": ("out", "vcm_out"), "int1_sw_in": ("bot", "in"), "int1_sw_refp": ("bot", "refp"),
               "int1_sw_refn": ("bot", "refn")}
 ARRAY_UP = ("sump", "sumn", "topp", "topn", "outp", "outn", "vss")
+SIDE_PAIRS = (("sump", "sumn"), ("topp", "topn"), ("outp", "outn"), ("drvp", "drvn"))
 OTA_DOWN_TRUNKS = {"vcm_in": "B1", "vdd": "B2", "vss": "B2", "ibias": "B2"}
 OTA_RIGHT = ("p1", "p1b", "vcm_out")
 OTA_LEFT = ("p2", "p2b")
@@ -95,22 +96,29 @@ class Assembly:
         self.labels.append((layer, net, db.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)))
 
 
-def _landing(ota, trans, pin, outward):
-    """Extend a met2 pin of the OTA sideways to the first point where a via stack clears its met3."""
-    box = pin.box
-    y = box.center().y
-    obstacles2 = ota.metal["met2"] - db.Region(pin.polygon)
-    start = box.right if outward > 0 else box.left
+def _landing(ota, trans, pins):
+    """Extend met2 pins of the OTA sideways, each by the same length, to where a via stack clears its met3.
+
+    pins holds (pin, outward) pairs; a side pair so lands on mirrored points.
+    """
     for step in range(0, 20000, 50):
-        x = start + outward * (step + PAD // 2)
-        wire = db.Box(min(start, x) - PAD // 2, y - box.height() // 2, max(start, x) + PAD // 2, y + box.height() // 2)
-        pad = db.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
-        if not (db.Region(wire).sized(200) & obstacles2).is_empty():
-            break
-        if (db.Region(pad).sized(450) & ota.metal["met3"]).is_empty() and \
-                (db.Region(pad).sized(450) & ota.metal["met4"]).is_empty():
-            return wire.transformed(trans), (trans * db.Point(x, y))
-    raise AssemblyError(f"int1_ota: no room for a via stack on pin {pin.net}")
+        found = []
+        for pin, outward in pins:
+            box = pin.box
+            y = box.center().y
+            start = box.right if outward > 0 else box.left
+            x = start + outward * (step + PAD // 2)
+            wire = db.Box(min(start, x) - PAD // 2, y - box.height() // 2, max(start, x) + PAD // 2,
+                          y + box.height() // 2)
+            pad = db.Region(db.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)).sized(450)
+            if not (db.Region(wire).sized(200) & (ota.metal["met2"] - db.Region(pin.polygon))).is_empty():
+                raise AssemblyError(f"int1_ota: no room for a via stack on pin {pin.net}")
+            if not (pad & ota.metal["met3"]).is_empty() or not (pad & ota.metal["met4"]).is_empty():
+                break
+            found.append((wire.transformed(trans), trans * db.Point(x, y)))
+        if len(found) == len(pins):
+            return found
+    raise AssemblyError(f"int1_ota: no room for a via stack on pins {' '.join(pin.net for pin, _ in pins)}")
 
 
 def _trunk(ota, pin):
@@ -158,41 +166,53 @@ def build(folder, unlabelled=()):
         row_bands = {True: b2, False: b1} if name in _names(plan.ROW_B, plan.INVERTER) else {True: d1, False: d2}
         asm.exits(name, row_bands)
 
-    # array trunks straight out of its top and bottom edges
+    # array trunks straight out of its top and bottom edges, a side pair from the same height
+    trunks = {}
     for net in integrator.CELLS["int1_caps"]:
-        if net not in caps.pins:
-            continue
-        pin = caps.pin(net)
-        mark = pin.mark
-        box = pin.span(mark.center().x).transformed(asm.placed["CAPS"])
+        if net in caps.pins:
+            pin = caps.pin(net)
+            box = pin.span(pin.mark.center().x).transformed(asm.placed["CAPS"])
+            trunks[net] = (pin, box, box.top - PAD if net in ARRAY_UP else box.bottom + PAD)
+    for p, n in SIDE_PAIRS:
+        if p in trunks and n in trunks:
+            pick = min if p in ARRAY_UP else max
+            start = pick(trunks[p][2], trunks[n][2])
+            trunks[p], trunks[n] = trunks[p][:2] + (start,), trunks[n][:2] + (start,)
+    mirrored = {p: n for p, n in SIDE_PAIRS}
+    mirrored.update({n: p for p, n in SIDE_PAIRS})
+    for net, (pin, box, end) in trunks.items():
         x = snap(box.center().x)
         band = b1 if net in ARRAY_UP else d1
         y = band.y(net)
+        # shapes on the array's own trunk columns are tagged apart, since the array sets their columns
+        owner = f"{net}@array"
         if pin.layer == "met4":
-            width = mark.transformed(asm.placed["CAPS"])
-            painter.box("met4", width.left, min(y, box.top - PAD), width.right, max(y, box.top - PAD) + TRACK // 2, net)
+            width = pin.mark.transformed(asm.placed["CAPS"])
+            painter.box("met4", width.left, min(y, end), width.right, max(y, end) + TRACK // 2, owner)
             band.reach(net, x)
         elif pin.layer == "met3":
-            end = box.top - PAD if band is b1 else box.bottom + PAD
-            band.drop(painter, net, x, end)
+            band.drop(painter, net, x, end, owner)
         elif pin.layer == "met5":
-            end = box.top - PAD if band is b1 else box.bottom + PAD
-            painter.box("met5", x - 800, min(y, end), x + 800, max(y, end), net)
-            painter.stack(x, y, "met4", "met5", net)
+            painter.box("met5", x - 800, min(y, end), x + 800, max(y, end), owner)
+            painter.stack(x, y, "met4", "met5", owner)
             band.reach(net, x)
         else:
             raise AssemblyError(f"int1_caps: port {net} on {pin.layer}, where no trunk can leave the array")
+        if mirrored.get(net) in trunks:
+            # the track of a side pair spans both trunk columns mirrored, so the two tracks are mirror images
+            other = trunks[mirrored[net]][1]
+            band.reach(net, -snap(other.center().x))
 
-    # OTA: summing nodes and reset from its met2 pins, over the OTA on met4
+    # OTA: summing nodes from its met2 input pins, down over the OTA on met4
     below = ota_bottom - 700
-    for port, outward, band in (("inp", -1, b1), ("inn", 1, b1), ("rst", -1, b2)):
+    landed = _landing(ota, ota_trans, [(ota.pin("inp"), -1), (ota.pin("inn"), 1)])
+    for port, (wire, point) in zip(("inp", "inn"), landed):
         net = asm.net("OTA", port)
-        wire, point = _landing(ota, ota_trans, ota.pin(port), outward)
         painter.box("met2", wire.left, wire.bottom, wire.right, wire.top, net)
         painter.stack(point.x, point.y, "met2", "met4", net)
         painter.box("met4", point.x - TRACK // 2, below, point.x + TRACK // 2, point.y, net)
         painter.stack(point.x, below, "met3", "met4", net)
-        band.drop(painter, net, point.x, below)
+        b1.drop(painter, net, point.x, below)
 
     # trunks that end near the OTA's bottom edge run straight on down
     for port, band_name in OTA_DOWN_TRUNKS.items():
@@ -205,17 +225,15 @@ def build(folder, unlabelled=()):
             raise AssemblyError(f"int1_ota: trunk of {port} cannot run down out of the cell")
         bands[band_name].drop(painter, port, x, box.bottom + PAD)
 
-    # outputs from the foot of their trunks, down over the OTA
-    for port in ("outp", "outn"):
-        pin = ota.pin(port)
-        box = pin.span(pin.mark.center().x).transformed(ota_trans)
-        x, y = box.center().x, box.bottom + PAD
-        painter.stack(x, y, "met3", "met4", port)
-        painter.box("met4", x - TRACK // 2, below, x + TRACK // 2, y, port)
+    # outputs from the higher foot of their two trunks, down over the OTA
+    feet = {port: ota.pin(port).span(ota.pin(port).mark.center().x).transformed(ota_trans) for port in ("outp", "outn")}
+    out_foot = max(box.bottom for box in feet.values()) + PAD
+    for port, box in feet.items():
+        x = box.center().x
+        painter.stack(x, out_foot, "met3", "met4", port)
+        painter.box("met4", x - TRACK // 2, below, x + TRACK // 2, out_foot, port)
         painter.stack(x, below, "met3", "met4", port)
         b1.drop(painter, port, x, below)
-    outp = ota.pin("outp")
-    out_foot = outp.span(outp.mark.center().x).transformed(ota_trans).bottom + PAD
 
     # chopper clocks up past the output feet and out to the edge
     for port, sign in (("ch", 1), ("chb", -1)):
@@ -227,6 +245,17 @@ def build(folder, unlabelled=()):
         painter.box("met4", x - TRACK // 2, y, x + TRACK // 2, level + TRACK // 2, port)
         painter.box("met4", min(x, sign * edge), level - TRACK // 2, max(x, sign * edge), level + TRACK // 2, port)
         asm.edge_label("met4", port, sign * edge, level)
+
+    # reset up from its met2 pin, below the chopper clocks' level, and out to its side column
+    (wire, point), = _landing(ota, ota_trans, [(ota.pin("rst"), -1)])
+    painter.box("met2", wire.left, wire.bottom, wire.right, wire.top, "rst")
+    painter.stack(point.x, point.y, "met2", "met4", "rst")
+    level = out_foot + um(2.0)
+    column = columns["rst"]
+    painter.box("met4", point.x - TRACK // 2, point.y, point.x + TRACK // 2, level + TRACK // 2, "rst")
+    painter.box("met4", column - PAD // 2, level - TRACK // 2, point.x + TRACK // 2, level + TRACK // 2, "rst")
+    painter.stack(column, level, "met3", "met4", "rst")
+    b2.drop(painter, "rst", column, level)
 
     # clocks and vcm_out out to the side columns
     for port in OTA_RIGHT + OTA_LEFT:

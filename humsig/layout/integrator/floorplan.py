@@ -18,7 +18,7 @@ BAND_D2 = [("refp_gate_p", "refp_gate_n"), ("refn_gate_p", "refn_gate_n"), ("d",
 GAPS = {"topp": 800}      # room for the via4 pads of the met5 top-plate trunks
 
 # side columns outside the OTA, inner first
-LEFT_COLUMNS = ["vss", "p2", "p2b"]
+LEFT_COLUMNS = ["vss", "p2", "p2b", "rst"]
 RIGHT_COLUMNS = ["vdd", "vcm_out", "p1", "p1b"]
 
 # ports taken to the outer edge on a track: (band, net, side)

@@ -242,11 +242,11 @@ class Band:
         self.y(net)
         self.points.setdefault(net, []).append(x)
 
-    def drop(self, painter, net, x, y_from):
-        """A met3 stub from y_from to this net's track, with its via3."""
+    def drop(self, painter, net, x, y_from, owner=None):
+        """A met3 stub from y_from to this net's track, with its via3; owner tags the shapes if not net."""
         y = self.y(net)
-        painter.box("met3", x - STUB // 2, min(y, y_from), x + STUB // 2, max(y, y_from), net)
-        painter.stack(x, y, "met3", "met4", net)
+        painter.box("met3", x - STUB // 2, min(y, y_from), x + STUB // 2, max(y, y_from), owner or net)
+        painter.stack(x, y, "met3", "met4", owner or net)
         self.reach(net, x)
 
     def draw(self, painter):
