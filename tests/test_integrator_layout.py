@@ -82,7 +82,7 @@ def test_side_instances_are_mirrored_about_the_axis(built):
 
 def test_array_and_ota_stand_on_the_axis(built):
     ota = built.parts["int1_ota"]
-    inputs = [ota.pin(port).mark.transformed(built.placed["OTA"]).center().x for port in ("inp", "inn")]
+    inputs = [ota.pin(port).box.transformed(built.placed["OTA"]).center().x for port in ("inp", "inn")]
     assert sum(inputs) == pytest.approx(0, abs=10)
     caps = built.parts["int1_caps"]
     trunks = [caps.pin(port).mark.transformed(built.placed["CAPS"]).center().x for port in ("sump", "sumn")]

@@ -21,6 +21,7 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 | `humsig gmid DESIGN [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 at the OTA's finger width (`finger_um` in the design's `[ota]`) into `build/gmid/`, one single-threaded ngspice run a table and at most three side by side |
 | `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the instance counts of the netlist it replaces and of the new one and the predicted figures at each corner |
 | `humsig ota-layout SIZES` | draws int1_ota with its bias cell from the OTA sizes into `build/gds/int1_ota.gds` |
+| `humsig integrator-layout` | draws integrator1 from the GDS of its own cells in `build/gds/` into `build/gds/integrator1.gds` and prints its size and area (`doc/integrator1_layout.rst`) |
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
 | `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
