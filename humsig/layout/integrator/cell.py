@@ -96,10 +96,11 @@ class Assembly:
         self.labels.append((layer, net, db.Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)))
 
 
-def _landing(ota, trans, pins):
+def _landing(ota, trans, pins, lane=None):
     """Extend met2 pins of the OTA sideways, each by the same length, to where a via stack clears its met3.
 
-    pins holds (pin, outward) pairs; a side pair so lands on mirrored points.
+    pins holds (pin, outward) pairs; a side pair so lands on mirrored points. With lane, the OTA's height
+    in its own frame that a met4 wire runs down to from the landing, the wire must pass over no met3.
     """
     for step in range(0, 20000, 50):
         found = []
@@ -115,6 +116,10 @@ def _landing(ota, trans, pins):
                 raise AssemblyError(f"int1_ota: no room for a via stack on pin {pin.net}")
             if not (pad & ota.metal["met3"]).is_empty() or not (pad & ota.metal["met4"]).is_empty():
                 break
+            if lane is not None:
+                wire_down = db.Region(db.Box(x - TRACK // 2, lane, x + TRACK // 2, y)).sized(300)
+                if not (wire_down & ota.metal["met3"]).is_empty():
+                    break
             found.append((wire.transformed(trans), trans * db.Point(x, y)))
         if len(found) == len(pins):
             return found
@@ -205,7 +210,7 @@ def build(folder, unlabelled=()):
 
     # OTA: summing nodes from its met2 input pins, down over the OTA on met4
     below = ota_bottom - 700
-    landed = _landing(ota, ota_trans, [(ota.pin("inp"), -1), (ota.pin("inn"), 1)])
+    landed = _landing(ota, ota_trans, [(ota.pin("inp"), -1), (ota.pin("inn"), 1)], ota.bbox.bottom)
     for port, (wire, point) in zip(("inp", "inn"), landed):
         net = asm.net("OTA", port)
         painter.box("met2", wire.left, wire.bottom, wire.right, wire.top, net)
