@@ -2,7 +2,7 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables (`doc/ota.rst`) and drawn by the tool's own row generator with the resistor generator and the capacitor tiler's MIM (`doc/ota_layout.rst`); it passes DRC, LVS and extraction, and `signoff run` holds the gain and current rows on its extracted netlist. integrator1 is not signed off, because the assembled integrator is not built yet and stands as an open item in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables (`doc/ota.rst`) and drawn by the tool's own row generator with the resistor generator and the capacitor tiler's MIM (`doc/ota_layout.rst`); it passes DRC, LVS and extraction, and `signoff run` holds the gain and current rows on its extracted netlist. integrator1 itself is laid out whole from these cells and passes DRC, LVS and extraction (`doc/integrator1_layout.rst`), but is not signed off, because its settling, SNDR and loop benches are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
 
 ## On a fresh machine
 
