@@ -16,8 +16,8 @@ vp2b p2b 0 pulse({vdd} 0 510n 1n 1n 478n 1u)
 
 xota inp inn outp outn vcm_in vcm_out ibias ch chb p1 p1b p2 p2b rstd vdd vss int1_ota
 
-* integrator load
-xcaps inp inn drvp drvn outp outn vss int1_caps
+* integrator load, with the Cin top plates on the summing nodes as in p2
+xcaps inp inn inp inn drvp drvn outp outn vss int1_caps
 * the input switches are not drawn yet, so 30 fF stands in for them at each summing node
 csp inp vss 30f
 csn inn vss 30f

@@ -22,8 +22,8 @@ vtn outn on dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
-* integrator load
-xcaps inp inn drvp drvn outp outn vss int1_caps
+* integrator load, with the Cin top plates on the summing nodes as in p2
+xcaps inp inn inp inn drvp drvn outp outn vss int1_caps
 * the input switches are not drawn yet, so 30 fF stands in for them at each summing node
 csp inp vss 30f
 csn inn vss 30f

@@ -3,17 +3,34 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 NETS = {
-    "cin_p": ("sump", "drvp"),
-    "cin_n": ("sumn", "drvn"),
+    "cin_p": ("topp", "drvp"),
+    "cin_n": ("topn", "drvn"),
     "c1f_p": ("sump", "outp"),
     "c1f_n": ("sumn", "outn"),
     "dummy": ("vss", "vss"),
 }
-PORTS = ["sump", "sumn", "drvp", "drvn", "outp", "outn", "vss"]
+PORTS = ["sump", "sumn", "topp", "topn", "drvp", "drvn", "outp", "outn", "vss"]
 ROLES = ["cin_p", "cin_n", "c1f_p", "c1f_n"]
 
 # three cells about the centre whose centroid is the centre; their mirror images stay empty
-TRIPLE = [(2, 0), (-1, 1), (-1, -1)]
+TRIPLE = [(0, -2), (1, 1), (-1, 1)]
+
+# a Cin group stays in the rows of its own side, because its top plates leave the row on one met5 line
+ROW_SIDE = {"cin_p": "p", "cin_n": "n"}
+
+
+def row_side(offset):
+    """Side of the core row at this offset from the centre row.
+
+    The centre row is p, so that it can take the odd cin_p cell, and rows 1 and 2 either
+    way are n for the cin_n triple. Further out the sides alternate.
+    """
+    distance = abs(offset)
+    if distance == 0:
+        return "p"
+    if distance <= 2:
+        return "n"
+    return "p" if distance % 2 else "n"
 
 
 class PlanError(ValueError):
@@ -78,7 +95,7 @@ def load(path):
 def _grid(total):
     """Smallest odd-by-odd core holding total cells plus the centre and triple spares, at most twice as wide as tall."""
     best = None
-    for rows in range(3, 101, 2):
+    for rows in range(5, 101, 2):
         for cols in range(rows, 2 * rows + 1, 2):
             cells = rows * cols
             if cells < total + 3 or (cells - total - 7) % 2:
@@ -114,7 +131,11 @@ def common_centroid(choice, cell="int1_caps"):
     else:
         placed[(0, 0)] = "dummy"
 
-    # one of each mirrored pair, row by row; the group furthest behind its share takes the pair
+    for cell_xy, role in placed.items():
+        if role in ROW_SIDE and row_side(cell_xy[1]) != ROW_SIDE[role]:
+            raise PlanError(f"{role} placed at {cell_xy} in a row of the other side")
+
+    # one of each mirrored pair, row by row; the group furthest behind its share of the cells it may use takes the pair
     representatives = [
         (x, y)
         for y in range(0, half_rows + 1)
@@ -125,9 +146,23 @@ def common_centroid(choice, cell="int1_caps"):
     pairs["dummy"] = len(representatives) - sum(pairs.values())
     if pairs["dummy"] < 0:
         raise PlanError("core grid too small")
+
+    def allowed(role, cell_xy):
+        return role not in ROW_SIDE or row_side(cell_xy[1]) == ROW_SIDE[role]
+
+    usable = {role: sum(allowed(role, cell_xy) for cell_xy in representatives) for role in pairs}
+    for role in ROW_SIDE:
+        if pairs[role] > usable[role]:
+            raise PlanError(f"{role}: {pairs[role]} pairs do not fit in the {usable[role]} pair cells of its rows")
+    passed = {role: 0 for role in pairs}
     given = {role: 0 for role in pairs}
-    for index, cell_xy in enumerate(representatives):
-        role = min(pairs, key=lambda r: ((given[r] + 0.5) / pairs[r] if pairs[r] else 2.0, r))
+    for cell_xy in representatives:
+        for role in pairs:
+            passed[role] += allowed(role, cell_xy)
+        candidates = [role for role in pairs if allowed(role, cell_xy) and given[role] < pairs[role]]
+        if not candidates:
+            raise PlanError(f"no group left for the core cell {cell_xy}")
+        role = max(candidates, key=lambda r: (passed[r] * pairs[r] / usable[r] - given[r], -list(pairs).index(r)))
         given[role] += 1
         placed[cell_xy] = role
         placed[(-cell_xy[0], -cell_xy[1])] = role

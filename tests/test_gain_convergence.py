@@ -26,7 +26,7 @@ schematic = "build/spice/{{cell}}.spice"
 
 [[cell]]
 name = "int1_caps"
-ports = "sump sumn drvp drvn outp outn vss"
+ports = "sump sumn topp topn drvp drvn outp outn vss"
 
 [[cell]]
 name = "int1_ota"

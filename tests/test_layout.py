@@ -38,11 +38,36 @@ def test_pitch_meets_bottom_plate_spacing(drawn):
 def test_every_port_is_labelled_on_metal(drawn):
     _, loaded = drawn
     labels = {}
-    for name in ("met3.pin", "met4.pin"):
+    for name in ("met3.pin", "met4.pin", "met5.pin"):
         for shape in loaded.top_cell().shapes(loaded.layer(*caps.LAYERS[name])).each():
             if shape.is_text():
                 labels[shape.text_string] = name
     assert set(labels) == set(plan.PORTS)
+
+
+def test_cin_top_plates_reach_met5(drawn):
+    placement, loaded = drawn
+    geometry = caps.Geometry(placement)
+    via4 = region(loaded, "via4")
+    assert via4.count() == len(placement.by_role("cin_p")) + len(placement.by_role("cin_n"))
+    for unit in placement.units:
+        x, y = geometry.origin(unit)
+        capm = db.Region(db.Box(round(x * 1000), round(y * 1000),
+                                round((x + geometry.side) * 1000), round((y + geometry.side) * 1000)))
+        assert via4.interacting(capm).count() == (1 if unit.role.startswith("cin") else 0), unit
+
+
+def test_one_met5_net_a_side(drawn):
+    _, loaded = drawn
+    met5 = region(loaded, "met5").merged()
+    assert met5.count() == 2
+    labels = {}
+    for shape in loaded.top_cell().shapes(loaded.layer(*caps.LAYERS["met5.label"])).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.text.position()
+    assert set(labels) == {"topp", "topn"}
+    left, right = sorted(met5.each(), key=lambda polygon: polygon.bbox().left)
+    assert left.inside(labels["topp"]) and right.inside(labels["topn"])
 
 
 def test_one_bottom_via_a_unit(drawn):

@@ -24,6 +24,34 @@ def test_common_centroid(reference_plan, role):
     assert abs(row) < 1e-9 and abs(col) < 1e-9
 
 
+def test_cin_stays_in_rows_of_its_side(reference_plan):
+    centre = (reference_plan.rows - 1) // 2
+    rows = {role: {unit.row - centre for unit in reference_plan.by_role(role)} for role in ("cin_p", "cin_n")}
+    assert rows["cin_p"] == {0, 3, -3, 5, -5}
+    assert rows["cin_n"] == {1, -1, 2, -2, 4, -4}
+    for role, side in plan.ROW_SIDE.items():
+        assert all(plan.row_side(offset) == side for offset in rows[role])
+
+
+@pytest.mark.parametrize("offset, side", [(0, "p"), (1, "n"), (-2, "n"), (3, "p"), (-4, "n"), (5, "p"), (-7, "p")])
+def test_row_sides(offset, side):
+    assert plan.row_side(offset) == side
+
+
+# the reference core's p rows hold the centre and 47 pairs, so 95 cin_p units fill them
+def test_cin_filling_its_rows():
+    filled = plan.common_centroid(capacitors.UnitChoice(4.34, 40.32e-15, 95, 6, 0.4852))
+    assert (filled.rows, filled.cols) == (13, 21)
+    assert len(filled.by_role("cin_p")) == 95
+    assert filled.centroid("cin_p") == (0, 0)
+
+
+def test_cin_one_pair_past_its_rows():
+    choice = capacitors.UnitChoice(4.34, 40.32e-15, 97, 4, 0.4852)
+    with pytest.raises(plan.PlanError, match="cin_p: 48 pairs do not fit in the 47"):
+        plan.common_centroid(choice)
+
+
 def test_ring_is_dummy(reference_plan):
     last_row, last_col = reference_plan.rows - 1, reference_plan.cols - 1
     for unit in reference_plan.units:
@@ -80,6 +108,6 @@ def test_netlist_one_instance_a_unit(reference_plan):
     pairs = {}
     for fields in instances:
         pairs[(fields[1], fields[2])] = pairs.get((fields[1], fields[2]), 0) + 1
-    assert pairs == {("sump", "drvp"): 33, ("sumn", "drvn"): 33, ("sump", "outp"): 68,
+    assert pairs == {("topp", "drvp"): 33, ("topn", "drvn"): 33, ("sump", "outp"): 68,
                      ("sumn", "outn"): 68, ("vss", "vss"): 71}
-    assert text.splitlines()[0] == ".subckt int1_caps sump sumn drvp drvn outp outn vss"
+    assert text.splitlines()[0] == ".subckt int1_caps sump sumn topp topn drvp drvn outp outn vss"

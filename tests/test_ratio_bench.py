@@ -15,11 +15,11 @@ UNIT_F = kit.mim_capacitance(4.34, 4.34)
 
 
 def caps_netlist(cin_p=33, c1f_p=68, cin_n=33, c1f_n=68, dummies=8, extra=()):
-    lines = [".subckt int1_caps sump sumn drvp drvn outp outn vss"]
+    lines = [".subckt int1_caps sump sumn topp topn drvp drvn outp outn vss"]
     groups = [
-        ("cinp", cin_p, "sump drvp"),
+        ("cinp", cin_p, "topp drvp"),
         ("c1fp", c1f_p, "sump outp"),
-        ("cinn", cin_n, "sumn drvn"),
+        ("cinn", cin_n, "topn drvn"),
         ("c1fn", c1f_n, "sumn outn"),
         ("dummy", dummies, "vss vss"),
     ]
@@ -68,7 +68,7 @@ def figures(result):
 
 
 def parasitic_for_error(error_pct):
-    """Extra drvp-sump capacitance that moves Cin_p/C1f_p to the given error."""
+    """Extra drvp-topp capacitance that moves Cin_p/C1f_p to the given error."""
     return 68 * UNIT_F * A1 * (1 + error_pct / 100) - 33 * UNIT_F
 
 
@@ -122,7 +122,7 @@ def test_worst_side_is_reported(tmp_path, side):
 
 @pytest.mark.parametrize("target_pct", [0.11, 0.09])
 def test_limit_edge(tmp_path, target_pct):
-    extra = [f"cpar drvp sump {parasitic_for_error(target_pct):.6e}"]
+    extra = [f"cpar drvp topp {parasitic_for_error(target_pct):.6e}"]
     values = figures(run_bench(tmp_path, caps_netlist(extra=extra)))
 
     assert values["error_pct"] == pytest.approx(target_pct, abs=0.002)
@@ -134,12 +134,28 @@ def test_limit_edge(tmp_path, target_pct):
 
 def test_cross_coupling_lowers_cin(tmp_path, nominal):
     coupling_f = 2e-15
-    values = figures(run_bench(tmp_path, caps_netlist(extra=[f"cx drvn sump {coupling_f:e}"])))
+    values = figures(run_bench(tmp_path, caps_netlist(extra=[f"cx drvn topp {coupling_f:e}"])))
 
     assert values["cin_p_ff"] == pytest.approx(33 * UNIT_F * 1e15 - 2.0, rel=1e-6)
     assert values["cin_p_ff"] < nominal["cin_p_ff"]
     assert values["cin_n_ff"] == pytest.approx(nominal["cin_n_ff"], rel=1e-9)
     assert values["ratio_signed_pct_p"] < 0
+
+
+# a drive coupled straight into a summing node is no part of Cin, an output coupled to a top plate is part of C1f
+
+def test_drive_to_summing_node_left_out(tmp_path, nominal):
+    values = figures(run_bench(tmp_path, caps_netlist(extra=["cd drvp sump 5e-15"])))
+    assert values["cin_p_ff"] == pytest.approx(nominal["cin_p_ff"], rel=1e-9)
+    assert values["c1f_p_ff"] == pytest.approx(nominal["c1f_p_ff"], rel=1e-9)
+
+
+@pytest.mark.parametrize("output, sign", [("outp", 1), ("outn", -1)])
+def test_output_to_top_plate_counts_in_c1f(tmp_path, nominal, output, sign):
+    values = figures(run_bench(tmp_path, caps_netlist(extra=[f"co {output} topp 3e-15"])))
+    assert values["c1f_p_ff"] == pytest.approx(nominal["c1f_p_ff"] + sign * 3.0, rel=1e-6)
+    assert values["cin_p_ff"] == pytest.approx(nominal["cin_p_ff"], rel=1e-9)
+    assert values["c1f_n_ff"] == pytest.approx(nominal["c1f_n_ff"], rel=1e-9)
 
 
 # broken inputs
@@ -161,14 +177,19 @@ def test_netlist_without_cell(tmp_path):
 
 @pytest.mark.parametrize(
     "ports",
-    ["sumn sump drvp drvn outp outn vss", "sump sumn drvp drvn outp outn", "sump sumn drvp drvn outp outn vss sub"],
-    ids=["swapped", "one short", "one more"],
+    [
+        "sump sumn topn topp drvp drvn outp outn vss",
+        "sump sumn topp topn drvp drvn outp outn",
+        "sump sumn topp topn drvp drvn outp outn vss sub",
+        "sump sumn drvp drvn outp outn vss",
+    ],
+    ids=["swapped", "one short", "one more", "no top nets"],
 )
 def test_netlist_with_other_ports(tmp_path, ports):
-    text = caps_netlist().replace("sump sumn drvp drvn outp outn vss", ports, 1)
+    text = caps_netlist().replace("sump sumn topp topn drvp drvn outp outn vss", ports, 1)
     result = run_bench(tmp_path, text)
     assert result.returncode != 0
-    assert "expected sump sumn drvp drvn outp outn vss in this order" in result.stderr
+    assert "expected sump sumn topp topn drvp drvn outp outn vss in this order" in result.stderr
     assert "error_pct" not in result.stdout
 
 

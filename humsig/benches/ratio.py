@@ -19,6 +19,8 @@ DECK = """\
 xdut {ports} {cell}
 vsump sump 0 dc 0
 vsumn sumn 0 dc 0
+vtopp topp 0 dc 0
+vtopn topn 0 dc 0
 vdrvp drvp 0 dc 0 ac 1
 vdrvn drvn 0 dc 0 ac -1
 voutp outp 0 dc 0 ac 0
@@ -32,19 +34,23 @@ vvss vss 0 dc 0
 set num_threads=1
 set numdgt=12
 
+* Cin is the charge into the top plates alone; what the drive couples
+* straight into a summing node cancels over a clock and sets no gain
 ac lin 1 {frequency} {frequency}
-let cin_p = imag(i(vsump)) / (2 * pi * real(frequency))
-let cin_n = -imag(i(vsumn)) / (2 * pi * real(frequency))
+let cin_p = imag(i(vtopp)) / (2 * pi * real(frequency))
+let cin_n = -imag(i(vtopn)) / (2 * pi * real(frequency))
 print cin_p
 print cin_n
 
+* the top plates join the summing nodes in p2, so their coupling to the
+* outputs adds to C1f
 alter vdrvp acmag=0
 alter vdrvn acmag=0
 alter voutp acmag=1
 alter voutn acmag=-1
 ac lin 1 {frequency} {frequency}
-let c1f_p = imag(i(vsump)) / (2 * pi * real(frequency))
-let c1f_n = -imag(i(vsumn)) / (2 * pi * real(frequency))
+let c1f_p = imag(i(vsump) + i(vtopp)) / (2 * pi * real(frequency))
+let c1f_n = -imag(i(vsumn) + i(vtopn)) / (2 * pi * real(frequency))
 print c1f_p
 print c1f_n
 .endc

@@ -15,17 +15,23 @@ BUS_WIDTH = 0.3
 BUS_PITCH = 0.9
 TOP_BUS_WIDTH = 0.4
 PAD_MARGIN = 0.07         # met4 pad just covers the via3 array
-STUB_WIDTH = 1.0
+STUB_WIDTH = 1.5          # balances the wiring that the met5 lines add to Cin
 TRUNK_WIDTH = 1.0
 TRUNK_SPACE = 0.5
 TRUNK_CLEARANCE = 1.3     # unrelated met3 to a bottom plate
 TOP_TRUNK_WIDTH = 0.5
 TOP_TRUNK_CLEARANCE = 0.36
+VIA4 = 0.8
+VIA4_MET5_ENCLOSURE = 0.31
+LINE_WIDTH = 1.6          # met5 minimum width
 
 # met2 buses under each row, bottom to top
 BUS_NETS = ["drvp", "outp", "vss", "outn", "drvn"]
 LEFT_NETS = ["vss", "outp", "drvp"]
 RIGHT_NETS = ["outn", "drvn"]
+
+# Cin top plates leave on met5, p to the left edge and n to the right
+LINE_NETS = {"topp": "left", "topn": "right"}
 
 
 def cut_array(box, layer, x1, y1, x2, y2):
@@ -113,7 +119,7 @@ class Tiler:
         side = self.geometry.side
         x, y = self.geometry.origin(unit)
 
-        mim(self.box, x, y, side)
+        plate, pad = mim(self.box, x, y, side)
 
         # bottom plate tab down to its met2 bus
         tab_x = x + side + PLATE_ENCLOSURE
@@ -127,14 +133,22 @@ class Tiler:
             self.box("met4", x + side - 0.5, tab_y - TAB_WIDTH / 2, tab_x + TAB_LENGTH, tab_y + TAB_WIDTH / 2)
             return
 
+        # pad widened to the plate so that a met5 line sees no bottom plate, on every active unit alike
+        self.box("met4", plate[0], pad[1], plate[2], pad[3])
+        centre = x + side / 2
+        middle = y + side / 2
+
+        if unit.top in LINE_NETS:
+            self.box("via4", centre - VIA4 / 2, middle - VIA4 / 2, centre + VIA4 / 2, middle + VIA4 / 2)
+            return
+
         # top plate stub to the summing-node bus above or below
         gap_above, gap_below = unit.row, unit.row - 1
-        centre = x + side / 2
         half_gap = (self.geometry.pitch_y - side) / 2
         if self.geometry.gap_net(gap_above) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, y + side / 2, centre + STUB_WIDTH / 2, y + side + half_gap)
+            self.box("met4", centre - STUB_WIDTH / 2, middle, centre + STUB_WIDTH / 2, y + side + half_gap)
         elif self.geometry.gap_net(gap_below) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, y - half_gap, centre + STUB_WIDTH / 2, y + side / 2)
+            self.box("met4", centre - STUB_WIDTH / 2, y - half_gap, centre + STUB_WIDTH / 2, middle)
         else:
             raise plans.PlanError(f"unit at row {unit.row} col {unit.col} reaches no {unit.top} bus")
 
@@ -190,11 +204,49 @@ class Tiler:
             self.box("met4", x1, low - TOP_BUS_WIDTH / 2, x2, high + TOP_BUS_WIDTH / 2)
             self.label("met4", net, (x1 + x2) / 2, high, x1, high - TOP_BUS_WIDTH / 2, x2, high + TOP_BUS_WIDTH / 2)
 
+    def line_routing(self):
+        geometry = self.geometry
+        side = geometry.side
+        half_line = LINE_WIDTH / 2
+        reach = VIA4 / 2 + VIA4_MET5_ENCLOSURE
+
+        # trunks run over the ring columns, where they cover only vss plates
+        trunks = {}
+        for net, edge in LINE_NETS.items():
+            col = 0 if edge == "left" else geometry.cols - 1
+            centre = col * geometry.pitch_x + side / 2
+            trunks[net] = (centre - half_line, centre + half_line)
+
+        spans = {}
+        for row in range(geometry.rows):
+            units = [unit for unit in self.plan.units if unit.row == row and unit.top in LINE_NETS]
+            if not units:
+                continue
+            nets = {unit.top for unit in units}
+            if len(nets) > 1:
+                raise plans.PlanError(f"row {row} holds Cin units of both sides ({', '.join(sorted(nets))})")
+            net = nets.pop()
+            centres = [geometry.origin(unit)[0] + side / 2 for unit in units]
+            if LINE_NETS[net] == "left":
+                x1, x2 = trunks[net][0], max(centres) + reach
+            else:
+                x1, x2 = min(centres) - reach, trunks[net][1]
+            y = row * geometry.pitch_y + side / 2
+            self.box("met5", x1, y - half_line, x2, y + half_line)
+            low, high = spans.get(net, (y, y))
+            spans[net] = (min(low, y), max(high, y))
+
+        for net, (low, high) in spans.items():
+            x1, x2 = trunks[net]
+            self.box("met5", x1, low - half_line, x2, high + half_line)
+            self.label("met5", net, (x1 + x2) / 2, high, x1, high - half_line, x2, high + half_line)
+
     def build(self):
         for unit in self.plan.units:
             self.unit(unit)
         self.bottom_routing()
         self.top_routing()
+        self.line_routing()
         return self.layout
 
 

@@ -20,6 +20,8 @@ LAYERS = {
     "via3": (70, 44),
     "capm": (89, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "li.label": (67, 5),
     "li.pin": (67, 16),
     "met1.label": (68, 5),
@@ -30,6 +32,8 @@ LAYERS = {
     "met3.pin": (70, 16),
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
 }
 
 DBU = 0.001               # um per database unit
