@@ -17,6 +17,8 @@ TRIPLE = [(0, -2), (1, 1), (-1, 1)]
 
 # a Cin group stays in the rows of its own side, because its top plates leave the row on one met5 line
 ROW_SIDE = {"cin_p": "p", "cin_n": "n"}
+ROLE_OF_SIDE = {side: role for role, side in ROW_SIDE.items()}
+C1F_SIDE = {"c1f_p": "p", "c1f_n": "n"}
 
 
 def row_side(offset):
@@ -135,37 +137,42 @@ def common_centroid(choice, cell="int1_caps"):
         if role in ROW_SIDE and row_side(cell_xy[1]) != ROW_SIDE[role]:
             raise PlanError(f"{role} placed at {cell_xy} in a row of the other side")
 
-    # one of each mirrored pair, row by row; the group furthest behind its share of the cells it may use takes the pair
-    representatives = [
-        (x, y)
-        for y in range(0, half_rows + 1)
-        for x in range(-half_cols, half_cols + 1)
-        if (y > 0 or x > 0) and (x, y) not in placed
-    ]
+    # one of each mirrored pair, by the side of its row
+    representatives = {"p": [], "n": []}
+    for y in range(0, half_rows + 1):
+        for x in range(-half_cols, half_cols + 1):
+            if (y > 0 or x > 0) and (x, y) not in placed:
+                representatives[row_side(y)].append((x, y))
     pairs = {role: remaining[role] // 2 for role in ROLES}
-    pairs["dummy"] = len(representatives) - sum(pairs.values())
-    if pairs["dummy"] < 0:
-        raise PlanError("core grid too small")
 
-    def allowed(role, cell_xy):
-        return role not in ROW_SIDE or row_side(cell_xy[1]) == ROW_SIDE[role]
+    # each side's rows take its Cin, then as much of its C1f as fits, so that a met5 line
+    # passes few plates of the other summing node; C1f that does not fit goes to the other side
+    quotas = {side: {role: 0 for role in ROLES + ["dummy"]} for side in representatives}
+    for role, side in ROW_SIDE.items():
+        room = len(representatives[side])
+        if pairs[role] > room:
+            raise PlanError(f"{role}: {pairs[role]} pairs do not fit in the {room} pair cells of its rows")
+        quotas[side][role] = pairs[role]
+    for role, side in C1F_SIDE.items():
+        other = "n" if side == "p" else "p"
+        own = min(pairs[role], len(representatives[side]) - quotas[side][ROLE_OF_SIDE[side]])
+        quotas[side][role] = own
+        quotas[other][role] = pairs[role] - own
+    for side, cells in representatives.items():
+        quotas[side]["dummy"] = len(cells) - sum(quotas[side].values())
+        if quotas[side]["dummy"] < 0:
+            raise PlanError(f"core grid too small for the {side} rows")
 
-    usable = {role: sum(allowed(role, cell_xy) for cell_xy in representatives) for role in pairs}
-    for role in ROW_SIDE:
-        if pairs[role] > usable[role]:
-            raise PlanError(f"{role}: {pairs[role]} pairs do not fit in the {usable[role]} pair cells of its rows")
-    passed = {role: 0 for role in pairs}
-    given = {role: 0 for role in pairs}
-    for cell_xy in representatives:
-        for role in pairs:
-            passed[role] += allowed(role, cell_xy)
-        candidates = [role for role in pairs if allowed(role, cell_xy) and given[role] < pairs[role]]
-        if not candidates:
-            raise PlanError(f"no group left for the core cell {cell_xy}")
-        role = max(candidates, key=lambda r: (passed[r] * pairs[r] / usable[r] - given[r], -list(pairs).index(r)))
-        given[role] += 1
-        placed[cell_xy] = role
-        placed[(-cell_xy[0], -cell_xy[1])] = role
+    # row by row, the group furthest behind its share of the side's cells takes the pair
+    for side, cells in representatives.items():
+        quota = quotas[side]
+        given = {role: 0 for role in quota}
+        for index, cell_xy in enumerate(cells, start=1):
+            candidates = [role for role in quota if given[role] < quota[role]]
+            role = max(candidates, key=lambda r: (index * quota[r] / len(cells) - given[r], -list(quota).index(r)))
+            given[role] += 1
+            placed[cell_xy] = role
+            placed[(-cell_xy[0], -cell_xy[1])] = role
 
     units = []
     for row in range(rows + 2):

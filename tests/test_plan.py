@@ -33,6 +33,19 @@ def test_cin_stays_in_rows_of_its_side(reference_plan):
         assert all(plan.row_side(offset) == side for offset in rows[role])
 
 
+def test_c1f_fills_the_rows_of_its_side_first(reference_plan):
+    centre = (reference_plan.rows - 1) // 2
+    core = [unit for unit in reference_plan.units
+            if 0 < unit.row < reference_plan.rows - 1 and 0 < unit.col < reference_plan.cols - 1]
+    held = {}
+    for unit in core:
+        key = (plan.row_side(unit.row - centre), unit.role)
+        held[key] = held.get(key, 0) + 1
+    # 95 p cells take 33 cin_p and 62 c1f_p; the other 6 c1f_p go to the n rows
+    assert held == {("p", "cin_p"): 33, ("p", "c1f_p"): 62, ("n", "cin_n"): 33, ("n", "c1f_n"): 68,
+                    ("n", "c1f_p"): 6, ("n", "dummy"): 7}
+
+
 @pytest.mark.parametrize("offset, side", [(0, "p"), (1, "n"), (-2, "n"), (3, "p"), (-4, "n"), (5, "p"), (-7, "p")])
 def test_row_sides(offset, side):
     assert plan.row_side(offset) == side

@@ -15,7 +15,8 @@ BUS_WIDTH = 0.3
 BUS_PITCH = 0.9
 TOP_BUS_WIDTH = 0.4
 PAD_MARGIN = 0.07         # met4 pad just covers the via3 array
-STUB_WIDTH = 1.5          # balances the wiring that the met5 lines add to Cin
+STUB_WIDTH = 1.0
+STUMP_OVERHANG = 0.1      # just past the bottom plate
 TRUNK_WIDTH = 1.0
 TRUNK_SPACE = 0.5
 TRUNK_CLEARANCE = 1.3     # unrelated met3 to a bottom plate
@@ -25,13 +26,13 @@ VIA4 = 0.8
 VIA4_MET5_ENCLOSURE = 0.31
 LINE_WIDTH = 1.6          # met5 minimum width
 
-# met2 buses under each row, bottom to top
-BUS_NETS = ["drvp", "outp", "vss", "outn", "drvn"]
+# met2 buses under each row, bottom to top; a side's drive and output sit equally far from its met5 line
+BUS_NETS = ["outn", "outp", "vss", "drvp", "drvn"]
 LEFT_NETS = ["vss", "outp", "drvp"]
 RIGHT_NETS = ["outn", "drvn"]
 
 # Cin top plates leave on met5, p to the left edge and n to the right
-LINE_NETS = {"topp": "left", "topn": "right"}
+LINE_NETS = {"topp": {"edge": "left", "bus": "sump"}, "topn": {"edge": "right", "bus": "sumn"}}
 
 
 def cut_array(box, layer, x1, y1, x2, y2):
@@ -138,19 +139,21 @@ class Tiler:
         centre = x + side / 2
         middle = y + side / 2
 
-        if unit.top in LINE_NETS:
-            self.box("via4", centre - VIA4 / 2, middle - VIA4 / 2, centre + VIA4 / 2, middle + VIA4 / 2)
-            return
-
         # top plate stub to the summing-node bus above or below
+        # a Cin unit has the same stub, stopped short of its own side's bus, so that both groups carry the same wiring
+        line = unit.top in LINE_NETS
+        bus = LINE_NETS[unit.top]["bus"] if line else unit.top
         gap_above, gap_below = unit.row, unit.row - 1
-        half_gap = (self.geometry.pitch_y - side) / 2
-        if self.geometry.gap_net(gap_above) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, middle, centre + STUB_WIDTH / 2, y + side + half_gap)
-        elif self.geometry.gap_net(gap_below) == unit.top:
-            self.box("met4", centre - STUB_WIDTH / 2, y - half_gap, centre + STUB_WIDTH / 2, middle)
+        reach = PLATE_ENCLOSURE + STUMP_OVERHANG if line else (self.geometry.pitch_y - side) / 2
+        if self.geometry.gap_net(gap_above) == bus:
+            self.box("met4", centre - STUB_WIDTH / 2, middle, centre + STUB_WIDTH / 2, y + side + reach)
+        elif self.geometry.gap_net(gap_below) == bus:
+            self.box("met4", centre - STUB_WIDTH / 2, y - reach, centre + STUB_WIDTH / 2, middle)
         else:
-            raise plans.PlanError(f"unit at row {unit.row} col {unit.col} reaches no {unit.top} bus")
+            raise plans.PlanError(f"unit at row {unit.row} col {unit.col} reaches no {bus} bus")
+
+        if line:
+            self.box("via4", centre - VIA4 / 2, middle - VIA4 / 2, centre + VIA4 / 2, middle + VIA4 / 2)
 
     def trunk_x(self, net):
         if net in LEFT_NETS:
@@ -212,8 +215,8 @@ class Tiler:
 
         # trunks run over the ring columns, where they cover only vss plates
         trunks = {}
-        for net, edge in LINE_NETS.items():
-            col = 0 if edge == "left" else geometry.cols - 1
+        for net, place in LINE_NETS.items():
+            col = 0 if place["edge"] == "left" else geometry.cols - 1
             centre = col * geometry.pitch_x + side / 2
             trunks[net] = (centre - half_line, centre + half_line)
 
@@ -227,7 +230,7 @@ class Tiler:
                 raise plans.PlanError(f"row {row} holds Cin units of both sides ({', '.join(sorted(nets))})")
             net = nets.pop()
             centres = [geometry.origin(unit)[0] + side / 2 for unit in units]
-            if LINE_NETS[net] == "left":
+            if LINE_NETS[net]["edge"] == "left":
                 x1, x2 = trunks[net][0], max(centres) + reach
             else:
                 x1, x2 = min(centres) - reach, trunks[net][1]
