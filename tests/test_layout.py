@@ -70,6 +70,17 @@ def test_one_met5_net_a_side(drawn):
     assert left.inside(labels["topp"]) and right.inside(labels["topn"])
 
 
+def test_both_output_buses_in_every_core_row(drawn):
+    placement, loaded = drawn
+    geometry = caps.Geometry(placement)
+    met2 = region(loaded, "met2")
+    for row in range(1, placement.rows - 1):
+        for net in ("outp", "outn"):
+            y = round((row * geometry.pitch_y + geometry.bus_y(net)) * 1000)
+            probe = db.Region(db.Box(round(geometry.left * 1000), y - 10, round(geometry.right * 1000), y + 10))
+            assert (probe - met2).is_empty(), (row, net)
+
+
 def test_one_bottom_via_a_unit(drawn):
     placement, loaded = drawn
     via2 = region(loaded, "via2")

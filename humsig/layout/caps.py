@@ -26,8 +26,8 @@ VIA4 = 0.8
 VIA4_MET5_ENCLOSURE = 0.31
 LINE_WIDTH = 1.6          # met5 minimum width
 
-# met2 buses under each row, bottom to top; a side's drive and output sit equally far from its met5 line
-BUS_NETS = ["outn", "outp", "vss", "drvp", "drvn"]
+# met2 buses under each row, bottom to top
+BUS_NETS = ["drvp", "outp", "vss", "outn", "drvn"]
 LEFT_NETS = ["vss", "outp", "drvp"]
 RIGHT_NETS = ["outn", "drvn"]
 
@@ -166,7 +166,10 @@ class Tiler:
         geometry = self.geometry
         low, high = None, None
         for row in range(geometry.rows):
+            # a row with active units carries both output buses, so that the outputs see the same bus wiring
             nets = {unit.bottom for unit in self.plan.units if unit.row == row}
+            if nets - {"vss"}:
+                nets |= {"outp", "outn"}
             for net in BUS_NETS:
                 if net not in nets:
                     continue
