@@ -37,6 +37,23 @@ Placement
 
 The core is an 11 by 19 grid about one centre cell. Each group has its centroid exactly on the centre: one odd Cin group takes the centre cell, the other takes three cells whose centroid is the centre, and every other cell is paired with its mirror image about the centre. The three mirror cells of that triple and two spare pairs are dummies inside the core. One ring of dummy units surrounds the core, so the array is 13 by 21 units with 71 dummies.
 
+Every core row belongs to one side, because the Cin top plates of a row leave it on one met5 line. Rows are counted from the centre row (0), and a row and its mirror image belong to the same side, so mirrored pairs stay on one side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - side
+     - units
+   * - 0, +-3, +-5
+     - p
+     - 33 cin_p in the centre cell and 16 pairs, 62 c1f_p
+   * - +-1, +-2, +-4
+     - n
+     - 33 cin_n in the triple and 15 pairs, 68 c1f_n, 6 c1f_p, 7 dummies
+
+The cin_n triple sits at the column and row offsets (0, -2), (1, 1) and (-1, 1). Each side's rows take its own Cin first and then as much of its own C1f as fits. The 95 cells of the p rows hold 33 cin_p and 62 c1f_p, so the other 6 c1f_p units go to the n rows. Within a side, the group furthest behind its share of that side's cells takes the next pair, row by row.
+
 Every dummy has its top plate shorted to its bottom plate through a via3 clear of capm, and both on vss.
 
 Ports
@@ -50,7 +67,10 @@ Ports
      - connects
    * - sump, sumn
      - met4
-     - top plates of Cin and C1f, the summing nodes
+     - top plates of C1f, the summing nodes
+   * - topp, topn
+     - met5
+     - top plates of Cin, switched to vcm_in in p1 and to the summing node in p2
    * - drvp, drvn
      - met3
      - bottom plates of Cin, driven by the input and reference switches
@@ -64,16 +84,22 @@ Ports
 Layout
 ------
 
-Each unit places capm on its met3 bottom plate, with a via3 array under a met4 pad for the top plate. The units sit on a 6.66 um by 6.46 um pitch. Across a column the 1.24 um gap keeps the 1.2 um bottom-plate spacing of the KLayout deck and the 1.34 um capm spacing to unrelated met3 of Magic's rules; between rows the 1.84 um gap makes room for the summing-node bus. The met4 pad of each unit just covers its via3 array, so that a summing-node bus passes the pads of the other side at 1 um or more.
+Each unit places capm on its met3 bottom plate, with a via3 array under a met4 pad for the top plate. The units sit on a 6.66 um by 6.46 um pitch. Across a column the 1.24 um gap keeps the 1.2 um bottom-plate spacing of the KLayout deck and the 1.34 um capm spacing to unrelated met3 of Magic's rules. Between rows the 1.84 um gap makes room for the summing-node bus. In the row direction the met4 pad of every active unit is widened to the edges of its bottom plate, so that a met5 line above sees no bottom plate. Across the row it just covers its via3 array, so that a summing-node bus passes the pads of the other side at 1 um or more.
 
-Bottom plates connect through a met3 tab and a via2 to one of five met2 buses that run under each row, and the buses end on met3 trunks at the left (vss, outp, drvp) and right (outn, drvn) edges. Summing-node buses run on met4 in the gaps between rows, alternating sumn and sump, so every unit reaches both summing nodes with a straight stub. The sump trunk sits just left of the array and the sumn trunk just right of it, inside the met3 trunks, so that no summing node crosses a driven trunk.
+Bottom plates connect through a met3 tab and a via2 to one of five met2 buses that run under each row, and the buses end on met3 trunks at the left (vss, outp, drvp) and right (outn, drvn) edges. Every core row carries both output buses, even where it holds C1f units of one side only, so that outp and outn see the same bus wiring. A drive bus is drawn only in the rows of its side.
 
-In the extraction of ``make check`` (``signoff run signoff/integrator1.toml``), each summing node couples to the driven nets of the other side by about 7 fF for each net, row by row and independent of the unit count. With the differential drive that the integrator applies, this coupling subtracts from both Cin and C1f of a side, and the extracted ratio stays within 0.07 % of a1. A single-ended drive would not cancel it.
+Summing-node buses run on met4 in the gaps between rows, alternating sumn and sump, so every unit reaches both summing nodes with a straight stub. The sump trunk sits just left of the array and the sumn trunk just right of it, inside the met3 trunks, so that no summing node crosses a driven trunk.
+
+Each Cin unit has a via4 in the middle of its pad, under a 1.6 um met5 line along the middle of its row. The lines of the p rows run left to the topp trunk and those of the n rows run right to the topn trunk. Each line ends 0.31 um past the via4 of the farthest Cin unit in its row. The two trunks are 1.6 um met5 over the ring columns, where they cover only vss plates, so the array keeps its size. A Cin unit also carries the met4 stub of a C1f unit, towards the bus of its own side's summing node, but the stub stops 0.1 um past the bottom plate. Both groups then carry the same met4 over their own plates, which keeps the extracted ratio near the counted one.
+
+The ratio depends on the wiring between a side's top plate and the drives and outputs. In the extraction of ``signoff run signoff/integrator1.toml --only drc,lvs,pex`` at commit 73edf5f, the drive couples to its own top plate by 63 fF and to the other side's top plate by 0.5 fF, and each top plate couples to the outputs by 1.9 fF to 6.7 fF. With the differential drive that the integrator applies, a coupling to the other side subtracts, and the extracted ratio stays within 0.04 % of a1. A single-ended drive would not cancel it.
 
 Extracted figures
 -----------------
 
-The ratio bench (``humsig.benches.ratio``) measures the charge into each summing node of the extracted array, with drvp and drvn driven differentially and then outp and outn. The figures below are from ``make check`` (``signoff run signoff/integrator1.toml``, the logs of its ratio bench) on the layout of this release. The error is the signed error of Cin/C1f against a1; the row ratio_error takes the larger magnitude of the two sides.
+The ratio bench (``humsig.benches.ratio``) holds sump, sumn, topp and topn at 0 V and drives drvp and drvn differentially, then outp and outn. Cin of a side is the charge into its top plate alone, because a drive coupled straight into a summing node moves charge in p1 and takes it back in p2 and so sets no gain. C1f of a side is the charge into its summing node and its top plate together, because the top plate joins the summing node in p2 and its coupling to the outputs then acts as feedback. The error is the signed error of Cin/C1f against a1, and the row ratio_error takes the larger magnitude of the two sides.
+
+The figures below are from ``signoff sim signoff/integrator1.toml ratio`` on the layout of commit 73edf5f.
 
 .. list-table::
    :header-rows: 1
@@ -84,34 +110,34 @@ The ratio bench (``humsig.benches.ratio``) measures the charge into each summing
      - Cin/C1f, p / n
      - error against a1, p / n
    * - tt
-     - 1387.7 / 1387.9 fF
-     - 2859.8 / 2861.9 fF
-     - 0.485260 / 0.484954
-     - +0.012 % / -0.051 %
+     - 1392.9 / 1393.2 fF
+     - 2869.8 / 2871.7 fF
+     - 0.485360 / 0.485152
+     - +0.033 % / -0.010 %
    * - ss_hot
-     - 1604.2 / 1604.3 fF
-     - 3305.8 / 3307.9 fF
-     - 0.485265 / 0.484999
-     - +0.013 % / -0.041 %
+     - 1609.3 / 1609.7 fF
+     - 3315.8 / 3317.7 fF
+     - 0.485352 / 0.485171
+     - +0.031 % / -0.006 %
    * - ss_cold
-     - 1604.2 / 1604.3 fF
-     - 3305.8 / 3307.9 fF
-     - 0.485265 / 0.484999
-     - +0.013 % / -0.041 %
+     - 1609.3 / 1609.7 fF
+     - 3315.8 / 3317.7 fF
+     - 0.485352 / 0.485171
+     - +0.031 % / -0.006 %
    * - ff_cold
-     - 1191.8 / 1191.9 fF
-     - 2456.0 / 2458.1 fF
-     - 0.485255 / 0.484898
-     - +0.011 % / -0.062 %
+     - 1196.9 / 1197.3 fF
+     - 2466.0 / 2467.9 fF
+     - 0.485371 / 0.485129
+     - +0.035 % / -0.015 %
 
-The worst error, 0.062 % at ff_cold on the n side, meets the 0.1 % stretch row. The kit's MIM model carries no temperature term, so ss_hot and ss_cold read the same. The extraction took 1 s (DRC 7 s, LVS 1 s in the same run). The extracted wiring capacitance is 1711 fF in all, and the cell is 147.72 um by 82.14 um (12 134 um2).
+The worst error, 0.035 % at ff_cold on the p side, meets the 0.1 % stretch row. The kit's MIM model carries no temperature term, so ss_hot and ss_cold read the same. In the same run as the extraction, the drc, lvs and pex checks of all eleven library cells took 10 s, 6 s and 6 s. The extracted wiring capacitance of int1_caps is 1839.5 fF in all, and the cell is 147.72 um by 82.14 um (12 134 um2).
 
-Two hand calculations check the bench. On a netlist of the counted units alone it gives 33/68 at tt, equal to the ratio of the unit counts (``tests/test_ratio_bench.py``). On the extracted array at tt, the drawn 1330.6 fF of Cin plus the 63.9 fF from sump to drvp less the 6.7 fF from sump to drvn gives 1387.8 fF, against 1387.7 fF from the bench, and the drawn 2741.8 fF of C1f plus 125.8 fF to outp less 7.8 fF to outn gives 2859.8 fF, against 2859.8 fF.
+Two hand calculations check the bench. On a netlist of the counted units alone it gives 33/68 at tt, equal to the ratio of the unit counts (``tests/test_ratio_bench.py``). On the extracted array at tt, the drawn 1330.6 fF of Cin plus the 62.8 fF from topp to drvp less the 0.5 fF from topp to drvn gives 1392.9 fF, against 1392.9 fF from the bench. The drawn 2741.8 fF of C1f plus 130.7 fF from sump to outp and 6.1 fF from topp to outp, less 6.9 fF from sump to outn and 1.9 fF from topp to outn, gives 2869.8 fF, against 2869.8 fF.
 
 Loads for the OTA
 -----------------
 
-The extracted array at tt (the netlist of the same run) loads the OTA as follows, per side. In the differential half circuit a capacitance between the two sides counts twice.
+The extracted array at tt (the netlist of the same run) loads the OTA as follows, per side. During p2 a side's summing node is its sum net and its top net together, and the table gives them so. In the differential half circuit a capacitance between the two sides counts twice.
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +146,13 @@ The extracted array at tt (the netlist of the same run) loads the OTA as follows
      - to vss and substrate
      - to the other side
      - to a switched node
-   * - sump / sumn
-     - 56.3 / 51.6 fF
-     - 70.0 fF (140 fF in the half circuit)
-     - 6.7 / 6.8 fF to the other side's drive
+   * - sump and topp / sumn and topn
+     - 89.8 / 86.0 fF
+     - 103.4 fF (207 fF in the half circuit)
+     - 3.7 / 4.5 fF to the other side's drive
    * - outp / outn
-     - 187.7 / 181.6 fF
-     - 67.6 fF (135 fF in the half circuit)
-     - 139.2 / 137.5 fF to its own drive
+     - 208.0 / 197.6 fF
+     - 72.1 fF (144 fF in the half circuit)
+     - 90.1 / 100.9 fF to its own drive, 24.9 / 19.5 fF to the other
 
-The summing node alone thus carries about 0.2 pF in the half circuit, all of the 0.2 pF of input parasitics that the architecture's feedback factor allows (section Settling and current budget), before the input pair and the switches add theirs. Each output carries about 0.46 pF of array wiring. The OTA sizing must take these loads; the settling row, which is still pending, is where they count.
+Of the 103.4 fF between the summing nodes, 44.1 fF lies between sump and sumn, 25.5 fF between topp and topn, and 33.8 fF between a top net and the other side's sum net. The summing node thus carries about 0.3 pF in the half circuit, more than the 0.2 pF of input parasitics that the architecture's feedback factor allows (section Settling and current budget), before the input pair and the switches add theirs. Each output carries about 0.46 pF of array wiring. The OTA sizing must take these loads, and the settling row, which is still pending, is where they count.

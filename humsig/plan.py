@@ -146,7 +146,7 @@ def common_centroid(choice, cell="int1_caps"):
     pairs = {role: remaining[role] // 2 for role in ROLES}
 
     # each side's rows take its Cin, then as much of its C1f as fits, so that a met5 line
-    # passes few plates of the other summing node; C1f that does not fit goes to the other side
+    # passes few plates of the other summing node. C1f that does not fit goes to the other side.
     quotas = {side: {role: 0 for role in ROLES + ["dummy"]} for side in representatives}
     for role, side in ROW_SIDE.items():
         room = len(representatives[side])

@@ -34,8 +34,8 @@ vvss vss 0 dc 0
 set num_threads=1
 set numdgt=12
 
-* Cin is the charge into the top plates alone; what the drive couples
-* straight into a summing node cancels over a clock and sets no gain
+* Cin is the charge into the top plates alone, because a drive coupled
+* straight into a summing node takes its charge back within the clock
 ac lin 1 {frequency} {frequency}
 let cin_p = imag(i(vtopp)) / (2 * pi * real(frequency))
 let cin_n = -imag(i(vtopn)) / (2 * pi * real(frequency))
