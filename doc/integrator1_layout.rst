@@ -86,19 +86,19 @@ The figures below are the wiring capacitance of each net in the extracted netlis
      - int1_caps alone
      - largest couplings in integrator1 (p side)
    * - sump / sumn
-     - 374.4 / 372.9 fF
-     - 346.9 / 343.0 fF
-     - outp 130.3 fF, topp 91.0 fF, vss 66.5 fF, sumn 44.3 fF
+     - 374.3 / 373.6 fF
+     - 346.8 / 343.7 fF
+     - outp 130.8 fF, topp 91.0 fF, vss 66.1 fF, sumn 44.3 fF
    * - topp / topn
-     - 247.7 / 260.3 fF
-     - 235.5 / 246.5 fF
-     - sump 91.0 fF, drvp 63.3 fF, vss 44.1 fF, topn 25.5 fF
+     - 248.0 / 260.4 fF
+     - 235.8 / 246.6 fF
+     - sump 91.0 fF, drvp 62.8 fF, vss 43.8 fF, topn 25.5 fF
    * - outp / outn
-     - 721.8 / 597.1 fF
-     - 522.9 / 402.5 fF
-     - vss 261.3 fF, sump 130.3 fF, outn 94.7 fF, drvp 56.3 fF
+     - 739.9 / 732.6 fF
+     - 541.0 / 537.9 fF
+     - vss 261.0 fF, sump 130.8 fF, drvp 90.1 fF, outn 81.9 fF
 
-The assembly and the OTA add 27.5 and 29.9 fF to the summing nodes and 199 and 195 fF to the outputs, of which the extracted OTA alone puts 169.7 and 164.7 fF on its outputs and 2.4 fF on each input. The differences between the sides come from the array (120 fF on the outputs) and from the cells that have no mirror image: the OTA's own lower metal under the n summing node's wire (2.2 fF to vbpc against 0.5 fF to vbp on the p side) and the vcm_in trunk right of the axis.
+The assembly, the switches and the OTA add 27.5 and 29.9 fF to the summing nodes and 198.9 and 194.7 fF to the outputs, of which the extracted OTA alone puts 2.4 fF on each input and 169.7 and 164.7 fF on its outputs. The 2.4 fF between the two summing nodes comes from what has no mirror image: the OTA's own lower metal under the n summing node's wire (2.2 fF to vbpc, against 0.5 fF to vbp on the p side) and the vcm_in trunk right of the axis. The top plates differ by 12.4 fF, of which the array holds 10.8 fF.
 
 Picture
 -------
