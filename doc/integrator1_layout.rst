@@ -60,14 +60,16 @@ Over the array no wiring is drawn, because it uses met2 to met5 itself. Over the
      - array met3 trunk down to its track in the band below the array, reaching the input and reference switches
    * - inp, inn, refp, refn
      - tracks in the band below the array, out to the edges
-   * - p1e, p2e, rst, rstb
+   * - p1e, p2e, rstb
      - tracks in the band under the OTA, crossing the summing-node risers at right angles
    * - p1, p1b, p2, p2b, ch, chb, vcm_out
      - met4 from the OTA's trunks out to the side columns above the output feet, so no clock runs beside a summing node; ch and chb end at the edges
    * - rst
-     - met2 stub from the OTA's pin, met4 up and out to its side column, down to its track under the OTA
-   * - vdd, vss, ibias
+     - met2 stub from the OTA's pin, met4 up and out to its side column, down to its track under the OTA, which crosses the summing-node risers at right angles
+   * - vdd, vss
      - OTA trunks straight down to tracks under the OTA, side columns down to the band below the array
+   * - ibias
+     - OTA trunk straight down to its track under the OTA, port at the right edge
 
 The wiring of the summing nodes, the top plates, the bottom plates, the outputs and the input ports is mirrored, except where the array's own trunks stand off the mirror. Its outp and drvp trunks lie 1.5 um further from the axis than its outn and drvn trunks, and its topp line 0.8 um further than its topn line, so the stubs that leave them differ by that column. Each side's track reaches both columns, so the tracks are mirror images. ``tests/test_integrator_layout.py`` checks that the rest is mirrored shape for shape.
 
