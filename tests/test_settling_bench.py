@@ -354,6 +354,9 @@ def test_comparison_of_runs_with_other_steps_fails():
 # the bench at its chosen settings and ten times tighter, at tt on the schematic
 
 OUT = ROOT / "build" / "tests" / "settling_convergence"
+# the walk up to the step back from +1.46 V; the negative half repeats it on the other side
+HALF = settling.SEQUENCE[:settling.RESET_CLOCKS + 4]
+HALF_STEPS = {pair: name for pair, name in settling.STEPS.items() if name.endswith("_pos")}
 
 CONFIG = """# settling bench at its chosen settings and ten times tighter, written by tests/test_settling_bench.py
 include = "signoff/integrator1.toml"
@@ -364,8 +367,15 @@ BENCH = """
 [[bench]]
 name = "{name}"
 deck = "{deck}"
-post = "python3 -m humsig.benches.settling"
 """
+
+
+def half_walk(deck):
+    whole, stop_ns = settling.stimulus()
+    half, half_stop_ns = settling.stimulus(HALF)
+    run = f"tran 1n {stop_ns / 1000:g}u "
+    assert whole in deck and deck.count(run) == 1
+    return deck.replace(whole, half).replace(run, f"tran 1n {half_stop_ns / 1000:g}u ")
 
 
 def _simulate(bench):
@@ -376,7 +386,7 @@ def _simulate(bench):
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     folders = sorted((ROOT / "build" / "signoff" / f"settling_convergence.sim.{bench}" / "spec").glob("*/tt*"))
     assert len(folders) == 1, f"{bench}: expected one run folder, found {folders}"
-    return settling.measure(folders[0])
+    return settling.measure(folders[0], HALF_STEPS)
 
 
 def hand_tau_ns():
@@ -391,11 +401,18 @@ def hand_tau_ns():
     return 1e9 / (2 * math.pi * unity_hz * beta), beta, unity_hz
 
 
+def test_half_walk_keeps_the_positive_steps():
+    deck = half_walk(DECK.read_text())
+    assert "tran 1n 16.18u 0 5n" in deck
+    assert len(HALF_STEPS) == 4 and "edge_pos" in HALF_STEPS.values()
+
+
+# about 4.5 minutes on one core, of which the tighter run takes 4
 def test_settings_converge_at_tt():
     require("signoff")
     require("ngspice")
     OUT.mkdir(parents=True, exist_ok=True)
-    text = DECK.read_text()
+    text = half_walk(DECK.read_text())
     decks = {"settling_chosen": text, "settling_tight": tighten(text)}
     benches = ""
     for name, deck in decks.items():

@@ -191,7 +191,7 @@ def tail_tau_ns(time, x1, start_s, read_s):
     return (late - early) / math.log(10) * 1e9
 
 
-def measure(folder):
+def measure(folder, steps=STEPS):
     path = Path(folder) / DATA
     columns = read_columns(path, COLUMNS, least_rows=100)
     time = columns["time"]
@@ -199,7 +199,7 @@ def measure(folder):
         raise BenchError(f"{path}: the times do not rise")
 
     results = []
-    for phase in phases(time, columns["level"], columns["clock"], STEPS):
+    for phase in phases(time, columns["level"], columns["clock"], steps):
         # p2 is held from the start of its rise to the end of its fall, so its crossings lie an edge apart
         held = phase.edge_s - phase.start_s
         if held < HOLD_S - EDGE_NS * 1e-9:

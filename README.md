@@ -40,7 +40,7 @@ Sign-off is the command `signoff`, which the project needs and does not ship. It
 |---|---|
 | `designs/` | design files |
 | `humsig/` | the sizing tool (capacitors, gm/ID tables, OTA in `humsig/ota/`, switches in `humsig/switches/`), netlister, layout generators in `humsig/layout/` (capacitor tiler, MOS device generator, res_high_po_0p35 resistor generator, switch cells, the logic gates, the OTA's rows and routing in `humsig/layout/ota/`), dummy-ring check, behavioural loop, spectrum and bench scripts |
-| `benches/` | ngspice testbenches of the OTA, run by signoff |
+| `benches/` | ngspice testbenches of the OTA and of integrator1, run by signoff |
 | `signoff/` | sign-off configuration (`integrator1.toml`, and `characterise.toml` with the crossings for `signoff sim` outside CI), locked limits and the pending list |
 | `tests/` | tests, their own cases in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | datasheets, the behavioural loop and its studies, and the design review |
