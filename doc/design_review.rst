@@ -192,7 +192,7 @@ Behavioural loop
      - Found in the same review. The summing-node common mode settles to vcm_in plus the reference-to-input common-mode difference, so with a legal input common mode 50 mV from the reference the 20 mV check against vcm_in fails: -42.3 mV at ss_hot and +44.4 mV at ss_cold.
      - low
      - None in the OTA, which cannot remove the charge that the difference leaves on Cin. The settling and sndr benches of integrator1 must hold the summing node against vcm_in plus that difference.
-     - The OTA's step bench drives both common modes at 0.8 V. The rule is in the pending reason of ``integrator1:spec:settling``.
+     - The OTA's step bench drives both common modes at 0.8 V. The settling bench of integrator1 prints the summing-node common mode at the start of each measured p2 less vcm_in and that difference, and fails beyond 20 mV (``tests/test_settling_bench.py``).
    * - O6
      - Found in the re-check of O1 to O5. With the CMFB moving the first stage's reference, the common-mode loop had 48.4 degrees of phase margin at ff_cold (52.7 at tt, 57.5 at ss_hot), because the diode that biases the top sources, loaded by their gates, put a pole near 17 MHz. A 2 uA kick into o1 rang through five sign changes.
      - medium

@@ -407,7 +407,7 @@ def test_half_walk_keeps_the_positive_steps():
     assert len(HALF_STEPS) == 4 and "edge_pos" in HALF_STEPS.values()
 
 
-# about 4.5 minutes on one core, of which the tighter run takes 4
+# about 4 minutes on one core, of which the tighter run takes 3.5
 def test_settings_converge_at_tt():
     require("signoff")
     require("ngspice")
