@@ -25,7 +25,7 @@ edb db 0 vdd d 1
 erst rst 0 rstl 0 {vdd}
 
 * clocks, decisions and input of each clock, and the nominal x1 after its p2 in lev
-* the input changes 10 ns before p1, the decision and the chopper in p1, rst is released in p1
+* the input changes 10 ns before p1, the decision and the chopper in p1, rst is asserted in p1 and released late in p2
 * p1e and p2e fall 5 ns before p1 and p2
 * written by 'python3 -m humsig.benches.settling --stimulus' for a1 = 0.485294
 vp1l p1l 0 pwl(0 0 100n 0 101n 1 579n 1 580n 0 1100n 0
@@ -36,9 +36,12 @@ vp1l p1l 0 pwl(0 0 100n 0 101n 1 579n 1 580n 0 1100n 0
 + 8621n 1 9099n 1 9100n 0 11140n 0 11141n 1 11619n 1
 + 11620n 0 13660n 0 13661n 1 14139n 1 14140n 0 16180n 0
 + 16181n 1 16659n 1 16660n 0 17180n 0 17181n 1 17659n 1
-+ 17660n 0 18180n 0 18181n 1 18659n 1 18660n 0 20700n 0
-+ 20701n 1 21179n 1 21180n 0 21700n 0 21701n 1 22179n 1
-+ 22180n 0 24220n 0 24221n 1 24699n 1 24700n 0)
++ 17660n 0 18180n 0 18181n 1 18659n 1 18660n 0 19180n 0
++ 19181n 1 19659n 1 19660n 0 20180n 0 20181n 1 20659n 1
++ 20660n 0 21180n 0 21181n 1 21659n 1 21660n 0 22180n 0
++ 22181n 1 22659n 1 22660n 0 24700n 0 24701n 1 25179n 1
++ 25180n 0 25700n 0 25701n 1 26179n 1 26180n 0 28220n 0
++ 28221n 1 28699n 1 28700n 0)
 vp1el p1el 0 pwl(0 0 100n 0 101n 1 574n 1 575n 0 1100n 0
 + 1101n 1 1574n 1 1575n 0 2100n 0 2101n 1 2574n 1
 + 2575n 0 3100n 0 3101n 1 3574n 1 3575n 0 4100n 0
@@ -47,9 +50,12 @@ vp1el p1el 0 pwl(0 0 100n 0 101n 1 574n 1 575n 0 1100n 0
 + 8621n 1 9094n 1 9095n 0 11140n 0 11141n 1 11614n 1
 + 11615n 0 13660n 0 13661n 1 14134n 1 14135n 0 16180n 0
 + 16181n 1 16654n 1 16655n 0 17180n 0 17181n 1 17654n 1
-+ 17655n 0 18180n 0 18181n 1 18654n 1 18655n 0 20700n 0
-+ 20701n 1 21174n 1 21175n 0 21700n 0 21701n 1 22174n 1
-+ 22175n 0 24220n 0 24221n 1 24694n 1 24695n 0)
++ 17655n 0 18180n 0 18181n 1 18654n 1 18655n 0 19180n 0
++ 19181n 1 19654n 1 19655n 0 20180n 0 20181n 1 20654n 1
++ 20655n 0 21180n 0 21181n 1 21654n 1 21655n 0 22180n 0
++ 22181n 1 22654n 1 22655n 0 24700n 0 24701n 1 25174n 1
++ 25175n 0 25700n 0 25701n 1 26174n 1 26175n 0 28220n 0
++ 28221n 1 28694n 1 28695n 0)
 vp2l p2l 0 pwl(0 0 600n 0 601n 1 1079n 1 1080n 0 1600n 0
 + 1601n 1 2079n 1 2080n 0 2600n 0 2601n 1 3079n 1
 + 3080n 0 3600n 0 3601n 1 4079n 1 4080n 0 4600n 0
@@ -58,9 +64,12 @@ vp2l p2l 0 pwl(0 0 600n 0 601n 1 1079n 1 1080n 0 1600n 0
 + 9121n 1 11119n 1 11120n 0 11640n 0 11641n 1 13639n 1
 + 13640n 0 14160n 0 14161n 1 16159n 1 16160n 0 16680n 0
 + 16681n 1 17159n 1 17160n 0 17680n 0 17681n 1 18159n 1
-+ 18160n 0 18680n 0 18681n 1 20679n 1 20680n 0 21200n 0
-+ 21201n 1 21679n 1 21680n 0 22200n 0 22201n 1 24199n 1
-+ 24200n 0 24720n 0 24721n 1 26719n 1 26720n 0)
++ 18160n 0 18680n 0 18681n 1 19159n 1 19160n 0 19680n 0
++ 19681n 1 20159n 1 20160n 0 20680n 0 20681n 1 21159n 1
++ 21160n 0 21680n 0 21681n 1 22159n 1 22160n 0 22680n 0
++ 22681n 1 24679n 1 24680n 0 25200n 0 25201n 1 25679n 1
++ 25680n 0 26200n 0 26201n 1 28199n 1 28200n 0 28720n 0
++ 28721n 1 30719n 1 30720n 0)
 vp2el p2el 0 pwl(0 0 600n 0 601n 1 1074n 1 1075n 0 1600n 0
 + 1601n 1 2074n 1 2075n 0 2600n 0 2601n 1 3074n 1
 + 3075n 0 3600n 0 3601n 1 4074n 1 4075n 0 4600n 0
@@ -69,31 +78,37 @@ vp2el p2el 0 pwl(0 0 600n 0 601n 1 1074n 1 1075n 0 1600n 0
 + 9121n 1 11114n 1 11115n 0 11640n 0 11641n 1 13634n 1
 + 13635n 0 14160n 0 14161n 1 16154n 1 16155n 0 16680n 0
 + 16681n 1 17154n 1 17155n 0 17680n 0 17681n 1 18154n 1
-+ 18155n 0 18680n 0 18681n 1 20674n 1 20675n 0 21200n 0
-+ 21201n 1 21674n 1 21675n 0 22200n 0 22201n 1 24194n 1
-+ 24195n 0 24720n 0 24721n 1 26714n 1 26715n 0)
++ 18155n 0 18680n 0 18681n 1 19154n 1 19155n 0 19680n 0
++ 19681n 1 20154n 1 20155n 0 20680n 0 20681n 1 21154n 1
++ 21155n 0 21680n 0 21681n 1 22154n 1 22155n 0 22680n 0
++ 22681n 1 24674n 1 24675n 0 25200n 0 25201n 1 25674n 1
++ 25675n 0 26200n 0 26201n 1 28194n 1 28195n 0 28720n 0
++ 28721n 1 30714n 1 30715n 0)
 vchl chl 0 pwl(0 0 340n 0 341n 1 1340n 1 1341n 0 2340n 0
 + 2341n 1 3340n 1 3341n 0 4340n 0 4341n 1 5340n 1
 + 5341n 0 6340n 0 6341n 1 8860n 1 8861n 0 11380n 0
 + 11381n 1 13900n 1 13901n 0 16420n 0 16421n 1 17420n 1
-+ 17421n 0 18420n 0 18421n 1 20940n 1 20941n 0 21940n 0
-+ 21941n 1 24460n 1 24461n 0)
++ 17421n 0 18420n 0 18421n 1 19420n 1 19421n 0 20420n 0
++ 20421n 1 21420n 1 21421n 0 22420n 0 22421n 1 24940n 1
++ 24941n 0 25940n 0 25941n 1 28460n 1 28461n 0)
 vdl dl 0 pwl(0 0 1350n 0 1351n 1 2350n 1 2351n 0 3350n 0
 + 3351n 1 4350n 1 4351n 0 5350n 0 5351n 1 6350n 1
 + 6351n 0 8870n 0 8871n 1 11390n 1 11391n 0 13910n 0
-+ 13911n 1 16430n 1 16431n 0 17430n 0 17431n 1 20950n 1
-+ 20951n 0 21950n 0 21951n 1 24470n 1 24471n 0)
-vrstl rstl 0 pwl(0 1 6300n 1 6301n 0 16380n 0 16381n 1 18380n 1
-+ 18381n 0)
++ 13911n 1 16430n 1 16431n 0 17430n 0 17431n 1 18430n 1
++ 18431n 0 19430n 0 19431n 1 20430n 1 20431n 0 21430n 0
++ 21431n 1 24950n 1 24951n 0 25950n 0 25951n 1 28470n 1
++ 28471n 0)
+vrstl rstl 0 pwl(0 1 6000n 1 6001n 0 16380n 0 16381n 1 22080n 1
++ 22081n 0)
 vu u 0 pwl(0 0 6090n 0 6091n 0.710303 8610n 0.710303 8611n 0.587879 11130n 0.587879
-+ 11131n 0.710303 13650n 0.710303 13651n -0.710303 16170n -0.710303 16171n 0 18170n 0
-+ 18171n -0.710303 20690n -0.710303 20691n -0.587879 21690n -0.587879 21691n -0.710303 24210n -0.710303
-+ 24211n 0.710303)
++ 11131n 0.710303 13650n 0.710303 13651n -0.710303 16170n -0.710303 16171n 0 22170n 0
++ 22171n -0.710303 24690n -0.710303 24691n -0.587879 25690n -0.587879 25691n -0.710303 28210n -0.710303
++ 28211n 0.710303)
 vlev lev 0 pwl(0 0 6600n 0 6601n 0.83 9120n 0.83 9121n 0.63 11640n 0.63
-+ 11641n 1.46 14160n 1.46 14161n 0.63 16680n 0.63 16681n 0 18680n 0
-+ 18681n -0.83 21200n -0.83 21201n -0.63 22200n -0.63 22201n -1.46 24720n -1.46
-+ 24721n -0.63)
-* the run ends at 26.74 us
++ 11641n 1.46 14160n 1.46 14161n 0.63 16680n 0.63 16681n 0 22680n 0
++ 22681n -0.83 25200n -0.83 25201n -0.63 26200n -0.63 26201n -1.46 28720n -1.46
++ 28721n -0.63)
+* the run ends at 30.74 us
 xdut inp inn refp refn vcm_out outp outn p1 p1b p1e p2 p2b p2e d db ch chb rst ibias vdd vss integrator1
 
 * sampling capacitor of the next stage
@@ -104,7 +119,7 @@ con outn vss 10f
 
 .control
 set num_threads=1
-tran 1n 26.74u 0 5n
+tran 1n 30.74u 0 5n
 let level = v(lev)
 let x1 = v(outp) - v(outn)
 let cm = (v(xdut.sump) + v(xdut.sumn))/2 - v(xdut.vcm_in) - ((v(refp) + v(refn))/2 - (v(inp) + v(inn))/2)

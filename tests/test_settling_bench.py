@@ -171,7 +171,7 @@ def test_clock_timing():
     assert {rise - fall for rise, fall in zip(rises, falls)} == {20}
 
 
-def test_decision_and_input_settle_before_they_are_used():
+def test_decision_input_and_reset_change_where_they_should():
     wave, _ = settling.waves()
     p1_rises = [at for at, value in wave["p1"].points[0::4]]
     p2 = wave["p2"].points
@@ -180,7 +180,16 @@ def test_decision_and_input_settle_before_they_are_used():
         assert any(rise < at < rise + 480 for rise in p1_rises)
     for at, _ in wave["u"].points[1::2]:
         assert any(rise - 20 < at < rise for rise in p1_rises)
-    assert all(not rise <= at <= fall for at, _ in wave["rst"].points for rise, fall in windows)
+    edges = wave["rst"].points
+    for at, before in edges[0::2]:
+        inside = [(rise, fall) for rise, fall in windows if rise <= at <= fall]
+        if before == 0:
+            assert not inside, f"rst asserted in p2 at {at} ns"
+        else:
+            # released late in a short p2, never in a held one
+            assert len(inside) == 1, f"rst released outside p2 at {at} ns"
+            rise, fall = inside[0]
+            assert fall - rise < 500 and at - rise >= 300 and fall - at >= 50
 
 
 def test_deck_holds_the_generated_stimulus():
@@ -287,7 +296,7 @@ def test_broken_run_fails(tmp_path, monkeypatch, capsys, clean_run, case):
         lines[500], lines[501] = lines[501], lines[500]
     elif case == "no back_neg step":
         # the run cut before the last step
-        lines = [line for line in lines if line.split()[0] == "time" or float(line.split()[0]) < 24.6e-6]
+        lines = [line for line in lines if line.split()[0] == "time" or float(line.split()[0]) < 28.6e-6]
     if case != "missing":
         path.write_text("\n".join(lines) + "\n")
 

@@ -34,6 +34,7 @@ EARLY_NS = 5
 CHOP_NS = 240
 DECISION_NS = 250
 RESET_NS = 200
+RELEASE_NS = 400
 INPUT_NS = 10
 RESET_CLOCKS = 6
 
@@ -62,8 +63,7 @@ SEQUENCE = (
     Clock(0.63, held=True),
     Clock(1.46, held=True),
     Clock(0.63, held=True),
-    Clock(0.0, reset=True),
-    Clock(0.0, reset=True),
+    *[Clock(0.0, reset=True) for _ in range(RESET_CLOCKS)],
     Clock(-0.83, held=True),
     Clock(-0.63),
     Clock(-1.46, held=True),
@@ -114,7 +114,8 @@ def waves(sequence=SEQUENCE, a1=A1):
         wave["u"].set(t - INPUT_NS, round(u, 6))
         wave["p1"].set(t, 1)
         wave["p1e"].set(t, 1)
-        wave["rst"].set(t + RESET_NS, 1 if clock.reset else 0)
+        if clock.reset:
+            wave["rst"].set(t + RESET_NS, 1)
         wave["ch"].set(t + CHOP_NS, 1 - wave["ch"].value)
         wave["d"].set(t + DECISION_NS, decision)
         wave["p1e"].set(t + P1_NS - EDGE_NS - EARLY_NS, 0)
@@ -126,6 +127,12 @@ def waves(sequence=SEQUENCE, a1=A1):
         wave["level"].set(t2, clock.level)
         wave["p2e"].set(t2 + p2_ns - EDGE_NS - EARLY_NS, 0)
         wave["p2"].set(t2 + p2_ns - EDGE_NS, 0)
+
+        # released late in p2, because the kick of the bottom plates at the start of p1 takes
+        # a few hundred ns to leave C1f through the reset switches
+        last = index + 1 == len(sequence) or not sequence[index + 1].reset
+        if clock.reset and last:
+            wave["rst"].set(t2 + RELEASE_NS, 0)
 
         x1 = clock.level
         t = t2 + p2_ns + GAP_NS
