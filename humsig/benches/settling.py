@@ -55,6 +55,9 @@ class Clock:
     level: float
     held: bool = False
     reset: bool = False
+    # a clock that holds x1 with a decision and input of its own
+    decision: int | None = None
+    u: float = 0.0
 
 
 SEQUENCE = (
@@ -107,6 +110,8 @@ def waves(sequence=SEQUENCE, a1=A1):
             decision, u = index % 2, 0.0
             if clock.level != 0:
                 raise BenchError(f"clock {index} is a reset clock with a level of {clock.level:+.2f} V")
+        elif clock.decision is not None:
+            decision, u = clock.decision, clock.u
         else:
             decision, u = drive(clock.level - x1, a1)
         p2_ns = round(HOLD_S * 1e9) if clock.held else P2_NS
@@ -154,10 +159,10 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def stimulus(sequence=SEQUENCE, a1=A1):
+def stimulus(sequence=SEQUENCE, a1=A1, command="python3 -m humsig.benches.settling --stimulus"):
     """The deck's stimulus block, with the run's stop time."""
     wave, stop_ns = waves(sequence, a1)
-    lines = [f"* written by 'python3 -m humsig.benches.settling --stimulus' for a1 = {a1:.6f}"]
+    lines = [f"* written by '{command}' for a1 = {a1:.6f}"]
     for name in ("p1", "p1e", "p2", "p2e", "ch", "d", "rst"):
         lines += pwl_line(f"v{name}l", f"{name}l", wave[name].points)
     lines += pwl_line("vu", "u", wave["u"].points)

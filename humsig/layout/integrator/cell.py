@@ -284,7 +284,8 @@ def build(folder, unlabelled=()):
         for band in (d2, b2) + ((b1,) if net == "vss" else ()):
             painter.stack(column, band.y(net), "met3", "met4", net)
             band.reach(net, column)
-        asm.edge_label("met3", net, column, low + PAD)
+        # the port sits at the OTA's end, so that its current does not run the length of the column
+        asm.edge_label("met3", net, column, high - PAD)
 
     for band_name, net, sign in plan.EDGE_PORTS:
         band = bands[band_name]
