@@ -29,12 +29,12 @@ The layout is mirror-symmetric about a vertical axis, the p side on the left. Th
 =======================  ==================================================
 figure                   value
 =======================  ==================================================
-outline                  179.98 um x 421.69 um
-area                     75,895 um2 (integrator1.area_um2 is held to 120,000 um2)
+outline                  179.98 um x 422.88 um
+area                     76,111 um2 (integrator1.area_um2 is held to 120,000 um2)
 instances                21 (the netlist's)
 =======================  ==================================================
 
-The outline is the one that ``humsig integrator-layout --out build`` prints.
+The outline is the one that ``humsig integrator-layout --out build`` prints at commit 4ff51f6, and signoff's integrator1.area_um2 in ``signoff run signoff/integrator1.toml --only drc,lvs,pex`` reads the same 76,111 um2.
 
 Routing
 -------
@@ -67,7 +67,7 @@ Over the array no wiring is drawn, because it uses met2 to met5 itself. Over the
    * - rst
      - met2 stub from the OTA's pin, met4 up and out to its side column, down to its track under the OTA, which crosses the summing-node risers at right angles
    * - vdd, vss
-     - OTA trunks straight down to tracks under the OTA, side columns down to the band below the array
+     - OTA trunks straight down to tracks under the OTA, side columns down to the band below the array, ports at the top of the side columns, so that the OTA's current does not run the length of a column
    * - ibias
      - OTA trunk straight down to its track under the OTA, port at the right edge
 
@@ -78,7 +78,7 @@ The summing-node landing on each OTA input is the nearest point, at the same dis
 Extracted wiring
 ----------------
 
-The figures below are the wiring capacitance of each net in the extracted netlist of integrator1 (``build/signoff/integrator1/netlists/integrator1.spice``, parasitics = "c"), the sum of every Cw element on the net, read with ``python -m humsig.layout.integrator.wiring NETLIST sump sumn topp topn outp outn``. They hold the wiring of the array, the OTA and the switches as well as the assembly's. The array alone is read the same way from the netlist of int1_caps in the same run.
+The figures below are the wiring capacitance of each net in the extracted netlist of integrator1 (``build/extracted/integrator1.spice`` from ``signoff extract signoff/integrator1.toml integrator1 int1_caps`` at commit b5a57eb, parasitics = "c"), the sum of every Cw element on the net, read with ``python -m humsig.layout.integrator.wiring NETLIST sump sumn topp topn outp outn``. They hold the wiring of the array, the OTA and the switches as well as the assembly's. The array alone is read the same way from ``build/extracted/int1_caps.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The figures below are the wiring capacitance of each net in the extracted netlis
      - 235.8 / 246.6 fF
      - sump 91.0 fF, drvp 62.8 fF, vss 43.8 fF, topn 25.5 fF
    * - outp / outn
-     - 739.9 / 732.6 fF
+     - 740.0 / 732.6 fF
      - 541.0 / 537.9 fF
      - vss 261.0 fF, sump 130.8 fF, drvp 90.1 fF, outn 81.9 fF
 
@@ -112,4 +112,4 @@ Verification
 
 ``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes drc (KLayout and Magic), lvs and pex for integrator1 with every one of its cells, with nothing waived. ``tests/test_integrator_layout.py`` builds the layout from the cells in ``build/gds/`` and checks that every instance of the netlist is placed as its own cell, that every port is labelled once on metal, that the outline is within the area row, that the side instances and the side wiring are mirror images, and that a missing, unreadable, renamed or unlabelled cell is refused.
 
-Not checked: antennas, density, and the settling of the assembled integrator (its bench is not built yet).
+Not checked: antennas and density. The settling, the charge that the clocks inject and the clock time of the extracted integrator1 are in the integrator1 datasheet.

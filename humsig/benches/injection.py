@@ -12,9 +12,9 @@ DATA = "injection.txt"
 COLUMNS = ("time", "x1", "sum_p", "sum_n", "clock1", "clock2", "chopper")
 COMMAND = "python3 -m humsig.benches.injection --stimulus"
 
-HELD_CLOCKS = 16
-# the first clocks after reset still carry its release
-SKIPPED_CLOCKS = 2
+HELD_CLOCKS = 32
+# the operating point still settles from reset for about ten clocks at ss, -40 C
+SKIPPED_CLOCKS = 16
 READ_BEFORE_EDGE_S = 30e-9
 
 SEQUENCE = (
