@@ -11,9 +11,9 @@ export PATH := $(VENV)/bin:$(PATH)
 SOURCES := $(wildcard humsig/*.py humsig/layout/*.py) $(DESIGN)
 ARRAY := $(BUILD)/gds/$(CELL).gds $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all gds switches ota integrator loop studies tables setup ringcheck test signoff check clean
+.PHONY: all gds switches ota gates integrator loop studies tables setup ringcheck test signoff check clean
 
-all: gds switches ota integrator loop
+all: gds switches ota gates integrator loop
 
 setup: | $(PYTHON)
 
@@ -64,6 +64,14 @@ $(OTA) &: $(wildcard humsig/ota/*.py) humsig/gmid.py humsig/layout/resistor.py $
 $(OTA_GDS): $(wildcard humsig/layout/ota/*.py humsig/layout/*.py) $(BUILD)/ota/int1_ota.toml | $(PYTHON)
 	$(PYTHON) -m humsig ota-layout $(BUILD)/ota/int1_ota.toml --out $(BUILD)
 
+# logic gates that drive the reference switches and the output reset gates
+GATES := $(foreach cell,int1_inv int1_nand2 int1_nor2,$(BUILD)/spice/$(cell).spice $(BUILD)/gds/$(cell).gds)
+
+gates: $(GATES)
+
+$(GATES) &: humsig/gates.py humsig/layout/gates.py humsig/layout/mos.py humsig/layout/switches.py $(DESIGN) | $(PYTHON)
+	$(PYTHON) -m humsig gates $(DESIGN) --out $(BUILD)
+
 # integrator1 from its own cells
 INTEGRATOR := $(BUILD)/spice/integrator1.spice
 
@@ -76,13 +84,13 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q -rx tests
+	$(PYTHON) -m pytest -q -rx --durations=20 tests
 
-signoff: gds switches ota integrator
+signoff: gds switches ota gates integrator
 	signoff run signoff/integrator1.toml
 
 check:
-	@for step in gds switches ota integrator ringcheck test signoff; do \
+	@for step in gds switches ota gates integrator ringcheck test signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step: $$(( $$(date +%s) - start )) s wall"; \
