@@ -31,6 +31,8 @@ RESET_CLOCKS = 2
 # x1 is read once p2e has opened and before p2 starts to fall
 READ_AT = 988e-9
 
+METHODS = ("gear", "trap")
+
 # a tenth of the settling band, 0.1 % of the largest step of 0.83 V differential
 LIMIT_V = 0.1 * 1e-3 * 0.83
 
@@ -169,13 +171,15 @@ def read_times(clocks, period):
     return [RESET_CLOCKS * period + clock * period + READ_AT for clock in range(clocks)]
 
 
-def deck(netlists, stimulus, settings, period, header, title="integrator1 open loop"):
+def deck(netlists, stimulus, settings, period, header, method="gear", title="integrator1 open loop"):
+    if method not in METHODS:
+        raise BenchError(f"integration method {method!r} is not one of {', '.join(METHODS)}")
     clocks = len(stimulus)
     stop = (RESET_CLOCKS + clocks) * period
     lines = [f"{title}, {clocks} clocks after {RESET_CLOCKS} of reset", f'.include "{header}"']
     lines += [f'.include "{path}"' for path in netlists]
     lines.append(f".option reltol={settings.reltol:.3g} vntol={settings.vntol:.3g} abstol={settings.abstol:.3g} "
-                 "method=gear")
+                 f"method={method}")
     lines += [
         "xdut inp inn refp refn vcm_out outp outn p1 p1b p1e p2 p2b p2e d db ch chb rst ibias vdd vss integrator1",
         f"vdd vdd 0 {VDD}",
@@ -300,7 +304,7 @@ def _deck_command(args):
     header = out.parent / f"{out.stem}.header.spice"
     header.write_text(kit.header("tt", 27.0, VDD))
     out.write_text(deck([path.resolve() for path in netlists], stimulus, settings, 1 / reference.fs_hz,
-                        header.resolve()))
+                        header.resolve(), args.method))
     print(f"{out}: reltol {settings.reltol:.3g}, vntol {settings.vntol:.3g}, abstol {settings.abstol:.3g}, "
           f"largest step {settings.max_step_s * 1e9:.3g} ns, edges {settings.edge_s * 1e9:.3g} ns")
 
@@ -340,6 +344,7 @@ def main(argv=None):
     writing.add_argument("--abstol", type=float, default=defaults.abstol)
     writing.add_argument("--max-step", type=float, default=defaults.max_step_s, help="seconds")
     writing.add_argument("--edge", type=float, default=defaults.edge_s, help="clock edges in seconds")
+    writing.add_argument("--method", choices=METHODS, default="gear")
     writing.set_defaults(run=_deck_command)
     comparing = commands.add_parser("compare", help="compare x1 clock by clock in two runs' logs")
     comparing.add_argument("chosen")

@@ -24,6 +24,8 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
 | `humsig benchmark DESIGN` | clocks a second of the batched model against a plain Python loop |
+| `python -m humsig.benches.merge NETLIST OUT` | merges the parallel nfet_01v8 and pfet_01v8 fingers of an extracted netlist into kit instances with m= and prints the instance counts before and after |
+| `python -m humsig.benches.open_loop record\|deck\|compare ...` | records the ideal loop's input and decisions, writes the open-loop integrator1 deck at tt from them (`--merged`, `--tight`), and compares x1 of two runs clock by clock (`doc/studies/clock_time.rst`) |
 | `python -m humsig.plot gain FOLDER... --out PNG`, `python -m humsig.plot layout GDS CELL --out PNG` | the gain curves of ota_gain run folders, and a picture of a cell, for the datasheets |
 
 Each runs as `.venv/bin/python -m humsig ...` from the project root.
