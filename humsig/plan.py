@@ -3,17 +3,36 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 NETS = {
-    "cin_p": ("sump", "drvp"),
-    "cin_n": ("sumn", "drvn"),
+    "cin_p": ("topp", "drvp"),
+    "cin_n": ("topn", "drvn"),
     "c1f_p": ("sump", "outp"),
     "c1f_n": ("sumn", "outn"),
     "dummy": ("vss", "vss"),
 }
-PORTS = ["sump", "sumn", "drvp", "drvn", "outp", "outn", "vss"]
+PORTS = ["sump", "sumn", "topp", "topn", "drvp", "drvn", "outp", "outn", "vss"]
 ROLES = ["cin_p", "cin_n", "c1f_p", "c1f_n"]
 
 # three cells about the centre whose centroid is the centre; their mirror images stay empty
-TRIPLE = [(2, 0), (-1, 1), (-1, -1)]
+TRIPLE = [(0, -2), (1, 1), (-1, 1)]
+
+# a Cin group stays in the rows of its own side, because its top plates leave the row on one met5 line
+ROW_SIDE = {"cin_p": "p", "cin_n": "n"}
+ROLE_OF_SIDE = {side: role for role, side in ROW_SIDE.items()}
+C1F_SIDE = {"c1f_p": "p", "c1f_n": "n"}
+
+
+def row_side(offset):
+    """Side of the core row at this offset from the centre row.
+
+    The centre row is p, so that it can take the odd cin_p cell, and rows 1 and 2 either
+    way are n for the cin_n triple. Further out the sides alternate.
+    """
+    distance = abs(offset)
+    if distance == 0:
+        return "p"
+    if distance <= 2:
+        return "n"
+    return "p" if distance % 2 else "n"
 
 
 class PlanError(ValueError):
@@ -78,7 +97,7 @@ def load(path):
 def _grid(total):
     """Smallest odd-by-odd core holding total cells plus the centre and triple spares, at most twice as wide as tall."""
     best = None
-    for rows in range(3, 101, 2):
+    for rows in range(5, 101, 2):
         for cols in range(rows, 2 * rows + 1, 2):
             cells = rows * cols
             if cells < total + 3 or (cells - total - 7) % 2:
@@ -114,23 +133,46 @@ def common_centroid(choice, cell="int1_caps"):
     else:
         placed[(0, 0)] = "dummy"
 
-    # one of each mirrored pair, row by row; the group furthest behind its share takes the pair
-    representatives = [
-        (x, y)
-        for y in range(0, half_rows + 1)
-        for x in range(-half_cols, half_cols + 1)
-        if (y > 0 or x > 0) and (x, y) not in placed
-    ]
+    for cell_xy, role in placed.items():
+        if role in ROW_SIDE and row_side(cell_xy[1]) != ROW_SIDE[role]:
+            raise PlanError(f"{role} placed at {cell_xy} in a row of the other side")
+
+    # one of each mirrored pair, by the side of its row
+    representatives = {"p": [], "n": []}
+    for y in range(0, half_rows + 1):
+        for x in range(-half_cols, half_cols + 1):
+            if (y > 0 or x > 0) and (x, y) not in placed:
+                representatives[row_side(y)].append((x, y))
     pairs = {role: remaining[role] // 2 for role in ROLES}
-    pairs["dummy"] = len(representatives) - sum(pairs.values())
-    if pairs["dummy"] < 0:
-        raise PlanError("core grid too small")
-    given = {role: 0 for role in pairs}
-    for index, cell_xy in enumerate(representatives):
-        role = min(pairs, key=lambda r: ((given[r] + 0.5) / pairs[r] if pairs[r] else 2.0, r))
-        given[role] += 1
-        placed[cell_xy] = role
-        placed[(-cell_xy[0], -cell_xy[1])] = role
+
+    # each side's rows take its Cin, then as much of its C1f as fits, so that a met5 line
+    # passes few plates of the other summing node. C1f that does not fit goes to the other side.
+    quotas = {side: {role: 0 for role in ROLES + ["dummy"]} for side in representatives}
+    for role, side in ROW_SIDE.items():
+        room = len(representatives[side])
+        if pairs[role] > room:
+            raise PlanError(f"{role}: {pairs[role]} pairs do not fit in the {room} pair cells of its rows")
+        quotas[side][role] = pairs[role]
+    for role, side in C1F_SIDE.items():
+        other = "n" if side == "p" else "p"
+        own = min(pairs[role], len(representatives[side]) - quotas[side][ROLE_OF_SIDE[side]])
+        quotas[side][role] = own
+        quotas[other][role] = pairs[role] - own
+    for side, cells in representatives.items():
+        quotas[side]["dummy"] = len(cells) - sum(quotas[side].values())
+        if quotas[side]["dummy"] < 0:
+            raise PlanError(f"core grid too small for the {side} rows")
+
+    # row by row, the group furthest behind its share of the side's cells takes the pair
+    for side, cells in representatives.items():
+        quota = quotas[side]
+        given = {role: 0 for role in quota}
+        for index, cell_xy in enumerate(cells, start=1):
+            candidates = [role for role in quota if given[role] < quota[role]]
+            role = max(candidates, key=lambda r: (index * quota[r] / len(cells) - given[r], -list(quota).index(r)))
+            given[role] += 1
+            placed[cell_xy] = role
+            placed[(-cell_xy[0], -cell_xy[1])] = role
 
     units = []
     for row in range(rows + 2):
