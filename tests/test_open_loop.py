@@ -6,7 +6,7 @@ import pytest
 from humsig import design
 from humsig.benches import BenchError
 from humsig.benches.open_loop import (LIMIT_V, RECORD, Record, Settings, compare, deck, flat_counts, read_record,
-                                      read_x1, record, write_record)
+                                      read_x1, record, step_difference, write_record)
 
 from conftest import REFERENCE, ROOT
 
@@ -161,3 +161,17 @@ def test_the_worst_clock_is_found_wherever_it_lies():
 def test_runs_of_different_lengths_fail():
     with pytest.raises(BenchError, match="clocks"):
         compare(np.zeros(200), np.zeros(199))
+
+
+def test_step_difference_finds_the_clock_whose_change_differs_most():
+    chosen = np.array([0.1, 0.2, 0.3, 0.4])
+    tight = chosen + np.array([1e-6, 2e-6, 10e-6, 11e-6])
+    clock, difference, drift = step_difference(chosen, tight)
+    assert clock == 2 and difference == pytest.approx(8e-6)
+    assert drift == pytest.approx(-11e-6 / 4)
+    assert step_difference(tight, chosen)[:2] == (2, pytest.approx(8e-6))
+
+
+def test_step_difference_fails_on_runs_of_different_lengths():
+    with pytest.raises(BenchError, match="clocks"):
+        step_difference(np.zeros(3), np.zeros(4))

@@ -240,6 +240,20 @@ def compare(chosen, tight, limit=LIMIT_V):
     return clock, float(differences[clock])
 
 
+def step_difference(chosen, tight):
+    """The clock whose change of x1 differs most between the runs, that difference, and the mean difference a clock.
+
+    x1 sums every clock's change, so a bias in the change grows with the clock count; these are printed beside the
+    check and judge nothing.
+    """
+    chosen, tight = np.asarray(chosen, dtype=float), np.asarray(tight, dtype=float)
+    if chosen.shape != tight.shape or chosen.ndim != 1 or len(chosen) == 0:
+        raise BenchError(f"the runs hold {chosen.shape} and {tight.shape} clocks")
+    differences = np.diff(np.concatenate(([0.0], chosen - tight)))
+    clock = int(np.argmax(np.abs(differences)))
+    return clock, float(abs(differences[clock])), float(np.mean(differences))
+
+
 def merged_netlists(netlists, folder):
     """Each netlist with kit transistors merged into folder, with the instance counts before and after."""
     folder = Path(folder)
@@ -317,6 +331,9 @@ def _compare_command(args):
         except OSError as error:
             raise BenchError(f"cannot read {path} ({error.strerror})") from None
     chosen, tight = (read_x1(text, args.clocks) for text in texts)
+    step_clock, step, drift = step_difference(chosen, tight)
+    print(f"change of x1 a clock: worst difference {step * 1e6:.2f} uV at clock {step_clock}, "
+          f"mean {drift * 1e6:+.3f} uV a clock")
     clock, difference = compare(chosen, tight, args.limit)
     print(f"x1 agrees within {difference * 1e6:.2f} uV over {args.clocks} clocks (worst at clock {clock}), "
           f"against {args.limit * 1e6:.1f} uV")
