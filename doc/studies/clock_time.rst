@@ -11,8 +11,8 @@ The open-loop deck
 =========================  ==========================================================================
 signal                     drive
 =========================  ==========================================================================
-p1, p1b                    high from 10 ns to 490 ns of each 1 us clock, edges included
-p2, p2b                    high from 510 ns to 990 ns, so both gaps are 20 ns
+p1, p1b                    p1 high from 10 ns to 490 ns of each 1 us clock, edges included, p1b low
+p2, p2b                    p2 high from 510 ns to 990 ns, so both gaps are 20 ns, p2b low
 p1e, p2e                   rise with p1 and p2, fall 5 ns earlier
 ch, chb                    toggle at each rise of p1, so the chopper adds no breakpoint
 rst                        high for two clocks, released at the third rise of p1
