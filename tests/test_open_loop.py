@@ -5,8 +5,8 @@ import pytest
 
 from humsig import design
 from humsig.benches import BenchError
-from humsig.benches.open_loop import (LIMIT_V, RECORD, Record, Settings, compare, deck, flat_counts, read_record,
-                                      read_x1, record, step_difference, write_record)
+from humsig.benches.open_loop import (LIMIT_V, RECORD, Record, Settings, compare, deck, flat_counts, merged_netlists,
+                                      read_record, read_x1, record, step_difference, write_record)
 
 from conftest import REFERENCE, ROOT
 
@@ -175,3 +175,22 @@ def test_step_difference_finds_the_clock_whose_change_differs_most():
 def test_step_difference_fails_on_runs_of_different_lengths():
     with pytest.raises(BenchError, match="clocks"):
         step_difference(np.zeros(3), np.zeros(4))
+
+
+FINGER = "X{} a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+
+
+def test_a_flat_integrator1_is_merged_and_a_schematic_top_is_not(tmp_path):
+    flat = tmp_path / "flat" / "integrator1.spice"
+    flat.parent.mkdir()
+    flat.write_text(".subckt integrator1 a b g vss\n" + "\n".join(FINGER.format(n) for n in range(3)) + "\n.ends\n")
+    paths, counts = merged_netlists([flat], tmp_path / "merged")
+    assert counts == {"integrator1": (3, 1)} and paths == [tmp_path / "merged" / "integrator1.spice"]
+
+    top = tmp_path / "top" / "integrator1.spice"
+    top.parent.mkdir()
+    top.write_text(".subckt integrator1 a b g vss\nXA a g b vss one\n.ends\n")
+    cell = tmp_path / "top" / "one.spice"
+    cell.write_text(".subckt one a g b vss\n" + "\n".join(FINGER.format(n) for n in range(2)) + "\n.ends\n")
+    paths, counts = merged_netlists([cell, top], tmp_path / "merged_top")
+    assert counts == {"one": (2, 1)} and paths[1] == top

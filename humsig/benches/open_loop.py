@@ -263,7 +263,8 @@ def merged_netlists(netlists, folder):
         name = re.search(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
         if name is None:
             raise BenchError(f"{path} holds no .subckt")
-        if name.group(1) == "integrator1":
+        # the schematic's top instantiates the project's cells, which are merged on their own
+        if name.group(1) == "integrator1" and "sky130_fd_pr__" not in text:
             paths.append(path)
             continue
         try:
@@ -313,7 +314,7 @@ def _deck_command(args):
         raise BenchError("no netlist given holds .subckt integrator1")
     if args.merged:
         netlists, counts = merged_netlists(netlists, args.merged)
-        before, after = flat_counts(top, counts)
+        before, after = counts["integrator1"] if "integrator1" in counts else flat_counts(top, counts)
         print(f"integrator1: {before} device instances before the merge, {after} after")
     header = out.parent / f"{out.stem}.header.spice"
     header.write_text(kit.header("tt", 27.0, VDD))
