@@ -104,15 +104,29 @@ fine    merged      436        142          1402         259.9     1.29      184
 
 The fine set was not run on the extracted netlist. A timing run on the stand-in array was stopped when the real array arrived and is not counted. The merge makes the deck 4.9 to 5.1 times faster, against a ratio of transistors of 5.3, and at 1195 time points a microsecond each transistor instance costs 6.2 ms (extracted) to 6.7 ms (merged) a simulated microsecond. On the same settings, x1 of the extracted and the merged netlists agree within 0.2 uV (fast) and 7.1 uV (medium) over the 200 clocks.
 
+On the laid-out integrator1
+---------------------------
+
+Once integrator1 was laid out, ``signoff extract signoff/integrator1.toml integrator1`` wrote it as one flat netlist of 1044 device instances, which the merge takes to 436, the same counts as the schematic with its extracted cells. Its decks were written at commit 0684106.
+
+======  ==========  =========  ===========  ===========  ========  ========  ===========
+set     netlist     instances  transistors  time points  wall (s)  s per us  memory (MB)
+                                            a us
+======  ==========  =========  ===========  ===========  ========  ========  ===========
+fine    extracted   1044       750          1426         1400.2    6.93      804
+fine    merged      436        142          1427         272.3     1.35      185
+======  ==========  =========  ===========  ===========  ========  ========  ===========
+
+The merge makes this deck 5.1 times faster, and x1 of the two netlists agrees within 1.8 uV over the 200 clocks. The extracted run took 1319 s of user time in its 1400 s of wall time. The fine set holds x1 within 36.5 uV of the same run at reltol 1e-6 (worst change 5.8 uV a clock, mean drift +0.18 uV a clock), so its tolerances pass on the layout as well. The laid-out integrator follows the ideal integrator within 3.33 mV after 200 clocks (worst change 0.48 mV a clock, mean +15 uV). It differs from the schematic with extracted cells by 50 uV a clock on average, which is the top-level wiring that the schematic does not hold.
+
 The loop deck
 -------------
 
-The loop deck adds int2 and the comparator to the merged integrator1, about 100 to 150 instances at the schematic level with m= on the kit's devices, most of them transistors. Scaled by the transistor count (142 now, 90 to 140 more), the fine set gives about 2.1 s to 2.6 s a microsecond, 5.3 to 6.4 times the 0.4 s target, and one 2000-clock run takes 70 to 85 minutes on one thread. The medium set gives 1.55 s to 1.9 s a microsecond, 3.9 to 4.7 times the target. This estimate holds only the instance count. The comparator's regeneration adds time points at every clock, so the deck will be slower still. The fast set would give about 0.36 s to 0.43 s a microsecond, about at the target, but it fails the convergence check by 537 uV to 692 uV.
+The loop deck adds int2 and the comparator to the merged integrator1, about 100 to 150 instances at the schematic level with m= on the kit's devices, most of them transistors. Scaled by the transistor count (142 now, 90 to 140 more) from the laid-out integrator's 1.35 s a microsecond, the fine set gives about 2.2 s to 2.7 s a microsecond, 5.5 to 6.7 times the 0.4 s target, and one 2000-clock run takes 73 to 89 minutes on one thread. The medium set gives 1.55 s to 1.9 s a microsecond, 3.9 to 4.7 times the target. This estimate holds only the instance count. The comparator's regeneration adds time points at every clock, so the deck will be slower still. The fast set would give about 0.36 s to 0.43 s a microsecond, about at the target, but it fails the convergence check by 537 uV to 692 uV.
 
 Open items
 ----------
 
 - No set passes the whole check. The fine set passes against ten times tighter tolerances, but no run at a tighter step than 1 ns finishes, and tighter edges change the circuit.
 - The check asks the open integrator for 0.5 ppm of the largest step a clock, because x1 sums every clock's error. Whether it should read the change of x1 a clock (within 5.5 uV for the fine set, 15 uV for the medium and 48 uV for the fast) rather than x1 itself is a question for the architecture.
-- The loop deck misses 0.4 s a microsecond by five to six times at the fine settings, before the comparator's time points.
-- integrator1 is not laid out, so nothing here is measured on build/extracted/integrator1.spice.
+- The loop deck misses 0.4 s a microsecond by five to seven times at the fine settings, before the comparator's time points.
