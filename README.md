@@ -2,7 +2,7 @@
 
 Humsig sizes the switched-capacitor loop filter of a delta-sigma modulator on the SKY130 1.8 V devices and proves each sizing by building the block, laid out and signed off after extraction. The reference design is the second-order CRFB modulator of "Behavioral Simulation of a Second Order Discrete Time Delta-Sigma ADC Using CppSim" (section C), kept in `designs/reference.toml`.
 
-The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables (`doc/ota.rst`) and drawn by the tool's own row generator with the resistor generator and the capacitor tiler's MIM (`doc/ota_layout.rst`); it passes DRC, LVS and extraction, and `signoff run` holds the gain and current rows on its extracted netlist. integrator1 itself is laid out whole from these cells and passes DRC, LVS and extraction (`doc/integrator1_layout.rst`), but is not signed off, because its settling, SNDR and loop benches are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
+The first release is integrator1, the first integrator of that modulator. Its capacitor array, `int1_caps`, is built and passes DRC, LVS and extraction in `signoff run`. Its nine switch cells (`int1_sw_*`) are sized by the tool over every corner and crossing, drawn with the tool's own device generator for nfet_01v8 and pfet_01v8, and pass DRC, LVS and extraction, with their on-resistance, leakage, capacitance and kT/C benches run on the extracted cells (`doc/switches.rst`). Its OTA with the bias cell, `int1_ota`, is sized from the tool's own gm/ID tables (`doc/ota.rst`) and drawn by the tool's own row generator with the resistor generator and the capacitor tiler's MIM (`doc/ota_layout.rst`); it passes DRC, LVS and extraction, and `signoff run` holds the gain and current rows on its extracted netlist. integrator1 itself is laid out whole from these cells with its own logic gates (`doc/gates.rst`), passes DRC, LVS and extraction (`doc/integrator1_layout.rst`), and `signoff run` holds its area and settling rows on its extracted netlist (`doc/integrator1.rst`). It is not signed off, because its SNDR, mismatch and loop benches are not built yet and stand as open items in `signoff/pending`. The behavioural loop that the SNDR rows will use is built (`doc/loop_model.rst`), but the sndr bench that feeds it the figures of the extracted integrator1 is not.
 
 ## On a fresh machine
 
@@ -21,6 +21,7 @@ The first release is integrator1, the first integrator of that modulator. Its ca
 | `humsig gmid DESIGN [--corners ci\|all]` | sweeps the gm/ID tables of nfet_01v8 and pfet_01v8 at the OTA's finger width (`finger_um` in the design's `[ota]`) into `build/gmid/`, one single-threaded ngspice run a table and at most three side by side |
 | `humsig ota DESIGN [--corners ci\|all] [--half-pair] [--switches SIZES]` | sizes int1_ota and its bias cell from the tables, takes the input chopper and CMFB gates from the switch sizes, writes `build/ota/int1_ota.toml` and `build/spice/int1_ota.spice`, and prints the instance counts of the netlist it replaces and of the new one and the predicted figures at each corner |
 | `humsig ota-layout SIZES` | draws int1_ota with its bias cell from the OTA sizes into `build/gds/int1_ota.gds` |
+| `humsig integrator` | writes the integrator1 netlist from its own cells into `build/spice/integrator1.spice` |
 | `humsig integrator-layout` | draws integrator1 from the GDS of its own cells in `build/gds/` into `build/gds/integrator1.gds` and prints its size and area (`doc/integrator1_layout.rst`) |
 | `humsig loop DESIGN [--conditions FILE] [--gain-table CSV]` | prints the NTF and the SNDR of the behavioural loop, ideal, with kT/C and under the given nonidealities, and writes a PSD plot to `build/loop/` |
 | `humsig study edge-gain DESIGN`, `humsig study c1f-drop DESIGN` | the studies of `doc/loop_model.rst`; `make studies` rewrites their tables and the OTA's recorded predictions in `doc/studies/` |
