@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3, and the crossings run of the extracted OTA B4. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3, and the crossings run of the extracted OTA B4. A review of the assembled integrator1, from the requirements, the architecture and its extracted netlist, added I1 to I7, and its settling bench B5. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -316,6 +316,76 @@ The review worked the extracted netlist of int1_ota in 4 um fingers (``signoff e
      - medium
      - None yet. The cause has not been found. One candidate, not checked, is the switched-capacitor CMFB, whose switches the small-signal run holds in one state.
      - ``signoff sim signoff/characterise.toml ota_stability`` on the extracted OTA (``doc/studies/ota_runs/ota_stability.txt``), listed in ``release:crossings``.
+
+integrator1 assembly
+--------------------
+
+The review of the assembled integrator1 worked the extracted netlist (``signoff extract signoff/integrator1.toml integrator1`` at commit f08c93e, parasitics = "c") with 43 scratch decks outside the project on the kit's models, one ngspice thread each: ac runs for the feedback factor and the summing-node capacitance at the four CI corners, reset and first-clock transients at ss_cold and ff_cold, fixed-input and full-scale walks at the CI corners and ff_hot_1v6, a sweep of the output reset gate's resistance, and timing runs. It summed the extracted capacitance between each pair of nets. It did not run mismatch, noise, the "rc" extraction, the settling bench or the late-p2e case. Finding B5 came from the settling bench on the extracted netlist, and V3, L1 and L5 are the architecture's findings, closed or measured here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - The extracted integrator1 alone ran the reviewer's full-scale deck at 4.4 s a simulated us on one thread at tt, and 0.90 s with its fingers merged, against 0.4 s for the whole loop deck.
+     - high
+     - The merge of finding L1 is built. The loop rows are not built on a deck slower than 0.4 s a us.
+     - ``doc/studies/clock_time.rst``: 6.93 s a us extracted and 1.35 s merged at the converged settings, so the loop deck comes to about 2.2 s to 2.7 s a us (``integrator1:spec:loop_dc``).
+   * - I2
+     - The top plates carry 68.1 fF (topp) and 76.9 fF (topn) to everything but their own summing node, drive and each other, mostly from the cross terms sump-topn 20.73 fF and sumn-topp 13.30 fF, because the p side has five rows of the array and the n side six. With the input common mode 50 mV above the reference common mode, x1 gained +139 uV to +178 uV a clock at five corners, 290 uV to 370 uV at the input, which the chopper does not remove.
+     - medium
+     - None yet. Balancing the top plates' exposure in int1_caps to under 1 fF would bring it under about 40 uV.
+     - Not covered: the injection bench runs with equal common modes.
+   * - I3
+     - After power-up the first closing of the top-plate switches pulls vcm_in from 0.690 V to 0.426 V at tt and from 0.333 V to 0.128 V at ss_cold, and it is still 7.6 mV low 2.98 us later at ss_cold. Released after 1.25 us, reset left the summing-node common mode 30 mV to 35 mV below vcm_in at the first p2.
+     - medium
+     - The datasheet asks for at least six clocks of reset with the clocks running, and the benches hold six.
+     - The settling bench: cm_error_mv of the steps from reset within 13.1 mV at every corner and crossing (``doc/integrator1.rst``).
+   * - I4
+     - At ss_cold each p2 in reset kicked x1 by 20 mV to 27 mV, which decayed with about 600 ns, so x1 was +12.25 mV or -14.9 mV at the release of rst, and the output common mode 24 mV to 30 mV above vcm_out. The output reset gate measures 25 kohm at 0.80 V but 47, 87 and 144 kohm at 0.82, 0.84 and 0.86 V there, and its own bench measures at 0.8 V only.
+     - low
+     - The fix of B5. The output reset gate keeps its size.
+     - The settling bench: x1 within 1.6 mV of zero at the start of both steps from reset at ss_cold.
+   * - I5
+     - vdd and vss ran on 0.4 um met3 side columns of 350 um to 373 um from ports at the bottom corners to the OTA, about 43 ohm to 52 ohm a rail, 3.3 mV to 4.0 mV a rail at 77 uA (a hand calculation).
+     - low
+     - The supply ports sit at the OTA's end of the columns, so the OTA's current runs only on its met4 track under the OTA, at most 90 um of 0.4 um, about 11 ohm and 0.9 mV at 77 uA.
+     - The settling bench on the "rc" extraction at ss_hot, which holds the supply wiring's resistance (``doc/integrator1.rst``).
+   * - I6
+     - The architecture gives no timing for p2e. With p2e falling 5 ns before p2 the top plate followed the summing node within 1 mV to 3 mV at every start of p2. A p2e that fell after p2 and the gates' 0.3 ns to 0.8 ns would let the reference switches' charge reach the summing node, about 1.3 fC depending on d (an estimate, not run).
+     - low
+     - The datasheet's clock table gives p1e and p2e falling 5 ns before p1 and p2.
+     - Not run: no deck has a late p2e.
+   * - I7
+     - gp couples 0.208 fF to ch and 0.188 fF to chb, gn 0.204 fF and 0.254 fF. The chopper can rectify the 0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1 and 80 uV at the input.
+     - low
+     - None yet. ch and chb would run as a mirrored pair to the input chopper.
+     - The injection bench: -39.7 uV a clock on x1 after the chopper at tt, -81.8 uV at the input (``doc/integrator1.rst``, ``release:chopped_offset``).
+   * - B5
+     - The settling bench on the extracted integrator1 refused its own run at ss_cold, because x1 started the step from reset 9.8 mV from zero with the OTA's first-stage reset short at 1 um, and 11.1 mV after the second, shorter reset when rst was released 200 ns into p1.
+     - medium
+     - The first-stage reset short is 4 um wide, rst is released 400 ns into p2 of the last reset clock, and both resets last six clocks.
+     - The settling bench at every CI corner and crossing, which fails a step that starts more than 5 mV from its level.
+   * - V3
+     - The CI budget added to 151 core-minutes against 120, and the loop deck's rate was assumed.
+     - high
+     - The CI schedule is kept from measured step times, and .ci/run is timed on a clean clone under ``taskset -c 0,1``.
+     - The step times printed by .ci/run and the schedule in the document CI schedule.
+   * - L1
+     - 22 breakpoints a clock and about 1 100 instances put the loop deck near 0.81 s a us.
+     - high
+     - ``python -m humsig.benches.merge`` merges parallel kit fingers that share nets and every size and diffusion parameter into one instance with m=; the extracted integrator1 goes from 1044 to 436 instances, and x1 of the two netlists agrees within 7.1 uV over 200 clocks.
+     - ``tests/test_merge.py`` (fingers that differ in one parameter or one net stay apart; the extracted input gate simulates the same before and after), and ``doc/studies/clock_time.rst``.
+   * - L5
+     - A convergence check on the closed loop fails converged settings at random.
+     - medium
+     - ``python -m humsig.benches.open_loop`` drives integrator1 open for 200 clocks from a recorded bitstream and compares x1 clock by clock within 83 uV. reltol 1e-5 with a 1 ns step passes against reltol 1e-6 (36.5 uV on the layout); reltol 1e-4 fails by 166 uV, because the open integrator sums a bias of 0.83 uV a clock. No run at a step below 1 ns finishes, and 0.1 ns edges change the switches' charge, so the step and the edges are not tightened.
+     - ``tests/test_open_loop.py`` and ``doc/studies/clock_time.rst``.
 
 Checked and found to close
 --------------------------

@@ -75,20 +75,20 @@ The sizes are kept in the design's ``[gates]`` section and written by ``humsig g
 Sizing
 ------
 
-Each gate is sized for an output edge of about 1 ns from 10 % to 90 % at ss, -40 C and 1.6 V, with the least widths that reach it. The hand figure takes the edge as 2.2 Reff C with Reff = 0.75 VDD / Idsat, from the saturation current at |VGS| = |VDS| = 1.6 V at that corner (344 uA/um for the nfet and 99 uA/um for the pfet at 0.15 um, from a single-device operating point), halved for two devices in series. The loads are the driven switch gates, measured as their gate charge over 1.6 V (2.13 fF per 2.8 um refp finger, 1.85 fF per 3.2 um rout PMOS finger), with 10 fF of wiring.
+Each gate is sized for an output edge of about 1 ns from 10 % to 90 % at ss, -40 C and 1.6 V, with the least widths that reach it. The hand figure takes the edge as 2.2 Reff C with Reff = 0.75 VDD / Idsat, from the saturation current at |VGS| = |VDS| = 1.6 V at that corner (286 uA/um for the 0.42 um nfet finger, 97 uA/um for the 0.84 um pfet finger and 87 uA/um for the 0.42 um pfet finger at L = 0.15 um, from single-device operating points that ``tests/test_gates.py`` holds within 5 %), halved for two devices in series. The loads are the driven switch gates, measured as their gate charge over 1.6 V (2.13 fF per 2.8 um refp finger, 1.85 fF per 3.2 um rout PMOS finger), with 10 fF of wiring.
 
 =======  =====  ================  =======  ============  ==============
 cell     edge   pulled by         load fF  hand ns       extracted ns
 =======  =====  ================  =======  ============  ==============
-inv      rise   p 0.84 um         21       0.67          0.61
-inv      fall   n 0.42 um         21       0.38          0.40
-nand2    rise   p 0.42 um         15       0.95          0.80
-nand2    fall   two n 0.42 um     15       0.55          0.46
-nor2     rise   two p 0.84 um     15       0.95          0.72
-nor2     fall   n 0.42 um         15       0.27          0.29
+inv      rise   p 0.84 um         21       0.69          0.61
+inv      fall   n 0.42 um         21       0.46          0.40
+nand2    rise   p 0.42 um         15       1.08          0.80
+nand2    fall   two n 0.42 um     15       0.66          0.46
+nor2     rise   two p 0.84 um     15       0.97          0.72
+nor2     fall   n 0.42 um         15       0.32          0.29
 =======  =====  ================  =======  ============  ==============
 
-The nand2 and nor2 loads are taken at 15 fF in the hand figure, although the refn gate adds only about 2 fF to its wiring. The extracted column is the output of
+The nand2 and nor2 loads are taken at 15 fF in the hand figure, although the refn gate adds only about 2 fF to its wiring. The hand figure lies 10 % to 43 % above every extracted edge. An earlier hand figure took the currents of 1 um fingers (344 uA/um and 99 uA/um), which the narrow fingers do not reach. The extracted column is the output of
 
 ``signoff sim signoff/characterise.toml gate_edge --corner ss_cold``
 

@@ -1,6 +1,106 @@
 integrator1
 ===========
 
+integrator1 is the first integrator of the modulator: a fully differential switched-capacitor integrator with bottom-plate sampling, built from its own cells. In p1 each Cin samples the input between its bottom plate and vcm_in on its top plate, and in p2 its bottom plate moves to refp or refn, chosen by the decision d, while its top plate joins the summing node, so that x1 = v(outp) - v(outn) moves by a1 (u - v) with a1 = 33/68 and v = +1 V for d = 1. The OTA is int1_ota with its bias cell and the input chopper, and vcm_in comes from the OTA's replica. The netlist is written by ``humsig integrator --out build`` and the layout by ``humsig integrator-layout --out build`` (``make integrator``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - kind
+     - function
+   * - inp, inn
+     - analog in
+     - modulator input, 0.3 V to 1.3 V each, common mode 0.8 V
+   * - refp, refn
+     - analog in
+     - references, 1.3 V and 0.3 V
+   * - vcm_out
+     - analog in
+     - output common mode, 0.8 V
+   * - outp, outn
+     - analog out
+     - x1, up to +/-1.46 V differential
+   * - p1, p1b, p1e
+     - digital in
+     - sampling phase, its complement (input gate) and its early copy (top-plate switch)
+   * - p2, p2b, p2e
+     - digital in
+     - integrating phase, its complement (reference gates, CMFB) and its early copy (switch from the top plate to the summing node)
+   * - d, db
+     - digital in
+     - decision, valid from p1 until p2 falls; d = 1 puts side p on refp and side n on refn
+   * - ch, chb
+     - digital in
+     - chopper clock, toggled during p1
+   * - rst
+     - digital in
+     - ties the summing nodes to vcm_in and the outputs to vcm_out, and shorts the OTA's first-stage outputs
+   * - ibias
+     - analog in
+     - 10 uA into the block
+   * - vdd, vss
+     - supply
+     - 1.6 V to 1.95 V
+
+The complements p1eb and p2eb of the architecture's port list are not ports, because no switch takes them.
+
+Clocks and reset
+~~~~~~~~~~~~~~~~
+
+The benches drive the clocks at fs = 1 MHz with 480 ns phases, 20 ns gaps and 1 ns edges. p1e and p2e rise with p1 and p2 and fall 5 ns earlier, so that the top plate is released before its bottom plate moves. The reference switches take p2 through the gates with d and db, which adds 0.3 ns to 0.8 ns, so p2e must not fall later than p2.
+
+rst must be held for at least six clocks with the clocks running, and released late in p2 (the benches release it 400 ns into p2, 80 ns before p2 falls). At the start of each p1 the bottom plates move from the reference to the input, and in reset the kick that this puts on the outputs leaves them through the reset switches with a time constant of several hundred ns at ss, -40 C. Released 200 ns into p1, the extracted integrator1 started its first step 11 mV from zero at ss_cold. After power-up vcm_in needs about 2 us to 3 us to recover from the first closing of the top-plate switches (finding I3 of the design review), which six clocks of reset cover.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - instances
+     - cell
+     - connects
+   * - CAPS
+     - int1_caps
+     - Cin (33 units) and C1f (68 units) of both sides, top plates topp, topn, summing nodes sump, sumn
+   * - OTA
+     - int1_ota
+     - inputs sump, sumn, outputs outp, outn, vcm_in from its replica
+   * - TOP_p, TOP_n
+     - int1_sw_top
+     - top plate to vcm_in on p1e
+   * - P2_p, P2_n
+     - int1_sw_p2
+     - top plate to the summing node on p2e
+   * - IN_p, IN_n
+     - int1_sw_in
+     - bottom plate to the input on p1
+   * - REFP_p, REFP_n and REFN_p, REFN_n
+     - int1_sw_refp, int1_sw_refn
+     - bottom plate to refp or refn, from the gates
+   * - NAND_p, NAND_n and NOR_p, NOR_n
+     - int1_nand2, int1_nor2
+     - p2 with d or db to the reference switches
+   * - RSUM_p, RSUM_n and ROUT_p, ROUT_n
+     - int1_sw_rsum, int1_sw_rout
+     - summing node to vcm_in and output to vcm_out while rst is asserted
+   * - RSTB
+     - int1_inv
+     - rstb for the output reset gates
+
+The netlist has 21 instances. Flattened, it holds 750 transistors, 282 MIM units, 12 resistor segments and, after extraction, 886 wiring capacitors (``signoff extract signoff/integrator1.toml integrator1``).
+
+Layout
+------
+
+.. image:: integrator1_layout.png
+
+integrator1 measures 179.98 um x 422.88 um, 76,111 um2 against the 120,000 um2 of the area row (integrator1.area_um2 in ``signoff run signoff/integrator1.toml`` at commit 4ff51f6). The OTA sits above the array, the summing-node switches between them and the bottom-plate switches and the gates below the array, mirrored about the axis between the two sides. The floorplan, the routing of each net and the extracted wiring are in the document integrator1 layout. Each summing node carries 374 fF of wiring in all, of which the array holds 347 fF, and the reviewer's ac runs of the extracted netlist put the feedback factor in p2 at 0.606 (tt) to 0.614 (ss_hot) against the architecture's 0.60.
+
 Settling
 --------
 
@@ -26,7 +126,7 @@ The bench drives the block at its nominal levels at every corner: refp at 1.3 V,
    * - d, db
      - change at 250 ns, in p1
    * - rst
-     - asserted or released at 200 ns, in p1
+     - asserted at 200 ns in p1 of the first reset clock, released 400 ns into p2 of the last
    * - input u
      - changes 10 ns before p1 rises
 
@@ -73,31 +173,31 @@ Each clock moves x1 by a1 (u - v), with a1 = 33/68 and v = +1 V for d = 1. The s
      - 1
      - held
      - back_pos
-   * - 11, 12
+   * - 11 to 16
      - 0 (rst asserted)
      - 0
-     - 0, 1
+     - 0, 1, 0, ...
      - 480 ns
      -
-   * - 13
+   * - 17
      - -0.83
      - -0.7103
      - 1
      - held
      - reset_neg
-   * - 14
+   * - 18
      - -0.63
      - -0.5879
      - 0
      - 480 ns
      -
-   * - 15
+   * - 19
      - -1.46
      - -0.7103
      - 1
      - held
      - edge_neg
-   * - 16
+   * - 20
      - -0.63
      - +0.7103
      - 0
@@ -129,62 +229,88 @@ The post script exits non-zero, with the reason on stderr, when a common-mode er
 Settings
 ~~~~~~~~
 
-The deck runs at reltol = 1e-4, vntol = 1 uV and a largest time step of 5 ns, with trapezoidal integration and 1 ns clock edges. The convergence test in ``tests/test_settling_bench.py`` runs the walk up to back_pos at tt on the schematic at these settings and at reltol = 1e-5, vntol = 0.1 uV and 0.5 ns, and requires every final value within a tenth of the band and every settling time within 3 ns. At commit c5b8e27 (``pytest tests/test_settling_bench.py -k converge``, 245 s) the final values moved by at most 0.003 of the band (edge_pos) and the settling times by at most 0.43 ns (small_pos). The whole walk, compared once in the same way on a stand-in array of the same units before int1_caps had topp and topn, moved by at most 0.016 of the band and 0.47 ns. A run at reltol = 1e-3 and 10 ns on that stand-in took 36 s against 46 s and started back_pos 1.6 mV off, two band widths, so those settings were not taken.
+The deck runs at reltol = 1e-4, vntol = 1 uV and a largest time step of 5 ns, with trapezoidal integration and 1 ns clock edges. The convergence test in ``tests/test_settling_bench.py`` runs the walk up to back_pos at tt on the schematic at these settings and at reltol = 1e-5, vntol = 0.1 uV and 0.5 ns, and requires every final value within a tenth of the band and every settling time within 3 ns. At commit c5b8e27, on the schematic and with rst then released at 200 ns into p1 (``pytest tests/test_settling_bench.py -k converge``, 245 s), the final values moved by at most 0.003 of the band (edge_pos) and the settling times by at most 0.43 ns (small_pos). The whole walk, compared once in the same way on a stand-in array of the same units before int1_caps had topp and topn, moved by at most 0.016 of the band and 0.47 ns. A run at reltol = 1e-3 and 10 ns on that stand-in took 36 s against 46 s and started back_pos 1.6 mV off, two band widths, so those settings were not taken.
 
-Results on the schematic
+Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-integrator1 has no layout yet, so the bench has run on its schematic only, at the four CI corners, with ``signoff sim signoff/integrator1.toml settling --schematic --corner CORNER`` at commit c5b8e27. Each run took 47 s to 51 s on one ngspice thread. The row settling stays pending until the extracted run exists.
+``signoff sim signoff/integrator1.toml settling`` on the extracted integrator1 (parasitics = "c") at commit 4ff51f6 for the four CI corners, and ``signoff sim signoff/characterise.toml settling --corner CROSSINGS`` at the same commit for the nine crossings. Each corner took 72 s to 101 s on one ngspice thread, with four runs side by side. The settling times are in ns and sum_min_v in V.
 
-========  =========  =========  ========  ========  =========  ========  ========  =========  =========
-corner    settle_ns  reset_pos  edge_pos  back_pos  reset_neg  edge_neg  back_neg  small_pos  sum_min_v
-========  =========  =========  ========  ========  =========  ========  ========  =========  =========
-tt        211.7      208.6      211.7     209.5     208.6      211.6     209.5     154.8      +0.012
-ss_hot    304.4      256.7      304.4     261.9     256.7      304.4     261.8     199.9      -0.016
-ss_cold   fails      225.1      218.2     225.9     223.9      218.8     226.2     158.0      -0.350
-ff_cold   165.7      164.1      165.7     163.7     164.1      165.6     163.8     110.4      +0.063
-========  =========  =========  ========  ========  =========  ========  ========  =========  =========
+======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
+corner                  settle_ns  reset_pos  edge_pos   back_pos   reset_neg  edge_neg   back_neg   small_pos  sum_min_v
+======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
+tt                      224.4      200.9      224.4      207.7      195.7      222.1      208.8      144.1      +0.201
+ss_hot                  279.1      222.3      279.1      255.0      210.8      263.5      256.1      180.8      +0.150
+ss_cold                 269.9      215.6      264.7      228.9      206.7      269.9      230.0      152.1      -0.182
+ff_cold                 181.5      163.0      181.5      161.2      159.5      180.3      162.7      100.6      +0.272
+ff_hot_1v6              258.1      194.2      258.1      219.0      184.7      250.3      220.1      149.2      +0.205
+fs_hot_1v6              261.5      190.2      261.5      217.9      182.9      255.8      219.0      148.4      +0.258
+fs_hot_1v95             238.1      199.7      238.1      210.5      195.3      236.8      211.9      148.9      +0.586
+sf_cold_1v6             240.7      193.2      234.1      200.6      180.8      240.7      201.7      128.3      -0.177
+fs_cold_1v6             223.5      186.6      214.1      197.2      178.0      223.5      198.5      126.2      -0.070
+sf_room_1v6             230.1      200.9      213.7      215.2      190.6      230.1      216.4      146.6      -0.040
+fs_room_1v6             213.9      197.4      164.4      212.9      190.2      191.0      213.9      145.8      +0.069
+ss_hot_low_passives     231.4      167.9      231.4      176.6      175.8      224.6      177.8      94.4       +0.254
+ff_cold_high_passives   268.4      208.5      261.4      230.7      190.0      268.4      231.7      155.2      -0.166
+======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
 
-The settling times are in ns. The slowest step is the one into the swing edge at every corner but ss_cold, where the edge steps are the fastest. At ss_hot the tail time constant of the edge steps is 42.3 ns against 29.0 ns for the others, at the 43 ns that the OTA is sized for.
+Every step meets the row of 500 ns at every corner and crossing. The slowest is 279.1 ns at ss_hot, into the swing edge, and the slowest crossing 268.4 ns at ff_cold_high_passives. The tail time constant of the edge steps is 46.1 ns and 41.4 ns at ss_hot (tau_ns_edge_pos, tau_ns_edge_neg), against 25.1 ns for small_pos, where the OTA's second stage is in triode at the edge. x1 starts every step within 3.7 mV of its level (small_pos at fs_hot_1v95).
 
-The common-mode errors (cm_error_mv) at the start of each step are in mV.
+The dipping summing node stays above vss at the hot corners (+0.150 V at ss_hot, +0.205 V at ff_hot_1v6, where the summing-node switches leak most) and goes to -0.182 V at ss_cold and -0.177 V at sf_cold_1v6, where an off switch leaks a few pA. The schematic, with no array wiring on the outputs, dipped to -0.35 V at ss_cold.
 
-========  =========  ========  ========  =========  ========  ========  =========
-corner    reset_pos  edge_pos  back_pos  reset_neg  edge_neg  back_neg  small_pos
-========  =========  ========  ========  =========  ========  ========  =========
-tt        +7.5       +7.4      +9.7      +7.8       +7.8      +9.5      +6.9
-ss_hot    +1.4       +2.4      +1.8      +2.6       +3.9      +2.8      +0.9
-ss_cold   +7.9       -8.3      -7.4      +5.8       -11.7     -10.3     -7.7
-ff_cold   +14.9      +16.8     +17.2     +15.2      +16.8     +16.8     +15.9
-========  =========  ========  ========  =========  ========  ========  =========
+The summing-node common mode at the start of each step, less vcm_in and the reference-to-input common-mode difference, is in mV (finding O5, limit 20 mV):
 
-Every common-mode error lies within 20 mV. The largest, +17.2 mV at ff_cold, leaves 2.8 mV.
+======================  =========  =========  =========  =========  =========  =========  =========
+corner                  reset_pos  edge_pos   back_pos   reset_neg  edge_neg   back_neg   small_pos
+======================  =========  =========  =========  =========  =========  =========  =========
+tt                      +1.8       -0.4       +3.6       +1.9       +0.1       +4.0       -0.8
+ss_hot                  -1.6       -1.9       -0.3       -0.9       -0.3       +0.7       -3.4
+ss_cold                 -13.1      -16.5      -13.0      -12.9      -16.0      -12.6      -18.7
+ff_cold                 +5.8       +1.7       +5.0       +5.6       +2.0       +5.2       +1.6
+ff_hot_1v6              -2.4       -2.4       +0.0       -2.3       -1.5       +0.5       -3.6
+fs_hot_1v6              -1.8       -2.0       +0.6       -2.5       -0.7       +1.4       -4.1
+fs_hot_1v95             -1.9       -2.2       +4.6       -2.3       -0.4       +5.8       -5.0
+sf_cold_1v6             +2.9       -0.0       +0.4       +2.9       +0.2       +0.6       -0.5
+fs_cold_1v6             -4.8       -7.7       -5.3       -4.8       -7.4       -5.2       -8.8
+sf_room_1v6             +2.5       +0.1       +0.6       +2.6       +0.4       +0.8       -0.1
+fs_room_1v6             -0.1       -1.2       +0.2       -0.2       -0.7       +0.5       -1.8
+ss_hot_low_passives     -0.9       -1.8       +0.8       -1.6       -1.1       +1.1       -3.1
+ff_cold_high_passives   +1.6       -0.2       +0.4       +2.2       +0.4       +0.8       -0.5
+======================  =========  =========  =========  =========  =========  =========  =========
 
-At ss_cold the post script fails the run, because x1 starts every step 5.5 mV to 9.8 mV from its level. While rst is asserted x1 sits at +15.5 mV or -18.2 mV, the sign following the chopper, and it is -9.6 mV when the first step from reset begins. The output reset gate (int1_sw_rout, about 25 kohm at ss_cold by its 89 ns with C1f and 0.8 pF) does not hold the outputs at vcm_out against the OTA. In a scratch run with an ideal switch in place of int1_sw_rout, made before the merge of int1_caps with topp and topn on a stand-in array of the same units, x1 started every step within 0.3 mV of its level and the slowest step took 227.6 ns, so the settling itself meets the row there. The times in the table at ss_cold are those of the failed run.
+The largest is -18.7 mV at ss_cold, on small_pos, 1.3 mV inside the limit, and -16.5 mV on a step of the row.
 
-The summing nodes dip further than the architecture's 0.49 V, by about 0.68 V, because the schematic carries no array wiring on the outputs. With only 10 fF and the OTA on each output, the output follows the summing node through C1f, and the kick is Cin dVb/(Cin + Cp). At ss_cold the dipping node reaches -0.35 V, and at ss_hot -16 mV.
+@RC@
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-The loop time constant in p2 is 1/(2 pi fu beta), with beta = C1f/(C1f + Cin + Cp). The OTA sizing at tt (``humsig ota``) gives fu = 11.70 MHz and 63.0 fF for the input pair's gates, and the design puts 30 fF of switches on each summing node. The schematic has no array wiring, so Cp = 93 fF.
+The loop time constant in p2 is 1/(2 pi fu beta). The OTA sizing at tt gives fu = 11.70 MHz (``humsig ota``), and the extracted feedback factor at tt is 0.606, so tau = 22.4 ns and 0.1 % settling of a linear step takes tau ln 1000 = 155 ns. The extracted small_pos step at tt has a tail time constant of 19.6 ns and settles in 144.1 ns, 12 % and 7 % below the hand figures. The schematic, with beta = 0.658 from 93 fF of parasitic, read 22.1 ns and 154.8 ns against 20.7 ns and 142.7 ns (commit c5b8e27), and the convergence test holds the schematic's figures within 30 % of the hand values at tt, which catches a factor of 2.
 
-.. list-table::
-   :header-rows: 1
+Charge injected by the clocks
+-----------------------------
 
-   * - quantity
-     - value
-   * - Cin, C1f
-     - 1.331 pF, 2.742 pF
-   * - beta
-     - 2.742/(2.742 + 1.331 + 0.093) = 0.658
-   * - tau
-     - 1/(2 pi x 11.70 MHz x 0.658) = 20.7 ns
-   * - 0.1 % in tau ln 1000
-     - 142.7 ns
-   * - small_pos tail, measured at tt
-     - 22.1 ns
-   * - small_pos settling, measured at tt
-     - 154.8 ns
+The injection bench (deck ``benches/injection.sp``, post script ``humsig.benches.injection``, run outside CI by ``signoff sim signoff/characterise.toml injection``) clocks integrator1 as the settling bench does, with refp, refn and both inputs at 0.8 V, so that no signal charge moves. After six clocks of reset and 16 clocks for the operating point to settle, it reads x1 and the summing-node common mode 30 ns before p1 and p2 fall over 16 clocks, and prints the change over the p1 part of each clock (from the end of p2, holding the fall of p2 and p2e, the rise of p1 and p1e and the chopper and decision edges) and over the p2 part (the fall of p1 and p1e and the rise of p2, p2e and the reference gates). Each change is split into its mean and the part that changes sign with the chopper. A change of x1 by 1 uV is a differential charge of C1f x 1 uV, 2.87 fC a V at tt (the ratio bench's C1f). offset_uv is the mean change a clock over a1, the input that would move x1 as much.
 
-The measured tail is 7 % slower than the hand value, and the stability bench's 11.4 MHz at mid-swing (document int1_ota) would close half of that. The settling time is 8 % longer than tau ln 1000, because the output first moves the wrong way with the kick, so the error at the start of p2 is larger than the step. The convergence test holds both within 30 % at tt, which catches a factor of 2.
+Results at commit b5a57eb (``signoff sim signoff/characterise.toml injection --corner tt,ss_hot,ss_cold,ff_cold``):
+
+========  ===========  =============  ===========  =============  =========  =========  =========
+corner    p1 mean uV   p1 chopped uV  p2 mean uV   p2 chopped uV  p1 cm mV   p2 cm mV   offset uV
+========  ===========  =============  ===========  =============  =========  =========  =========
+tt        -12.2        +43.5          -27.5        -22.5          -1.74      +1.74      -81.8
+ss_hot    -15.1        +35.8          -17.4        +3.9           -1.26      +1.27      -67.1
+ss_cold   +1.4         +14.1          -47.3        -12.1          -1.75      +1.90      -94.6
+ff_cold   -8.5         +68.9          -58.1        -464.9         -2.28      +2.28      -137.2
+========  ===========  =============  ===========  =============  =========  =========  =========
+
+At tt the clocks move x1 by -39.7 uV a clock after the chopper, -0.11 fC of differential charge, and by +/-44 uV and +/-23 uV in the parts that the chopper alternates. The design review's hand estimate from the extracted capacitances of ch and chb to the input-gate nodes (0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1, finding I7) is of the same size and sense. At ff_cold the p2 part alternates by +/-465 uV with the chopper, the integrated offset of the OTA at that corner (about 0.96 mV at the input pair, with no mismatch in the run), which the chopper cancels over two clocks. The summing-node common mode steps by about 2 mV in each phase and returns. What remains after the chopper, -67 uV to -137 uV at the input, already exceeds the +/-50 uV of the chopped-offset stretch row before any mismatch (``release:chopped_offset``).
+
+Clock time
+----------
+
+The clock time of the extracted integrator1 and the settings that hold it are in the study Clock time of integrator1. The merge of parallel fingers (``python -m humsig.benches.merge``) takes the extracted integrator1 from 1044 instances (750 transistors) to 436 (142). At the settings that pass the open-loop convergence check (reltol 1e-5, vntol 0.1 uV, abstol 0.1 pA, 1 ns largest step and 1 ns edges) the 200-clock deck takes 6.93 s a simulated us as extracted and 1.35 s merged, alone on one core. The loop deck, with int2 and the comparator added, would take about 2.2 s to 2.7 s a us, 5.5 to 6.7 times the 0.4 s that it must reach, so the loop rows are not built on it (``integrator1:spec:loop_dc``).
+
+Not run
+-------
+
+Mismatch, noise and the SNDR walk of the extracted integrator1 are not run. The injection bench ran at the CI corners only, and with the input and reference common modes equal. The settling bench ran with 10 fF standing in for the second integrator's sampling capacitor.

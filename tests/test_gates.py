@@ -186,3 +186,26 @@ def test_input_lines_clear_the_taller_ring(n_um, p_um):
     line = [shape.box for shape in cell.top.shapes(cell.layout.layer(*LAYERS["met2.pin"])).each()
             if shape.is_box() and shape.box.top > taps.bbox().top]
     assert line and min(box.bottom for box in line) > taps.bbox().top
+
+
+# saturation currents behind the hand figure of the gates' edges
+
+def test_saturation_currents_of_the_hand_figure(tmp_path):
+    require("ngspice")
+    from humsig.switches.schematic import bare
+    lines = ["* gate devices at ss, -40 C, 1.6 V", kit.header("ss", -40.0, 1.6, seed=1).rstrip(),
+             "vdd vdd 0 1.6", "vn dn 0 1.6", "vp dp 0 0", "vq dq 0 0",
+             bare("MN", "n", "dn", "0", "vdd", 0.42, 0.15), bare("MP", "p", "dp", "vdd", "0", 0.84, 0.15),
+             bare("MQ", "p", "dq", "vdd", "0", 0.42, 0.15),
+             ".option num_threads=1", ".control", "op",
+             "print -i(vn)/0.42 i(vp)/0.84 i(vq)/0.42", ".endc", ".end"]
+    deck = tmp_path / "idsat.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    output = run_ngspice(deck, tmp_path / "idsat.log")
+    found = re.findall(r"=\s*([-+]?[0-9.]+e[-+]?\d+)", output)
+    assert len(found) == 3, output[-400:]
+    n_ua, wide_p_ua, narrow_p_ua = (float(value) * 1e6 for value in found)
+    # the figures that the gates' document takes, in uA a um of the drawn fingers
+    assert n_ua == pytest.approx(286, rel=0.05)
+    assert wide_p_ua == pytest.approx(97, rel=0.05)
+    assert narrow_p_ua == pytest.approx(87, rel=0.05)
