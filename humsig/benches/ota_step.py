@@ -2,21 +2,14 @@ import sys
 from pathlib import Path
 
 from . import BenchError, print_figures, setting
-from .steps import phases, settling_time, value_at
+from .steps import ROW_STEPS, phases, settling_time, value_at
 from .wrdata import read_columns
 
 DATA = "ota_step.txt"
 CM_LIMIT_V = 0.020
 
-# measured steps by their nominal levels, the others only set up the next one
-STEPS = {
-    (0.0, 0.83): "reset_pos",
-    (0.0, -0.83): "reset_neg",
-    (0.63, 1.46): "edge_pos",
-    (-0.63, -1.46): "edge_neg",
-    (1.46, 0.63): "back_pos",
-    (-1.46, -0.63): "back_neg",
-}
+# the settling row's steps are measured, the others only set up the next one
+STEPS = ROW_STEPS
 
 
 def measure(folder):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BenchError, print_figures, setting
-from .steps import BAND, phases, settling_time, value_at
+from .steps import BAND, ROW_STEPS, phases, settling_time, value_at
 from .wrdata import read_columns
 
 DATA = "settling.txt"
@@ -38,15 +38,7 @@ RELEASE_NS = 400
 INPUT_NS = 10
 RESET_CLOCKS = 6
 
-# steps of the row by their nominal levels, and one small step for the hand calculation
-ROW_STEPS = {
-    (0.0, 0.83): "reset_pos",
-    (0.0, -0.83): "reset_neg",
-    (0.63, 1.46): "edge_pos",
-    (-0.63, -1.46): "edge_neg",
-    (1.46, 0.63): "back_pos",
-    (-1.46, -0.63): "back_neg",
-}
+# the row's steps and one small step for the hand calculation
 STEPS = {**ROW_STEPS, (0.83, 0.63): "small_pos"}
 
 

@@ -2,6 +2,16 @@ from dataclasses import dataclass
 
 from . import BenchError
 
+# the steps that the settling row names, by their nominal levels of x1 before and after
+ROW_STEPS = {
+    (0.0, 0.83): "reset_pos",
+    (0.0, -0.83): "reset_neg",
+    (0.63, 1.46): "edge_pos",
+    (-0.63, -1.46): "edge_neg",
+    (1.46, 0.63): "back_pos",
+    (-1.46, -0.63): "back_neg",
+}
+
 BAND = 1e-3
 READ_BEFORE_EDGE_S = 30e-9
 
