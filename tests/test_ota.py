@@ -240,7 +240,7 @@ def test_instance_count_of_the_drawn_sizes(sized, tmp_path):
     switches = drawn["switches"]
     gates = 16 * (switches["cmfb"]["n"]["fingers"] + switches["cmfb"]["p"]["fingers"])
     own += 4 * (switches["input"]["fingers"] + switches["fold"]["fingers"] + switches["top"]["fingers"])
-    own += 2 * switches["reset"]["fingers"] + gates
+    own += switches["reset"]["fingers"] + switches["reset_cmfb"]["fingers"] + gates
     # every resistor counts its segments, one kit instance each
     segments = lambda length: schematic.resistor(length).segments
     drops = sum(segments(drawn["bias"][name]) for name in

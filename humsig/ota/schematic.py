@@ -180,7 +180,7 @@ def core(sizes):
     # reset: an offset would otherwise drive the open-loop stage apart and leave charge on C1f,
     # and vcmfb, which has no dc path, starts from the nominal reference
     lines.append(_nswitch("SRSTO", "o1p", "o1n", "rst", s["reset"]))
-    lines.append(_nswitch("SRSTC", "vcmfb", "vref1", "rst", s["reset"]))
+    lines.append(_nswitch("SRSTC", "vcmfb", "vref1", "rst", s["reset_cmfb"]))
     lines.append(".ends int1_ota_core")
     return lines
 

@@ -311,5 +311,7 @@ def schematic(sizes, decoupling_um=31.6, cmfb=None, switches=None):
                      "p": {"fingers": 1, "finger_um": 2.0, "l": 0.15}},
             # at 1 um the first-stage short let the outputs drift 10 mV from vcm_out in reset at ss, -40 C
             "reset": {"fingers": 1, "finger_um": 4.0, "l": 0.15},
+            # the CMFB reference's short stays small: at 4 um its release stalled the gain bench at tight tolerances
+            "reset_cmfb": {"fingers": 1, "finger_um": 1.0, "l": 0.15},
         },
     }

@@ -46,6 +46,7 @@ fold = {fingers = 1, finger_um = 2.0, l = 0.15}
 top = {fingers = 1, finger_um = 2.0, l = 0.15}
 cmfb = {n = {fingers = 6, finger_um = 0.7, l = 0.15}, p = {fingers = 9, finger_um = 0.7, l = 0.15}}
 reset = {fingers = 1, finger_um = 1.0, l = 0.15}
+reset_cmfb = {fingers = 1, finger_um = 1.0, l = 0.15}
 
 [sizing]
 second_stage_ua = 18.0
