@@ -345,12 +345,12 @@ The review of the assembled integrator1 worked the extracted netlist (``signoff 
      - After power-up the first closing of the top-plate switches pulls vcm_in from 0.690 V to 0.426 V at tt and from 0.333 V to 0.128 V at ss_cold, and it is still 7.6 mV low 2.98 us later at ss_cold. Released after 1.25 us, reset left the summing-node common mode 30 mV to 35 mV below vcm_in at the first p2.
      - medium
      - The datasheet asks for at least six clocks of reset with the clocks running, and the benches hold six.
-     - The settling bench: cm_error_mv of the steps from reset within 13.1 mV at every corner and crossing (``doc/integrator1.rst``).
+     - The settling bench: cm_error_mv of the steps from reset within 9.1 mV at every corner and crossing (``doc/integrator1.rst``).
    * - I4
      - At ss_cold each p2 in reset kicked x1 by 20 mV to 27 mV, which decayed with about 600 ns, so x1 was +12.25 mV or -14.9 mV at the release of rst, and the output common mode 24 mV to 30 mV above vcm_out. The output reset gate measures 25 kohm at 0.80 V but 47, 87 and 144 kohm at 0.82, 0.84 and 0.86 V there, and its own bench measures at 0.8 V only.
      - low
      - The fix of B5. The output reset gate keeps its size.
-     - The settling bench: x1 within 1.6 mV of zero at the start of both steps from reset at ss_cold.
+     - The settling bench: x1 within 0.9 mV of zero at the start of both steps from reset at ss_cold.
    * - I5
      - vdd and vss ran on 0.4 um met3 side columns of 350 um to 373 um from ports at the bottom corners to the OTA, about 43 ohm to 52 ohm a rail, 3.3 mV to 4.0 mV a rail at 77 uA (a hand calculation).
      - low
@@ -365,7 +365,7 @@ The review of the assembled integrator1 worked the extracted netlist (``signoff 
      - gp couples 0.208 fF to ch and 0.188 fF to chb, gn 0.204 fF and 0.254 fF. The chopper can rectify the 0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1 and 80 uV at the input.
      - low
      - None yet. ch and chb would run as a mirrored pair to the input chopper.
-     - The injection bench: -39.7 uV a clock on x1 after the chopper at tt, -81.8 uV at the input (``doc/integrator1.rst``, ``release:chopped_offset``).
+     - The injection bench: -39.8 uV a clock on x1 after the chopper at tt, -82.1 uV at the input (``doc/integrator1.rst``, ``release:chopped_offset``).
    * - B5
      - The settling bench on the extracted integrator1 refused its own run at ss_cold, because x1 started the step from reset 9.8 mV from zero with the OTA's first-stage reset short at 1 um, and 11.1 mV after the second, shorter reset when rst was released 200 ns into p1.
      - medium

@@ -99,7 +99,7 @@ Layout
 
 .. image:: integrator1_layout.png
 
-integrator1 measures 179.98 um x 422.88 um, 76,111 um2 against the 120,000 um2 of the area row (integrator1.area_um2 in ``signoff run signoff/integrator1.toml`` at commit 4ff51f6). The OTA sits above the array, the summing-node switches between them and the bottom-plate switches and the gates below the array, mirrored about the axis between the two sides. The floorplan, the routing of each net and the extracted wiring are in the document integrator1 layout. Each summing node carries 374 fF of wiring in all, of which the array holds 347 fF, and the reviewer's ac runs of the extracted netlist put the feedback factor in p2 at 0.606 (tt) to 0.614 (ss_hot) against the architecture's 0.60.
+integrator1 measures 179.98 um x 422.88 um, 76,111 um2 against the 120,000 um2 of the area row (integrator1.area_um2 in ``signoff run signoff/integrator1.toml`` in the CI run of commit 912a1c5). The OTA sits above the array, the summing-node switches between them and the bottom-plate switches and the gates below the array, mirrored about the axis between the two sides. The floorplan, the routing of each net and the extracted wiring are in the document integrator1 layout. Each summing node carries 374 fF of wiring in all, of which the array holds 347 fF, and the reviewer's ac runs of the extracted netlist put the feedback factor in p2 at 0.606 (tt) to 0.614 (ss_hot) against the architecture's 0.60.
 
 Settling
 --------
@@ -229,56 +229,56 @@ The post script exits non-zero, with the reason on stderr, when a common-mode er
 Settings
 ~~~~~~~~
 
-The deck runs at reltol = 1e-4, vntol = 1 uV and a largest time step of 5 ns, with trapezoidal integration and 1 ns clock edges. The convergence test in ``tests/test_settling_bench.py`` runs the walk up to back_pos at tt on the schematic at these settings and at reltol = 1e-5, vntol = 0.1 uV and 0.5 ns, and requires every final value within a tenth of the band and every settling time within 3 ns. At commit c5b8e27, on the schematic and with rst then released at 200 ns into p1 (``pytest tests/test_settling_bench.py -k converge``, 245 s), the final values moved by at most 0.003 of the band (edge_pos) and the settling times by at most 0.43 ns (small_pos). The whole walk, compared once in the same way on a stand-in array of the same units before int1_caps had topp and topn, moved by at most 0.016 of the band and 0.47 ns. A run at reltol = 1e-3 and 10 ns on that stand-in took 36 s against 46 s and started back_pos 1.6 mV off, two band widths, so those settings were not taken.
+The deck runs at reltol = 1e-4, vntol = 1 uV and a largest time step of 5 ns, with trapezoidal integration and 1 ns clock edges. The convergence test in ``tests/test_settling_bench.py`` runs the walk up to back_pos at tt on the schematic at these settings and at reltol = 1e-5, vntol = 0.1 uV and 0.5 ns, and requires every final value within a tenth of the band and every settling time within 3 ns. At commit c5b8e27, on the schematic and with rst then released at 200 ns into p1 (``pytest tests/test_settling_bench.py -k converge``, 245 s), the final values moved by at most 0.003 of the band (edge_pos) and the settling times by at most 0.43 ns (small_pos). The test passed again in the CI run of commit 912a1c5, with rst released in p2. The whole walk, compared once in the same way on a stand-in array of the same units before int1_caps had topp and topn, moved by at most 0.016 of the band and 0.47 ns. A run at reltol = 1e-3 and 10 ns on that stand-in took 36 s against 46 s and started back_pos 1.6 mV off, two band widths, so those settings were not taken.
 
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/integrator1.toml settling`` on the extracted integrator1 (parasitics = "c") at commit 4ff51f6 for the four CI corners, and ``signoff sim signoff/characterise.toml settling --corner CROSSINGS`` at the same commit for the nine crossings. Each corner took 72 s to 101 s on one ngspice thread, with four runs side by side. The settling times are in ns and sum_min_v in V.
+``signoff sim signoff/integrator1.toml settling`` on the extracted integrator1 (parasitics = "c") at commit 8d943b9 for the four CI corners, and ``signoff sim signoff/characterise.toml settling --corner CROSSINGS`` at the same commit for the nine crossings. Each CI corner took 82 s to 90 s on one ngspice thread, with four runs side by side. The settling times are in ns and sum_min_v in V.
 
 ======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
 corner                  settle_ns  reset_pos  edge_pos   back_pos   reset_neg  edge_neg   back_neg   small_pos  sum_min_v
 ======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
-tt                      224.4      200.9      224.4      207.7      195.7      222.1      208.8      144.1      +0.201
-ss_hot                  279.1      222.3      279.1      255.0      210.8      263.5      256.1      180.8      +0.150
-ss_cold                 269.9      215.6      264.7      228.9      206.7      269.9      230.0      152.1      -0.182
-ff_cold                 181.5      163.0      181.5      161.2      159.5      180.3      162.7      100.6      +0.272
-ff_hot_1v6              258.1      194.2      258.1      219.0      184.7      250.3      220.1      149.2      +0.205
-fs_hot_1v6              261.5      190.2      261.5      217.9      182.9      255.8      219.0      148.4      +0.258
-fs_hot_1v95             238.1      199.7      238.1      210.5      195.3      236.8      211.9      148.9      +0.586
-sf_cold_1v6             240.7      193.2      234.1      200.6      180.8      240.7      201.7      128.3      -0.177
-fs_cold_1v6             223.5      186.6      214.1      197.2      178.0      223.5      198.5      126.2      -0.070
-sf_room_1v6             230.1      200.9      213.7      215.2      190.6      230.1      216.4      146.6      -0.040
-fs_room_1v6             213.9      197.4      164.4      212.9      190.2      191.0      213.9      145.8      +0.069
-ss_hot_low_passives     231.4      167.9      231.4      176.6      175.8      224.6      177.8      94.4       +0.254
-ff_cold_high_passives   268.4      208.5      261.4      230.7      190.0      268.4      231.7      155.2      -0.166
+tt                      224.5      200.9      224.5      207.7      195.4      222.3      208.8      144.1      +0.201
+ss_hot                  279.4      222.0      279.4      255.0      209.8      263.0      255.9      180.8      +0.150
+ss_cold                 272.5      212.5      266.3      229.1      199.0      272.5      230.1      151.8      -0.178
+ff_cold                 181.7      162.8      181.7      161.2      159.3      180.6      162.8      100.5      +0.273
+ff_hot_1v6              258.3      194.0      258.3      219.0      183.8      250.2      220.1      149.1      +0.206
+fs_hot_1v6              261.6      190.0      261.6      217.9      182.1      255.7      219.0      148.4      +0.259
+fs_hot_1v95             238.4      199.4      238.4      210.6      195.0      237.3      212.1      149.0      +0.586
+sf_cold_1v6             241.0      193.0      234.1      200.4      179.2      241.0      201.7      128.4      -0.177
+fs_cold_1v6             224.8      185.2      215.1      197.4      174.5      224.8      198.5      126.0      -0.068
+sf_room_1v6             230.9      200.7      213.7      215.2      189.6      230.9      216.4      146.6      -0.040
+fs_room_1v6             213.9      197.3      163.6      212.9      189.5      193.1      213.9      145.8      +0.070
+ss_hot_low_passives     231.8      168.6      231.8      176.7      176.4      224.8      177.8      114.0      +0.254
+ff_cold_high_passives   268.7      208.1      261.2      230.6      187.1      268.7      231.7      155.3      -0.166
 ======================  =========  =========  =========  =========  =========  =========  =========  =========  =========
 
-Every step meets the row of 500 ns at every corner and crossing. The slowest is 279.1 ns at ss_hot, into the swing edge, and the slowest crossing 268.4 ns at ff_cold_high_passives. The tail time constant of the edge steps is 46.1 ns and 41.4 ns at ss_hot (tau_ns_edge_pos, tau_ns_edge_neg), against 25.1 ns for small_pos, where the OTA's second stage is in triode at the edge. x1 starts every step within 3.7 mV of its level (small_pos at fs_hot_1v95).
+Every step meets the row of 500 ns at every corner and crossing. The slowest is 279.4 ns at ss_hot, into the swing edge, and the slowest crossing 268.7 ns at ff_cold_high_passives. The tail time constant of the edge steps is 46.3 ns and 41.4 ns at ss_hot (tau_ns_edge_pos, tau_ns_edge_neg), against 25.2 ns for small_pos, where the OTA's second stage is in triode at the edge. x1 starts every step within 3.7 mV of its level (small_pos at fs_hot_1v95).
 
-The dipping summing node stays above vss at the hot corners (+0.150 V at ss_hot, +0.205 V at ff_hot_1v6, where the summing-node switches leak most) and goes to -0.182 V at ss_cold and -0.177 V at sf_cold_1v6, where an off switch leaks a few pA. The schematic, with no array wiring on the outputs, dipped to -0.35 V at ss_cold.
+The dipping summing node stays above vss at the hot corners (+0.150 V at ss_hot, +0.206 V at ff_hot_1v6, where the summing-node switches leak most) and goes to -0.178 V at ss_cold and -0.177 V at sf_cold_1v6, where an off switch leaks a few pA. The schematic, with no array wiring on the outputs, dipped to -0.35 V at ss_cold.
 
 The summing-node common mode at the start of each step, less vcm_in and the reference-to-input common-mode difference, is in mV (finding O5, limit 20 mV):
 
 ======================  =========  =========  =========  =========  =========  =========  =========
 corner                  reset_pos  edge_pos   back_pos   reset_neg  edge_neg   back_neg   small_pos
 ======================  =========  =========  =========  =========  =========  =========  =========
-tt                      +1.8       -0.4       +3.6       +1.9       +0.1       +4.0       -0.8
-ss_hot                  -1.6       -1.9       -0.3       -0.9       -0.3       +0.7       -3.4
-ss_cold                 -13.1      -16.5      -13.0      -12.9      -16.0      -12.6      -18.7
-ff_cold                 +5.8       +1.7       +5.0       +5.6       +2.0       +5.2       +1.6
-ff_hot_1v6              -2.4       -2.4       +0.0       -2.3       -1.5       +0.5       -3.6
-fs_hot_1v6              -1.8       -2.0       +0.6       -2.5       -0.7       +1.4       -4.1
-fs_hot_1v95             -1.9       -2.2       +4.6       -2.3       -0.4       +5.8       -5.0
-sf_cold_1v6             +2.9       -0.0       +0.4       +2.9       +0.2       +0.6       -0.5
-fs_cold_1v6             -4.8       -7.7       -5.3       -4.8       -7.4       -5.2       -8.8
-sf_room_1v6             +2.5       +0.1       +0.6       +2.6       +0.4       +0.8       -0.1
-fs_room_1v6             -0.1       -1.2       +0.2       -0.2       -0.7       +0.5       -1.8
-ss_hot_low_passives     -0.9       -1.8       +0.8       -1.6       -1.1       +1.1       -3.1
-ff_cold_high_passives   +1.6       -0.2       +0.4       +2.2       +0.4       +0.8       -0.5
+tt                      +0.7       +0.4       +4.4       +0.9       +0.9       +4.7       -0.4
+ss_hot                  -2.7       -1.5       +0.1       -1.9       +0.1       +1.1       -3.3
+ss_cold                 -9.1       -11.0      -8.4       -8.9       -10.5      -8.1       -12.9
+ff_cold                 +4.5       +2.9       +6.0       +4.6       +3.2       +6.2       +2.2
+ff_hot_1v6              -3.7       -1.9       +0.6       -3.5       -0.9       +1.1       -3.4
+fs_hot_1v6              -3.0       -1.5       +1.1       -3.7       -0.2       +1.8       -3.9
+fs_hot_1v95             -3.4       -1.5       +5.3       -4.0       +0.2       +6.5       -4.8
+sf_cold_1v6             +2.2       +0.6       +1.0       +2.2       +0.9       +1.2       -0.1
+fs_cold_1v6             -3.0       -4.4       -2.6       -3.0       -4.1       -2.4       -5.3
+sf_room_1v6             +1.6       +0.7       +1.2       +1.8       +1.1       +1.4       +0.2
+fs_room_1v6             -0.8       -0.7       +0.7       -0.9       -0.2       +1.0       -1.5
+ss_hot_low_passives     -2.3       -1.2       +1.4       -3.0       -0.5       +1.7       -2.9
+ff_cold_high_passives   +1.0       +0.2       +0.9       +1.6       +0.9       +1.3       -0.3
 ======================  =========  =========  =========  =========  =========  =========  =========
 
-The largest is -18.7 mV at ss_cold, on small_pos, 1.3 mV inside the limit, and -16.5 mV on a step of the row.
+The largest is -12.9 mV at ss_cold, on small_pos, and -11.0 mV on a step of the row (edge_pos at ss_cold). With the CMFB reference's reset short at 4 um rather than 1 um (commit 4ff51f6) the same runs read up to -18.7 mV at ss_cold.
 
 @RC@
 
@@ -292,18 +292,18 @@ Charge injected by the clocks
 
 The injection bench (deck ``benches/injection.sp``, post script ``humsig.benches.injection``, run outside CI by ``signoff sim signoff/characterise.toml injection``) clocks integrator1 as the settling bench does, with refp, refn and both inputs at 0.8 V, so that no signal charge moves. After six clocks of reset and 16 clocks for the operating point to settle, it reads x1 and the summing-node common mode 30 ns before p1 and p2 fall over 16 clocks, and prints the change over the p1 part of each clock (from the end of p2, holding the fall of p2 and p2e, the rise of p1 and p1e and the chopper and decision edges) and over the p2 part (the fall of p1 and p1e and the rise of p2, p2e and the reference gates). Each change is split into its mean and the part that changes sign with the chopper. A change of x1 by 1 uV is a differential charge of C1f x 1 uV, 2.87 fC a V at tt (the ratio bench's C1f). offset_uv is the mean change a clock over a1, the input that would move x1 as much.
 
-Results at commit b5a57eb (``signoff sim signoff/characterise.toml injection --corner tt,ss_hot,ss_cold,ff_cold``):
+Results at commit 8d943b9 (``signoff sim signoff/characterise.toml injection --corner tt,ss_hot,ss_cold,ff_cold``):
 
 ========  ===========  =============  ===========  =============  =========  =========  =========
 corner    p1 mean uV   p1 chopped uV  p2 mean uV   p2 chopped uV  p1 cm mV   p2 cm mV   offset uV
 ========  ===========  =============  ===========  =============  =========  =========  =========
-tt        -12.2        +43.5          -27.5        -22.5          -1.74      +1.74      -81.8
-ss_hot    -15.1        +35.8          -17.4        +3.9           -1.26      +1.27      -67.1
-ss_cold   +1.4         +14.1          -47.3        -12.1          -1.75      +1.90      -94.6
-ff_cold   -8.5         +68.9          -58.1        -464.9         -2.28      +2.28      -137.2
+tt        -12.3        +43.4          -27.5        -22.5          -1.74      +1.74      -82.1
+ss_hot    -15.1        +35.8          -17.4        +4.7           -1.27      +1.27      -67.1
+ss_cold   +1.1         +12.5          -45.4        +18.1          -1.75      +1.86      -91.4
+ff_cold   -6.8         +68.6          -56.7        -453.5         -2.25      +2.27      -130.8
 ========  ===========  =============  ===========  =============  =========  =========  =========
 
-At tt the clocks move x1 by -39.7 uV a clock after the chopper, -0.11 fC of differential charge, and by +/-44 uV and +/-23 uV in the parts that the chopper alternates. The design review's hand estimate from the extracted capacitances of ch and chb to the input-gate nodes (0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1, finding I7) is of the same size and sense. At ff_cold the p2 part alternates by +/-465 uV with the chopper, the integrated offset of the OTA at that corner (about 0.96 mV at the input pair, with no mismatch in the run), which the chopper cancels over two clocks. The summing-node common mode steps by about 2 mV in each phase and returns. What remains after the chopper, -67 uV to -137 uV at the input, already exceeds the +/-50 uV of the chopped-offset stretch row before any mismatch (``release:chopped_offset``).
+At tt the clocks move x1 by -39.8 uV a clock after the chopper, -0.11 fC of differential charge, and by +/-43 uV and +/-23 uV in the parts that the chopper alternates. The design review's hand estimate from the extracted capacitances of ch and chb to the input-gate nodes (0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1, finding I7) is of the same size and sense. At ff_cold the p2 part alternates by +/-454 uV with the chopper, the integrated offset of the OTA at that corner (about 0.93 mV at the input pair, with no mismatch in the run), which the chopper cancels over two clocks. With only two clocks left for the operating point after reset (commit b5a57eb), the bench read +/-1.8 mV at ss_cold, decaying by about a third a clock, so the 16 settling clocks are needed. The summing-node common mode steps by about 2 mV in each phase and returns. What remains after the chopper, -67 uV to -131 uV at the input, already exceeds the +/-50 uV of the chopped-offset stretch row before any mismatch (``release:chopped_offset``).
 
 Clock time
 ----------
