@@ -27,4 +27,4 @@ The tests run one after the other, so they take the same time on any number of c
 Lines not yet in the schedule
 -----------------------------
 
-The settling bench on the "rc" extraction of integrator1 did not finish within signoff's 30 minutes at one corner, so CI extracts integrator1 with parasitics = "c". The sndr walk, the 40 mismatch samples, the loop_dc runs and the dropped_c1f_units fault are not built. The loop deck would take about 2.2 s to 2.7 s a simulated us (study Clock time of integrator1), so one 2000-clock run alone would take 73 to 89 minutes on one core, more than the whole budget. The architecture's plan of 27 core-minutes for the two loop runs holds only at 0.4 s a us.
+The settling bench on the "rc" extraction of integrator1 took 72 minutes at one corner on one thread, against 85 s on the "c" extraction (document integrator1, section Parasitic resistance), so CI extracts integrator1 with parasitics = "c". The sndr walk, the 40 mismatch samples, the loop_dc runs and the dropped_c1f_units fault are not built. The loop deck would take about 2.2 s to 2.7 s a simulated us (study Clock time of integrator1), so one 2000-clock run alone would take 73 to 89 minutes on one core, more than the whole budget. The architecture's plan of 27 core-minutes for the two loop runs holds only at 0.4 s a us.

@@ -280,7 +280,19 @@ ff_cold_high_passives   +1.0       +0.2       +0.9       +1.6       +0.9       +
 
 The largest is -12.9 mV at ss_cold, on small_pos, and -11.0 mV on a step of the row (edge_pos at ss_cold). With the CMFB reference's reset short at 4 um rather than 1 um (commit 4ff51f6) the same runs read up to -18.7 mV at ss_cold.
 
-@RC@
+Parasitic resistance
+~~~~~~~~~~~~~~~~~~~~
+
+integrator1 was extracted once with parasitics = "rc" (``-D parasitics=rc``), which adds 32,795 resistors to the 750 transistors, and the settling bench ran on it at ss_hot with ``signoff sim signoff/characterise.toml settling --corner ss_hot -D parasitics=rc`` at commit 912a1c5, whose "c" netlist is the one of the table above at commit 4ff51f6 (the CMFB reference's reset short then at 4 um). One corner took 72 minutes on one ngspice thread, against 85 s with "c", so CI keeps "c".
+
+=========  =========  =========  ========  ========  =========  ========  ========  =========
+netlist    settle_ns  reset_pos  edge_pos  back_pos  reset_neg  edge_neg  back_neg  sum_min_v
+=========  =========  =========  ========  ========  =========  ========  ========  =========
+c          279.1      222.3      279.1     255.0     210.8      263.5     256.1     +0.150
+rc         286.8      222.4      286.8     256.6     210.2      273.3     257.7     +0.151
+=========  =========  =========  ========  ========  =========  ========  ========  =========
+
+The wire resistance slows the steps into the swing edge by 7.7 ns and 9.8 ns (2.8 % and 3.7 %) and the others by at most 1.6 ns, and leaves 213 ns of the 500 ns row. The first half of the walk, run once more on both netlists at commit 8d943b9 (the deck of the convergence test, ``settling_half`` in a scratch copy of the configuration), gave 287.0 ns against 279.4 ns on the slowest step, with a tail time constant of 48.3 ns against 46.3 ns. The common-mode errors moved by at most 0.3 mV and the dipping summing node by 2 mV. The "rc" netlist holds the resistance of the supply wiring too (finding I5).
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
