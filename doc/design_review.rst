@@ -104,9 +104,9 @@ Findings
      - Found while building int1_caps. The planned 5.82 um pitch holds only the KLayout deck's 1.2 um between bottom plates. Magic's rules ask 1.34 um from capm to unrelated met3, and a summing-node bus on met4 between rows needs its own room beside the pads of the other side.
      - medium
      - The units sit on 6.66 um by 6.46 um. With its trunks the cell measures 12 134 um2 (the report of ``humsig caps`` in ``make``), where 13 by 21 units on the planned pitch take 9 250 um2 without trunks (a hand calculation, 21 x 5.82 um by 13 x 5.82 um). The cell takes about a tenth of the 120 000 um2 that the area row allows the whole integrator.
-     - drc of int1_caps in ``signoff run``; the whole cell is still pending under ``integrator1:spec:area``.
+     - drc of int1_caps in ``signoff run``; the area row of the whole integrator1 is met there (76,111 um2).
    * - B2
-     - Found in the extraction of int1_caps at tt, in the signoff run of ``make check``. Each summing node carries 56 fF to vss and substrate and 70 fF to the other summing node, about 0.2 pF in the differential half circuit, which uses all of the 0.2 pF of input parasitics allowed for in the feedback factor before the input pair and the switches add theirs. Each OTA output carries about 0.46 pF of array wiring.
+     - Found in the extraction of int1_caps at tt, in the signoff run of ``make check``. Each summing node carries 56 fF to vss and substrate and 70 fF to the other summing node, about 0.2 pF in the differential half circuit, which uses all of the 0.2 pF of input parasitics allowed for in the feedback factor before the input pair and the switches add theirs. Each OTA output carries about 0.46 pF of array wiring. With the Cin top plates on met5 lines of their own (topp, topn), each summing node and its top plate carry about 0.3 pF in the half circuit, and the review's ac runs of the extracted integrator1 read a feedback factor of 0.606 at tt (section integrator1 assembly).
      - medium
      - None in the array, whose buses are already at minimum width. The OTA is sized with these extracted loads added to its own input and switch capacitance, so the feedback factor falls below 0.64 and the loop time constant is taken at the lower value.
      - Not built yet: ``integrator1:spec:settling``, held on the extracted array once the OTA and integrator1 exist.
