@@ -23,6 +23,8 @@ def _plain_stage(stage, run):
             after_slope=stage.after_slope[rows].tolist(),
             offset=float(stage.offsets[run]),
         )
+    if stage.tau_curve is not None:
+        raise model.ModelError("the plain loop steps a fixed settling time constant only, not a settling curve")
     settling = None
     if stage.linear is not None:
         settling = SimpleNamespace(
@@ -70,7 +72,7 @@ def _plain_step(gain, settling, x, charge):
 def plain_loop(batch):
     """The loop of model.run, one run and one clock at a time in plain Python."""
     if batch.table is not None:
-        raise model.ModelError("the plain loop steps the DAISY nonidealities only, not a transfer table")
+        raise model.ModelError("the plain loop steps the DAISY nonidealities only, not a residual table")
     runs, clocks = batch.u.shape
     vref = batch.vref
     bits = []

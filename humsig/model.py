@@ -3,7 +3,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import spectrum
 from .capacitors import BOLTZMANN
+from .residual import ResidualTable
 
 # kT/C of a fully differential integrator, sampled on both phases and both sides
 KTC_FACTOR = 4
@@ -18,6 +20,8 @@ SUMMING_ERROR_CAP_V = 1.0
 # a gain curve outside these is taken for a unit slip (V/V for dB, mV for V)
 GAIN_RANGE_DB = (-40.0, 160.0)
 OUTPUT_REACH_V = 4.0
+# a settling time constant outside these is taken for a unit slip (ns for s)
+TAU_RANGE_S = (1e-12, 1e-5)
 
 
 class ModelError(ValueError):
@@ -93,6 +97,33 @@ def _integrate_from(grid, slope, zero):
 
 
 @dataclass(frozen=True)
+class SettlingCurve:
+    """Settling time constant against the size of the output that a clock settles to."""
+    output_v: tuple
+    tau_s: tuple
+
+    def __post_init__(self):
+        output = _finite(self.output_v, "settling curve output_v")
+        tau = _finite(self.tau_s, "settling curve tau_s")
+        if output.ndim != 1 or output.shape != tau.shape or len(output) < 2:
+            raise ModelError("a settling curve needs at least two outputs with one time constant each")
+        if np.any(np.diff(output) <= 0):
+            raise ModelError("settling curve outputs must rise strictly")
+        if output[0] < 0 or output[-1] > OUTPUT_REACH_V:
+            raise ModelError(f"settling curve spans {output[0]:g} V to {output[-1]:g} V, which must lie within "
+                             f"0 V to {OUTPUT_REACH_V:g} V (it is read at the output's size)")
+        if tau.min() < TAU_RANGE_S[0] or tau.max() > TAU_RANGE_S[1]:
+            raise ModelError(f"settling curve holds {tau.min():g} s to {tau.max():g} s, outside "
+                             f"{TAU_RANGE_S[0]:g} s to {TAU_RANGE_S[1]:g} s")
+        object.__setattr__(self, "output_v", tuple(output))
+        object.__setattr__(self, "tau_s", tuple(tau))
+
+    def at(self, output):
+        """Straight lines between the points, the end values held beyond them."""
+        return np.interp(np.abs(output), self.output_v, self.tau_s)
+
+
+@dataclass(frozen=True)
 class Integrator:
     gain: object = None
     parasitic_ratio: float = 0.0
@@ -123,70 +154,11 @@ class Run:
     v: np.ndarray
     x1: np.ndarray
     x2: np.ndarray
-    # clocks of each run whose ideal end output fell outside the transfer table's ends
+    # clocks of each run whose ideal end fell outside the residual table's ends
     outside: np.ndarray = None
 
     def peaks(self, start=0):
         return np.max(np.abs(self.x1[:, start:]), axis=1), np.max(np.abs(self.x2[:, start:]), axis=1)
-
-
-class TransferTable:
-    """Deviation of the first integrator's change from the ideal a1 s, over end output and step."""
-
-    def __init__(self, ends_v, steps_v, deviation_v, measured=None):
-        self.ends_v = _finite(ends_v, "transfer table ends")
-        self.steps_v = _finite(steps_v, "transfer table steps")
-        deviation = np.array(deviation_v, dtype=float)
-        if self.ends_v.ndim != 1 or self.steps_v.ndim != 1 or len(self.ends_v) < 2 or len(self.steps_v) < 2:
-            raise ModelError("a transfer table needs at least two ends and two steps")
-        if np.any(np.diff(self.ends_v) <= 0) or np.any(np.diff(self.steps_v) <= 0):
-            raise ModelError("transfer table ends and steps must rise strictly")
-        if deviation.shape != (len(self.ends_v), len(self.steps_v)):
-            raise ModelError(f"transfer table has {deviation.shape} entries for "
-                             f"{len(self.ends_v)} ends and {len(self.steps_v)} steps")
-        measured = ~np.isnan(deviation) if measured is None else np.asarray(measured, dtype=bool)
-        if measured.shape != deviation.shape:
-            raise ModelError(f"transfer table mask has {measured.shape} entries, the table {deviation.shape}")
-        if np.any(measured & ~np.isfinite(deviation)):
-            raise ModelError("a measured transfer table entry is not a finite number")
-        self.measured = measured
-        self.deviation_v = _fill_nearest(self.ends_v, deviation, measured)
-
-    @classmethod
-    def measure(cls, change, ends_v, steps_v, a1, reach_v):
-        """Table of change(start, step) - a1 step, taken only where the start is reachable."""
-        ends = np.asarray(ends_v, dtype=float)
-        steps = np.asarray(steps_v, dtype=float)
-        deviation = np.full((len(ends), len(steps)), np.nan)
-        reachable = np.abs(ends[:, None] - a1 * steps[None, :]) <= reach_v
-        for i, j in zip(*np.nonzero(reachable)):
-            start = ends[i] - a1 * steps[j]
-            deviation[i, j] = change(start, steps[j]) - a1 * steps[j]
-        return cls(ends, steps, deviation, reachable)
-
-    def deviation(self, end, step):
-        i, u = _cell(self.ends_v, end)
-        j, w = _cell(self.steps_v, step)
-        table = self.deviation_v
-        return ((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
-                + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
-
-
-def _fill_nearest(ends, deviation, measured):
-    filled = deviation.copy()
-    for j in range(deviation.shape[1]):
-        rows = np.flatnonzero(measured[:, j])
-        if len(rows) == 0:
-            raise ModelError(f"transfer table step column {j} holds no measured entry")
-        nearest = rows[np.argmin(np.abs(ends[:, None] - ends[rows][None, :]), axis=1)]
-        filled[:, j] = deviation[nearest, j]
-    return filled
-
-
-def _cell(axis, value):
-    index = np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2)
-    fraction = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
-    return index, fraction
 
 
 class Stage:
@@ -224,13 +196,17 @@ class Stage:
             self.base = np.arange(runs) * self.size
             self.top = self.base + self.size - 2
 
+        self.settles = integrator.tau_s is not None
         self.linear = None
+        self.tau_curve = None
         self.slew = None
         if integrator.tau_s is not None:
-            tau = _per_run(integrator.tau_s, runs, "settling time constant", low=0.0, strict=True)
-            self.tau = tau
             self.phase_s = phase_s
-            self.linear = np.exp(-phase_s / tau)
+            if isinstance(integrator.tau_s, SettlingCurve):
+                self.tau_curve = integrator.tau_s
+            else:
+                self.tau = _per_run(integrator.tau_s, runs, "settling time constant", low=0.0, strict=True)
+                self.linear = np.exp(-phase_s / self.tau)
             if integrator.slew_v_per_s is not None:
                 self.slew = _per_run(integrator.slew_v_per_s, runs, "slew rate", low=0.0, strict=True)
         elif integrator.slew_v_per_s is not None:
@@ -255,9 +231,12 @@ class Stage:
             fraction = (query - self.after.take(found)) / self.after_slope.take(found)
             fraction = np.minimum(np.maximum(fraction, 0.0), 1.0)
             settled = (found - self.base - self.points + fraction) * GRID_STEP_V
-        if self.linear is None:
+        if not self.settles:
             return settled
-        return x + settle(settled - x, self.linear, self.tau, self.phase_s, self.slew)
+        if self.tau_curve is None:
+            return x + settle(settled - x, self.linear, self.tau, self.phase_s, self.slew)
+        tau = self.tau_curve.at(settled)
+        return x + settle(settled - x, np.exp(-self.phase_s / tau), tau, self.phase_s, self.slew)
 
 
 def settle(step, linear, tau, phase_s, slew=None):
@@ -277,7 +256,10 @@ def settle(step, linear, tau, phase_s, slew=None):
 
 
 def _per_run(value, runs, what, low=None, strict=False):
-    array = np.asarray(value, dtype=float)
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} must be a number or one number a run") from None
     if array.ndim == 0:
         array = np.full(runs, float(array))
     if array.shape != (runs,):
@@ -353,6 +335,49 @@ def decide(level, previous, half_band):
     return np.where(level > half_band, 1.0, np.where(level < -half_band, -1.0, previous))
 
 
+class Tables:
+    """Residual tables of a batch, one for every run or one a run, read together each clock."""
+
+    # ResidualTable.residual costs several loop clocks a call, so a batch reads the cells of
+    # its tables here by the same straight-line rule
+
+    def __init__(self, table, runs):
+        tables = list(table) if isinstance(table, (list, tuple)) else [table]
+        for each in tables:
+            if not isinstance(each, ResidualTable):
+                raise ModelError("a residual table must be a ResidualTable")
+        if len(tables) not in (1, runs):
+            raise ModelError(f"{len(tables)} residual tables for {runs} runs")
+        first = tables[0]
+        for each in tables[1:]:
+            if not (np.array_equal(each.ends_v, first.ends_v) and np.array_equal(each.steps_v, first.steps_v)):
+                raise ModelError("the residual tables of one batch must share their ends and steps")
+        self.tables = tables
+        self.ends_v = np.asarray(first.ends_v, dtype=float)
+        self.steps_v = np.asarray(first.steps_v, dtype=float)
+        self.cells = np.concatenate([np.asarray(each.residual_v, dtype=float).ravel() for each in tables])
+        size = len(self.ends_v) * len(self.steps_v)
+        self.base = np.arange(runs) * size if len(tables) == runs else np.zeros(runs, dtype=np.int64)
+
+    def outside(self, end):
+        return (end < self.ends_v[0]) | (end > self.ends_v[-1])
+
+    def residual(self, end, step):
+        i, u = _segment(self.ends_v, end)
+        j, w = _segment(self.steps_v, step)
+        columns = len(self.steps_v)
+        corner = self.base + i * columns + j
+        cells = self.cells
+        return ((1 - u) * (1 - w) * cells.take(corner) + u * (1 - w) * cells.take(corner + columns)
+                + (1 - u) * w * cells.take(corner + 1) + u * w * cells.take(corner + columns + 1))
+
+
+def _segment(axis, value):
+    index = np.minimum(np.maximum(np.searchsorted(axis, value) - 1, 0), len(axis) - 2)
+    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, np.minimum(np.maximum(fraction, 0.0), 1.0)
+
+
 @dataclass
 class Batch:
     vref: float
@@ -387,15 +412,10 @@ def prepare(design, caps, u, conditions=None, seeds=None, phase_s=None):
     phase_s = 0.48 / design.fs_hz if phase_s is None else phase_s
 
     a1, b1, c1, a2 = (_per_run(value, runs, name) for value, name in zip(coefficients(caps), ("a1", "b1", "c1", "a2")))
-    table = conditions.table
-    if table is not None:
-        if not isinstance(table, TransferTable):
-            raise ModelError("a transfer table must be a TransferTable")
-        # the table is measured on the whole integrator, so it stands for these as well
-        first = conditions.first
-        if first.gain is not None or first.tau_s is not None or first.slew_v_per_s is not None:
-            raise ModelError("a transfer table stands for the first integrator's gain and settling, "
-                             "which must then be left out")
+    table = None if conditions.table is None else Tables(conditions.table, runs)
+    if table is not None and (conditions.first.tau_s is not None or conditions.first.slew_v_per_s is not None):
+        raise ModelError("a residual table stands for the first integrator's settling and slewing, "
+                         "which must then be left out (its gain curve stays)")
     comparator = conditions.comparator
     sampling = None
     if conditions.switch_ohm is not None:
@@ -434,7 +454,7 @@ def run(batch):
     x1 = np.zeros(runs)
     x2 = np.zeros(runs)
     v = np.ones(runs)
-    outside = np.zeros(runs, dtype=np.int64) if table is not None else None
+    clocks_outside = np.zeros(runs, dtype=np.int64) if table is not None else None
     bits = np.empty((clocks, runs))
     states_first = np.empty((clocks, runs))
     states_second = np.empty((clocks, runs))
@@ -447,16 +467,57 @@ def run(batch):
 
         v = decide(x2 - offset, v, half_band)
 
-        if table is not None:
-            difference = sampled - v * vref
-            end = x1 + a1 * difference
-            outside += (end < table.ends_v[0]) | (end > table.ends_v[-1])
-            x1 = end + table.deviation(end, difference)
+        charge = b1 * sampled - a1 * v * vref
+        if table is None:
+            x1 = first.step(x1, charge)
         else:
-            x1 = first.step(x1, b1 * sampled - a1 * v * vref)
+            # the table is indexed by the ideal end and step, the curve's own end taken as its base
+            step = a1 * (sampled - v * vref)
+            end = x1 + step
+            clocks_outside += table.outside(end)
+            x1 = first.step(x1, charge) + table.residual(end, step)
         x2 = second.step(x2, c1 * x1 - a2 * v * vref + noise_second[n])
 
         bits[n] = v
         states_first[n] = x1
         states_second[n] = x2
-    return Run(bits.T.copy(), states_first.T / vref, states_second.T / vref, outside)
+    return Run(bits.T.copy(), states_first.T / vref, states_second.T / vref, clocks_outside)
+
+
+@dataclass(frozen=True)
+class LoopFigures:
+    sndr_psd_db: float
+    sndr_fit_db: float
+    hd3_dbc: float
+    dc: float
+    peak_x1_v: float
+    # None without a residual table
+    outside: object
+
+
+def loop_figures(design, caps, conditions=None, seed=None):
+    """Figures of one run of the design's own tone, its start-up clocks dropped."""
+    seed = design.seed if seed is None else seed
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise ModelError(f"the seed must be a whole number of at least 0, got {seed!r}")
+    # a record of broken periods is refused before the run rather than after it
+    try:
+        spectrum.check_record(np.zeros(design.record_clocks), design.input_hz, design.fs_hz)
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"the design's record gives no figure: {error}") from None
+    clocks = design.start_clocks + design.record_clocks
+    run = simulate(design, caps, sine(design, clocks), conditions, seeds=np.array([seed]))
+
+    kept = run.v[0, design.start_clocks:]
+    try:
+        figures = spectrum.sndr(kept, design.input_hz, design.fs_hz, design.osr)
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"the loop's record gives no figure: {error}") from None
+    return LoopFigures(
+        sndr_psd_db=figures.sndr_psd_db,
+        sndr_fit_db=figures.sndr_fit_db,
+        hd3_dbc=figures.hd3_dbc,
+        dc=figures.dc,
+        peak_x1_v=float(np.max(np.abs(run.x1[0, design.start_clocks:]))) * design.full_scale_v,
+        outside=None if run.outside is None else int(run.outside[0]),
+    )

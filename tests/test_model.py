@@ -7,6 +7,7 @@ import pytest
 
 from humsig import capacitors, design, loop, model, spectrum
 from humsig.capacitors import BOLTZMANN
+from humsig.residual import ResidualTable
 from conftest import REFERENCE
 
 NAMES = ("cin_f", "c1f_f", "c2in_f", "c2f_f", "c2dac_f")
@@ -110,104 +111,99 @@ def test_noise_sigmas(sized):
     assert second[0] == pytest.approx(5.87e-4, rel=0.01)
 
 
-# the measured transfer table
+# the residual table
 
-def clipped_integrator(limit, a1):
-    def change(start, step):
-        return min(max(start + a1 * step, -limit), limit) - start
-    return change
+A1 = 33 / 68
+ENDS = (-1.46, -1.1, -0.73, 0.0, 0.73, 1.1, 1.46)
+STEPS = tuple(A1 * difference for difference in (-1.71, -1.0, -0.29, 0.29, 1.0, 1.71))
 
 
-ENDS = (-1.6, -1.46, -1.4, -1.2, -0.73, 0.0, 0.73, 1.2, 1.4, 1.46, 1.6)
-STEPS = (-1.75, -1.2, -0.71, -0.29, 0.0, 0.29, 0.71, 1.2, 1.75)
+def clipped_table(limit):
+    # an ideal integrator clipped at the limit, measured over the ideal end on every cell within reach
+    ends = np.array(ENDS)
+    starts = ends[:, None] - np.array(STEPS)[None, :]
+    residual = np.clip(np.broadcast_to(ends[:, None], starts.shape), -limit, limit) - ends[:, None]
+    return ResidualTable(ENDS, STEPS, np.where(np.abs(starts) <= 1.46, residual, np.nan), 1.46)
+
+
+def flat_table(value):
+    return ResidualTable(ENDS, STEPS, np.full((len(ENDS), len(STEPS)), value), 1.46)
 
 
 def test_ideal_integrator_through_the_table(reference, sized, ideal):
-    # an integrator clipped at 1.5 V, just beyond the loop's reach, must read the ideal loop's figure
-    a1 = reference.a[0]
-    reach = 1.5, 1.4
-    tables = [model.TransferTable.measure(clipped_integrator(limit, a1), ENDS, STEPS, a1, 1.46) for limit in reach]
-    results = []
-    for table in tables:
-        run = model.simulate(reference, sized, model.sine(reference, clocks_of(reference)), model.Conditions(table=table))
-        results.append(figures(reference, run)[0].sndr_psd_db)
+    # clipped at 1.5 V, just beyond the loop's reach, the table must read the ideal loop's figure;
+    # clipped at 1.4 V, inside it, the clip must show
+    u = model.sine(reference, clocks_of(reference), runs=2)
+    run = model.simulate(reference, scaled(sized, 1.0, 2), u, model.Conditions(table=[clipped_table(1.5),
+                                                                                       clipped_table(1.4)]))
+    results = [result.sndr_psd_db for result in figures(reference, run)]
     print(results)
     assert results[0] == pytest.approx(figures(reference, ideal)[0].sndr_psd_db, abs=0.5)
-    # a clip inside the loop's reach must show
     assert results[1] < 90
 
 
-def test_table_takes_the_nearest_measured_entry():
-    ends = (-1.0, 0.0, 0.4, 1.0)
-    deviation = np.array([[np.nan, 1.0], [2.0, np.nan], [3.0, 4.0], [np.nan, 5.0]])
-    table = model.TransferTable(ends, (-1.0, 1.0), deviation)
-    # -1.0 is nearer 0.0 than 0.4, 1.0 nearer 0.4 than 0.0, and 0.0 nearer 0.4 than -1.0
-    assert table.deviation_v[:, 0].tolist() == [2.0, 2.0, 3.0, 3.0]
-    assert table.deviation_v[:, 1].tolist() == [1.0, 4.0, 4.0, 5.0]
-    assert table.deviation(np.array([0.2]), np.array([0.0]))[0] == pytest.approx((2.0 + 3.0 + 4.0 + 4.0) / 4)
+def test_table_adds_to_the_gain_curve(reference, sized):
+    # one clock from x1 = 0 with u = 0.3 V and v = +1: the curve's own end plus the residual at the
+    # ideal end a1 (0.3 - 1) and step a1 (0.3 - 1)
+    curve = model.GainCurve.flat(60.0)
+    integrator = model.Integrator(gain=curve, parasitic_ratio=0.1)
+    a1 = sized.cin_f / sized.c1f_f
+    step = a1 * (0.3 - 1.0)
+    table = ResidualTable(ENDS, STEPS, np.outer(np.array(ENDS), np.array(STEPS)) * 1e-3, 1.46)
+    run = model.simulate(reference, sized, np.full((1, 1), 0.3), model.Conditions(first=integrator, table=table))
+    alone = model.Stage(integrator, a1, 1, 0.48 / reference.fs_hz).step(np.zeros(1), np.array([step]))[0]
+    # the residual table is bilinear, and on one axis straight, so the product holds at any point
+    assert run.x1[0, 0] == pytest.approx(alone + step * step * 1e-3, abs=1e-12)
+    assert alone != pytest.approx(step, abs=1e-6)
 
 
-def test_table_entry_that_failed():
-    # a reachable entry that comes back NaN or inf must stop the table, not be filled
-    def failing(start, step):
-        return math.nan if step == 0.0 else 0.4852 * step
-
-    with pytest.raises(model.ModelError, match="not a finite number"):
-        model.TransferTable.measure(failing, ENDS, STEPS, 0.4852, 1.46)
-    with pytest.raises(model.ModelError, match="not a finite number"):
-        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[0.0, math.inf], [0.0, 0.0]])
-
-
-def test_table_refusals():
-    with pytest.raises(model.ModelError, match="no measured entry"):
-        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[np.nan, 1.0], [np.nan, 2.0]])
-    with pytest.raises(model.ModelError, match="rise strictly"):
-        model.TransferTable((1.0, -1.0), (-1.0, 1.0), [[0.0, 0.0], [0.0, 0.0]])
-    with pytest.raises(model.ModelError, match="entries"):
-        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), [[0.0, 0.0]])
-    with pytest.raises(model.ModelError, match="mask has"):
-        model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2)), measured=np.ones((2, 3), dtype=bool))
+def test_tables_of_a_batch_read_as_single_runs(reference, sized):
+    # two tables in either order: each run must read as it does alone
+    tables = [flat_table(2e-4), flat_table(-3e-4)]
+    u = model.sine(reference, 3000, amplitude=0.5, frequency_hz=1000.0, runs=2)
+    forward = model.simulate(reference, scaled(sized, 1.0, 2), u, model.Conditions(table=tables))
+    backward = model.simulate(reference, scaled(sized, 1.0, 2), u, model.Conditions(table=tables[::-1]))
+    for run, table in enumerate(tables):
+        alone = model.simulate(reference, sized, u[:1], model.Conditions(table=table))
+        assert np.array_equal(forward.x1[run], alone.x1[0])
+        assert np.array_equal(backward.x1[1 - run], alone.x1[0])
+    assert not np.array_equal(forward.x1[0], forward.x1[1])
 
 
-def test_table_beside_an_array_of_parasitics(reference, sized):
-    # a parasitic ratio only acts through a gain curve, so an array of them beside a table is no error
-    table = model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2)))
-    conditions = model.Conditions(table=table, first=model.Integrator(parasitic_ratio=np.array([0.1])))
-    run = model.simulate(reference, sized, np.zeros((1, 10)), conditions)
-    assert run.outside.tolist() == [0]
+def test_batch_reads_the_tables_by_their_own_rule():
+    # inside, on the nodes and past every side, where the outermost cells are held, and a filled cell
+    rng = np.random.default_rng(5)
+    cells = rng.normal(0.0, 1e-3, (len(ENDS), len(STEPS)))
+    cells[0, -1] = np.nan
+    tables = [ResidualTable(ENDS, STEPS, cells, 1.46), ResidualTable(ENDS, STEPS, cells[::-1, ::-1], 1.46)]
+    ends = np.concatenate([rng.uniform(-1.8, 1.8, 200), ENDS])
+    steps = np.concatenate([rng.uniform(-1.2, 1.2, 200), STEPS + (0.0,)])
+    for order in (tables, tables[::-1]):
+        stack = model.Tables(order, 2)
+        for end, step in zip(ends, steps):
+            read = stack.residual(np.array([end, end]), np.array([step, step]))
+            assert read == pytest.approx([order[0].residual(end, step), order[1].residual(end, step)], abs=1e-15)
+
+
+def test_tables_of_a_batch_share_their_axes():
+    other = ResidualTable(ENDS, tuple(step * 1.01 for step in STEPS), np.zeros((len(ENDS), len(STEPS))), 1.46)
+    with pytest.raises(model.ModelError, match="share their ends and steps"):
+        model.Tables([flat_table(0.0), other], 2)
 
 
 def test_clocks_outside_the_table(reference, sized):
-    # dropping 16 of the 68 C1f units drives the ideal end past the table's 1.6 V
-    a1 = reference.a[0]
-    table = model.TransferTable.measure(clipped_integrator(1.5, a1), ENDS, STEPS, a1, 1.46)
-    caps = SimpleNamespace(**{name: np.full(2, getattr(sized, name)) for name in NAMES})
+    # dropping 16 of the 68 C1f units drives the ideal end past the table's 1.46 V, the
+    # reference's own units keep every clock inside
+    caps = scaled(sized, 1.0, 2)
     caps.c1f_f = sized.c1f_f * np.array([1.0, 52 / 68])
-    run = model.simulate(reference, caps, model.sine(reference, 20000, runs=2), model.Conditions(table=table))
+    run = model.simulate(reference, caps, model.sine(reference, 20000, runs=2), model.Conditions(table=flat_table(0.0)))
     print(run.outside)
     assert run.outside[0] == 0
     assert run.outside[1] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="finding M1 of the design review: the nearest-measured fill and the "
-                                       "interpolation over end and step misread a finite-gain integrator")
-@pytest.mark.parametrize("curve", [model.GainCurve.flat(60.0), model.GainCurve(
-    (-1.5, -1.46, -0.73, 0.73, 1.46, 1.5), (49.2, 51.0, 84.0, 84.0, 51.0, 49.2))], ids=["flat 60 dB", "51 dB edge"])
-def test_table_of_a_finite_gain_integrator(reference, sized, curve):
-    # the table of an integrator measured on the model itself must read what the model reads directly
-    a1 = sized.cin_f / sized.c1f_f
-    integrator = model.Integrator(gain=curve, parasitic_ratio=0.35e-12 / sized.c1f_f)
-    stage = model.Stage(integrator, a1, 1, 480e-9)
-
-    def change(start, step):
-        return stage.step(np.array([start]), np.array([a1 * step]))[0] - start
-
-    table = model.TransferTable.measure(change, ENDS, STEPS, a1, 1.46)
-    u = model.sine(reference, clocks_of(reference))
-    direct = figures(reference, model.simulate(reference, sized, u, model.Conditions(first=integrator)))[0]
-    tabled = figures(reference, model.simulate(reference, sized, u, model.Conditions(table=table)))[0]
-    print(direct.sndr_psd_db, tabled.sndr_psd_db)
-    assert tabled.sndr_psd_db == pytest.approx(direct.sndr_psd_db, abs=0.5)
+def test_no_table_counts_nothing(reference, sized):
+    assert model.simulate(reference, sized, np.zeros((1, 10))).outside is None
 
 
 def test_batch_reads_a_node_as_a_single_run():
@@ -219,6 +215,46 @@ def test_batch_reads_a_node_as_a_single_run():
     for past in np.linspace(1e-14, 4e-13, 40):
         single = alone.step(np.array([1.0]), np.array([node + past]))[0]
         assert batch.step(np.full(40, 1.0), np.full(40, node + past))[39] == single
+
+
+# figures of one run for the bench
+
+@pytest.fixture(scope="module")
+def short(reference):
+    # three periods of the tone after the start-up clocks
+    return replace(reference, record_clocks=10000)
+
+
+def test_loop_figures_of_one_run(short, sized):
+    conditions = model.Conditions(temp_k=300.0, table=flat_table(0.0))
+    figures_of = model.loop_figures(short, sized, conditions, seed=4)
+    run = model.simulate(short, sized, model.sine(short, 12000), conditions, seeds=np.array([4]))
+    expected = spectrum.sndr(run.v[0, 2000:], short.input_hz, short.fs_hz, short.osr)
+    print(figures_of)
+    assert figures_of.sndr_psd_db == expected.sndr_psd_db and figures_of.sndr_fit_db == expected.sndr_fit_db
+    assert figures_of.hd3_dbc == expected.hd3_dbc and figures_of.dc == expected.dc
+    # the peak over the kept clocks only
+    assert figures_of.peak_x1_v == np.max(np.abs(run.x1[0, 2000:]))
+    assert figures_of.outside == run.outside[0]
+
+
+def test_loop_figures_take_the_seed(short, sized):
+    conditions = model.Conditions(temp_k=300.0)
+    default = model.loop_figures(short, sized, conditions)
+    assert default == model.loop_figures(short, sized, conditions, seed=short.seed)
+    assert default.sndr_psd_db != model.loop_figures(short, sized, conditions, seed=short.seed + 1).sndr_psd_db
+    assert default.outside is None
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, True, "1"])
+def test_loop_figures_bad_seed(short, sized, seed):
+    with pytest.raises(model.ModelError, match="seed"):
+        model.loop_figures(short, sized, seed=seed)
+
+
+def test_loop_figures_broken_periods(short, sized):
+    with pytest.raises(model.ModelError, match="not a whole number"):
+        model.loop_figures(replace(short, record_clocks=10001), sized)
 
 
 # one point of each nonideality against a hand calculation
@@ -283,6 +319,78 @@ def test_slewing(slew, expected):
     integrator = stage(model.Integrator(tau_s=40e-9, slew_v_per_s=slew))
     assert integrator.step(np.array([0.0]), np.array([0.8]))[0] == pytest.approx(expected, rel=1e-9)
     assert integrator.step(np.array([0.0]), np.array([-0.8]))[0] == pytest.approx(-expected, rel=1e-9)
+
+
+EDGE_SETTLING = model.SettlingCurve((0.0, 0.73, 1.46), (27e-9, 27e-9, 43e-9))
+
+
+@pytest.mark.parametrize("start, step, tau", [
+    # at mid-swing, and at and past the edge, from either side
+    (0.0, 0.3, 27e-9),
+    (0.63, 0.83, 43e-9),
+    (-0.63, -0.83, 43e-9),
+    (1.0, 0.6, 43e-9),
+    # halfway up the rising part
+    (-0.2, -0.895, 35e-9),
+])
+def test_settling_curve_at_the_settled_end(start, step, tau):
+    integrator = stage(model.Integrator(tau_s=EDGE_SETTLING, slew_v_per_s=2.9e6))
+    fixed = stage(model.Integrator(tau_s=tau, slew_v_per_s=2.9e6))
+    assert integrator.step(np.array([start]), np.array([step]))[0] == pytest.approx(
+        fixed.step(np.array([start]), np.array([step]))[0], rel=1e-12)
+
+
+def test_settling_curve_hand_value():
+    # 0.83 V into 1.46 V at 2.9 V/us with tau 43 ns slews for 0.83/2.9 us - 43 ns = 243.2 ns, then
+    # 2.9 V/us x 43 ns = 124.7 mV decays over the remaining 236.8 ns: 124.7 mV x exp(-5.507) = 0.506 mV
+    integrator = stage(model.Integrator(tau_s=EDGE_SETTLING, slew_v_per_s=2.9e6))
+    error = 1.46 - integrator.step(np.array([0.63]), np.array([0.83]))[0]
+    assert error == pytest.approx(0.506e-3, rel=2e-3)
+    # the same slewing integrator settles 0.83 V to 0.1 % in 458.7 ns at 43 ns
+    assert 0.83 / 2.9e6 - 43e-9 + 43e-9 * math.log(2.9e6 * 43e-9 / 0.83e-3) == pytest.approx(458.7e-9, abs=0.1e-9)
+
+
+def test_settling_curve_with_a_gain_curve():
+    # the time constant is read at the end that the gain curve settles to, not the ideal end
+    curve = model.GainCurve((-1.5, 1.5), (30.0, 30.0))
+    integrator = stage(model.Integrator(gain=curve, tau_s=model.SettlingCurve((0.0, 1.46), (20e-9, 200e-9))))
+    settled = stage(model.Integrator(gain=curve)).step(np.array([0.0]), np.array([1.0]))[0]
+    tau = 20e-9 + 180e-9 * settled / 1.46
+    assert settled < 0.96
+    assert integrator.step(np.array([0.0]), np.array([1.0]))[0] == pytest.approx(
+        settled * (1 - math.exp(-480e-9 / tau)), rel=1e-12)
+
+
+def test_settling_curve_in_a_batch():
+    curve = model.SettlingCurve((0.0, 1.46), (20e-9, 90e-9))
+    batch = model.Stage(model.Integrator(tau_s=curve, slew_v_per_s=5e6), 0.4852, 3, 480e-9)
+    starts, steps = np.array([0.9, -0.1, 0.3]), np.array([0.5, -0.8, 0.1])
+    together = batch.step(starts, steps)
+    for run in range(3):
+        alone = stage(model.Integrator(tau_s=curve, slew_v_per_s=5e6)).step(starts[run:run + 1], steps[run:run + 1])
+        assert together[run] == alone[0]
+
+
+@pytest.mark.parametrize("output, tau, message", [
+    ((0.0, 1.46), (27e-9,), "one time constant each"),
+    ((0.0,), (27e-9,), "at least two"),
+    ((0.0, 0.73, 0.5), (27e-9, 30e-9, 43e-9), "rise strictly"),
+    ((0.0, 1.46), (27e-9, float("nan")), "not a finite number"),
+    ((-1e-3, 1.46), (27e-9, 43e-9), "within 0 V"),
+    ((0.0, 4.001), (27e-9, 43e-9), "within 0 V"),
+    # in ns rather than s, and just past either end of the range
+    ((0.0, 1.46), (27.0, 43.0), "outside"),
+    ((0.0, 1.46), (0.99e-12, 43e-9), "outside"),
+    ((0.0, 1.46), (27e-9, 1.01e-5), "outside"),
+])
+def test_bad_settling_curve(output, tau, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.SettlingCurve(output, tau)
+
+
+def test_settling_curve_limits_themselves():
+    # the limits are inclusive
+    model.SettlingCurve((0.0, 4.0), (1e-12, 1e-5))
 
 
 def test_incomplete_sampling(reference, sized):
@@ -404,9 +512,13 @@ def test_negative_capacitance(reference, sized):
     (np.zeros((1, 10)), model.Conditions(first=model.Integrator(slew_v_per_s=1e7)), "slew rate needs"),
     (np.zeros((1, 10)), model.Conditions(first=model.Integrator(tau_s=0.0)), "above 0"),
     (np.zeros((1, 10)), model.Conditions(temp_k=-1.0), "temperature must be above 0"),
-    (np.zeros((1, 10)), model.Conditions(table=[[0.0]]), "TransferTable"),
-    (np.zeros((1, 10)), model.Conditions(table=model.TransferTable((-1.0, 1.0), (-1.0, 1.0), np.zeros((2, 2))),
-                                         first=model.Integrator(tau_s=40e-9)), "must then be left out"),
+    (np.zeros((1, 10)), model.Conditions(table=[[0.0]]), "ResidualTable"),
+    (np.zeros((1, 10)), model.Conditions(table=flat_table(0.0), first=model.Integrator(tau_s=40e-9)),
+     "must then be left out"),
+    (np.zeros((1, 10)), model.Conditions(table=flat_table(0.0), first=model.Integrator(
+        tau_s=model.SettlingCurve((0.0, 1.46), (27e-9, 43e-9)))), "must then be left out"),
+    (np.zeros((1, 10)), model.Conditions(table=[flat_table(0.0)] * 3), "3 residual tables for 1 runs"),
+    (np.zeros((1, 10)), model.Conditions(first=model.Integrator(tau_s="fast")), "one number a run"),
     (np.zeros((1, 10)), model.Conditions(switch_ohm=0.0), "switch resistance must be above 0"),
 ])
 def test_bad_input(reference, sized, u, conditions, message):
