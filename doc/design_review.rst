@@ -68,18 +68,18 @@ Findings
    * - S2
      - The summing node is driven below vss at the start of p2. The largest bottom-plate step is 0.85 V per side, and charge sharing over Cin, C1f and 0.2 pF of parasitics moves the summing node by 0.26 V from the bottom plate alone and by 0.61 V with the 0.53 V output kick, so one side falls from 0.3 V to -0.31 V. The off switches to vcm_in and the input chopper then conduct, and 11 nA for 100 ns already loses 0.1 % of the packet. No row sees it.
      - high
-     - The first fix, keeping the node above vss by a fixed vcm_in, cannot work, since holding the dip to 0.3 V would need more than 13 pF on each output. vcm_in now comes from a replica of the input pair (VDD less its source-gate voltage less 0.2 V), which keeps the dipping node at +0.16 V at ss_hot and +0.19 V at ff, 125 C and 1.6 V. At -40 C it still dips to about -0.2 V, where an off switch carries 2 pA to 8 pA. Only NMOS devices touch the summing nodes and Cin top plates, and the first integrator enters the model as a transfer table measured on the extracted integrator, so that charge lost reaches the sndr rows.
-     - vcm_in comes from the replica in the bias cell of int1_ota: 0.320 V at ss_cold, 0.629 V at ss_hot and 1.08 V at fs, 125 C and 1.95 V predicted by the sizing, with the sizing against an ngspice operating point within 25 mV at ss_cold and against a hand calculation within 2 mV at tt (``tests/test_ota.py``). The only switches of the OTA on a summing node are NMOS devices (``test_every_switch_on_a_summing_node_is_an_nmos``). The model takes the table (``model.TransferTable``, see T1). Not built yet: the switches and the sndr bench that measures the table, ``integrator1:spec:sndr``, ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``.
+     - The first fix, keeping the node above vss by a fixed vcm_in, cannot work, since holding the dip to 0.3 V would need more than 13 pF on each output. vcm_in now comes from a replica of the input pair (VDD less its source-gate voltage less 0.2 V), which keeps the dipping node at +0.16 V at ss_hot and +0.19 V at ff, 125 C and 1.6 V. At -40 C it still dips to about -0.2 V, where an off switch carries 2 pA to 8 pA. Only NMOS devices touch the summing nodes and Cin top plates, and the first integrator enters the model as its gain curve with a residual table measured on the extracted integrator, so that charge lost reaches the sndr rows.
+     - vcm_in comes from the replica in the bias cell of int1_ota: 0.320 V at ss_cold, 0.629 V at ss_hot and 1.08 V at fs, 125 C and 1.95 V predicted by the sizing, with the sizing against an ngspice operating point within 25 mV at ss_cold and against a hand calculation within 2 mV at tt (``tests/test_ota.py``). The only switches of the OTA on a summing node are NMOS devices (``test_every_switch_on_a_summing_node_is_an_nmos``). The model takes the residual table (``humsig.residual.ResidualTable``, see M1). Not built yet: the switches and the sndr bench that measures the table, ``integrator1:spec:sndr``, ``integrator1:spec:settling`` and ``integrator1:spec:loop_states``.
    * - S3
      - Settling is not measured at the swing edge. At the signal peak x1 averages 0.89 V, so the largest step ends near 1.30 V to 1.47 V, where the second stage gives 4 dB to 6 dB and the Miller bandwidth falls to 0.61 to 0.67 of its mid-swing value. The 43 ns time constant becomes 65 ns to 70 ns and 0.1 % takes 450 ns to 480 ns before slewing.
      - high
-     - The OTA is sized for a loop time constant of at most 43 ns on a step that ends at +/-1.46 V differential, about 1.6 times the mid-swing gm1/Cc. The settling bench also steps into +1.46 V and -1.46 V, the row is held to the slowest step, and the transfer table carries settling against x1 into the model.
-     - The OTA is sized at the swing edge (R3), and the step bench steps from +/-0.63 V into +/-1.46 V and back at every CI corner: 290 ns into the edge at ss_hot, the slowest step (``doc/ota.rst``). Not built yet: ``integrator1:spec:settling``, and the transfer table of the sndr bench.
+     - The OTA is sized for a loop time constant of at most 43 ns on a step that ends at +/-1.46 V differential, about 1.6 times the mid-swing gm1/Cc. The settling bench also steps into +1.46 V and -1.46 V, the row is held to the slowest step, and the residual table carries settling against x1 into the model.
+     - The OTA is sized at the swing edge (R3), and the step bench steps from +/-0.63 V into +/-1.46 V and back at every CI corner: 290 ns into the edge at ss_hot, the slowest step (``doc/ota.rst``). Not built yet: ``integrator1:spec:settling``, and the residual table of the sndr bench.
    * - T1
      - A table of the first integrator's output change on a 5 by 7 grid holds entries the loop never reaches, and interpolation spreads them over 18 % of the clocks. An ideal integrator clipped at 1.5 V reads 102.2 dB stepped directly and 50.5 dB through such a table.
      - high
      - The table holds the deviation from the ideal change a1 s, indexed by the ideal end output and the step, measured only where the start lies within the loop's reach, and the other entries take the nearest measured deviation.
-     - ``test_ideal_integrator_through_the_table`` in ``tests/test_model.py``: an ideal integrator clipped at 1.5 V reads 101.82 dB through the table, the ideal loop's figure (limit 0.5 dB), and one clipped at 1.4 V reads 70.9 dB. The same table misreads finite gain (M1). The sndr bench that measures the table is not built yet (``integrator1:spec:sndr``).
+     - ``test_ideal_integrator_through_the_table`` in ``tests/test_model.py``, now on the residual table that replaced the deviation table (M1): an ideal integrator clipped at 1.5 V reads 101.82 dB through its table, the ideal loop's figure (limit 0.5 dB), and one clipped at 1.4 V reads 43.9 dB. The sndr bench that measures the table is not built yet (``integrator1:spec:sndr``).
    * - T2
      - rst shorted C1f, so the summing nodes sat at vcm_out = 0.8 V. At ss, -40 C and 1.6 V the pair then carries 36 nA of its 19 uA, the common mode returns to vcm_in by only 30 % a clock, and the first p2 after reset cannot settle.
      - high
@@ -126,8 +126,8 @@ Behavioural loop
    * - M1
      - A transfer table measured on the model's own finite-gain integrator does not read what that integrator reads directly: flat 60 dB reads 101.93 dB directly and 100.31 dB through its table, and the 51 dB edge curve 97.77 dB against 96.59 dB. A visited cell near the loop's reach takes a corner filled from the nearest measured end, and across a step cell the start moves by a1 times the step, where the gain curve bends.
      - high
-     - None yet. A straight-line fill along the end axis was tried, which reads flat gains exactly but moves the curved case further off on a denser end grid, so it was not taken. The table's indexing and fill must be settled, and reviewed, with the sndr bench, which must also show that a table of the direct model on the measured curve reads the direct figure within 0.5 dB before it uses its measured table.
-     - ``test_table_of_a_finite_gain_integrator``, a listed miss (xfail, strict), and the reason of ``integrator1:spec:sndr``.
+     - A straight-line fill along the end axis was tried first, which reads flat gains exactly but moves the curved case further off on a denser end grid, so it was not taken. The deviation table (``model.TransferTable``) and its tests were then removed, because the residual table over the OTA's gain curve replaced it, and the model tests of finding V2 now cover the method.
+     - ``tests/test_model_v2.py``: ``test_finite_gain_through_its_residual_table`` reads 101.93 dB through the table and directly for flat 60 dB, and 97.77 dB both ways for the 51 dB edge curve. ``test_slewing_integrator_through_its_residual_table`` is a listed miss (xfail, strict): the slewing integrator reads 91.62 dB through its table against 89.47 dB directly. The reason of ``integrator1:spec:sndr``.
    * - M2
      - DC counts as in-band noise, as in Appendix B of the reference, and the doubled one-sided sum counts it 5/3 times. 12.2 uV referred to the input alone reads 90 dB, and the 50 uV of the chopped offset stretch row would cap the figure at 77.8 dB (a hand calculation, 0.25 V2 over 5/3 of (50 uV)^2).
      - high
@@ -202,12 +202,12 @@ Behavioural loop
      - Found in the re-check. The integrator's error per clock rose from 0.09 mV to 0.26 mV to 0.34 mV at the CI corners, about 2.2e-4 of x a clock, the same with chopping off. It arises in p1 while the summing nodes float, likely from the refresh edges stepping the first stage's reference.
      - low
      - None yet. A leak of 2.2e-4 a clock is far below pi/OSR (6.3e-3), so the loop's noise shaping keeps.
-     - Not built yet: the sndr bench, whose transfer table carries this error into the model (``integrator1:spec:sndr``).
+     - Not built yet: the sndr bench, whose residual table carries this error into the model (``integrator1:spec:sndr``).
    * - O8
      - Found in the re-check. With the pull-up now a fixed current, the output common mode spans 0.593 V to 0.869 V during steps and the lowest summing node dips further: 87 mV at ss_hot (from 105 mV) and 21 mV at tt and 1.6 V (from 133 mV).
      - low
      - None yet. The dip stays above vss at the hot corners, where leakage matters.
-     - Not built yet: the sndr bench's transfer table and the charge check at ff, 125 C and 1.6 V (``integrator1:spec:loop_states``).
+     - Not built yet: the sndr bench's residual table and the charge check at ff, 125 C and 1.6 V (``integrator1:spec:loop_states``).
    * - O9
      - Found in the re-check. rst presets vcmfb to vref1 rather than its operating value, so after reset the outputs carry the part's own common-mode error. A mismatch sample with +18 mV of output common-mode error starts its first p2 with the summing node 17 mV to 19 mV from vcm_in, near the 20 mV rule.
      - low

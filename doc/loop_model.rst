@@ -51,7 +51,7 @@ The model steps a batch of runs together, an array of runs by clocks, so that am
      - Past the ends of the measured curve the gain falls 20 dB every 10 mV, by 300 dB at most, so the output is held softly at the measured range.
      - the ends of ``gain_table``
    * - finite GBW
-     - A single pole of time constant tau over the 480 ns phase, with slewing at the given rate first where the step exceeds the slew rate times tau.
+     - A single pole of time constant tau over the 480 ns phase, with slewing at the given rate first where the step exceeds the slew rate times tau. The first integrator's tau can follow the output (Settling curve, below).
      - ``tau_s``, ``slew_v_per_s``
    * - switch resistance
      - The sampled input keeps exp(-480 ns / (R Cin)) of the previous decision's bottom-plate level.
@@ -68,9 +68,26 @@ The model steps a batch of runs together, an array of runs by clocks, so that am
 
 The second integrator takes the same gain and settling keys under ``[second]``. A conditions file that leaves a key out leaves that nonideality off, and unknown sections or keys, a garbled gain table and values outside plausible ranges (capacitors 1 fF to 100 pF, 200 K to 450 K, gains -40 dB to 160 dB, outputs within +/-4 V, and so on) are refused before anything runs or is written, so that a value in the wrong unit does not pass. The gain table is a CSV file with the columns ``vout_v`` and ``gain_db``, ``vout_v`` rising strictly and holding 0 V inside. ``tests/cases/loop/conditions.toml`` is an example with a nonideality of each kind.
 
-The sndr bench will enter the first integrator as a measured transfer table instead of separate gain and settling figures (``model.TransferTable``). Each entry is the deviation of the output change from the ideal a1 s, indexed by the ideal end output and the step s, taken only where the start lies within the loop's reach. The other entries take the nearest measured deviation at the same step, and the model adds the interpolated deviation to the ideal change each clock. A reachable entry that comes back as NaN or inf stops the table. Past the first and last ends the deviation of the nearest end is held, and the run counts the clocks whose ideal end fell there (``Run.outside``), which the sndr bench must find at zero.
+Residual table
+--------------
 
-The table reads an ideal integrator with a clip correctly, but it misreads finite gain (finding M1 of the design review). A table measured on the model's own flat 60 dB integrator reads 100.31 dB against 101.93 dB stepped directly, and one of the 51 dB edge curve reads 96.59 dB against 97.77 dB (``test_table_of_a_finite_gain_integrator``, a listed miss). The entries filled from the nearest measured end and the interpolation across a step cell, where the start moves by a1 times the step, both contribute. The table's indexing is therefore still open, and the sndr rows stay pending until it is settled.
+The sndr bench enters the first integrator as the OTA's measured gain curve together with a residual table measured on the extracted integrator1 (``humsig.residual.ResidualTable``, given as ``Conditions.table``). Each cell holds the measured end of one p2 less the end that the model gives with the gain curve alone, indexed by the ideal end (start plus step) and the step a1 (u - v). Each clock the model steps the gain curve as above and adds the table's residual at that clock's ideal end and step::
+
+    x1[n+1] = step_curve(x1[n], b1 u[n] - a1 v[n]) + residual(x1[n] + a1 (u[n] - v[n]), a1 (u[n] - v[n]))
+
+The table is read along straight lines on both axes, and beyond the outermost ends and steps the outermost cell is held. The run counts the clocks whose ideal end fell outside the table's ends (``Run.outside``). Because the table stands for the settling and slewing of the first integrator, a settling time constant or a slew rate under ``first`` is refused beside it, while the gain curve is expected. A batch can take one table for every run or a list of one a run, and the tables of one batch must share their ends and steps. The batch reads their cells itself, by the same rule as ``ResidualTable.residual``, because a call of that method costs several clocks of the loop (``test_batch_reads_the_tables_by_their_own_rule``).
+
+An ideal integrator clipped at 1.5 V, just past the loop's reach, reads the ideal loop's 101.82 dB through its table, and one clipped at 1.4 V reads 43.9 dB (``test_ideal_integrator_through_the_table``). The model tests of finding V2 of the design review hold the method on finite gain and on slewing, and are listed under Figures.
+
+Settling curve
+--------------
+
+The first integrator's settling time constant can also follow the output (``model.SettlingCurve``). The curve gives tau against the size of the output, read at the end that each clock settles to after the gain curve, along straight lines and held beyond its ends, and the slew rate stays one number. Outputs must rise strictly from at least 0 V to at most 4 V, and time constants outside 1 ps to 10 us are refused as a unit slip. The plain loop of the benchmark refuses a settling curve.
+
+Figures of one run
+------------------
+
+``model.loop_figures`` runs the design's own tone once with a fixed seed, drops the start-up clocks and returns ``sndr_psd_db``, ``sndr_fit_db``, ``hd3_dbc``, the fitted ``dc``, the peak |x1| over the kept clocks in volts and the count of clocks outside the table. A record that is not a whole number of input periods is refused before the run. On one core of this machine a run of 102 000 clocks took 1.8 s for the ideal loop, 3.5 s with a gain curve and 8.0 s with a gain curve, a residual table, kT/C, OTA noise and the switch resistance.
 
 Record and SNDR
 ---------------
@@ -114,6 +131,30 @@ Figures
 
 The first two rows are printed by ``make`` (``humsig loop designs/reference.toml``), the third by ``humsig loop designs/reference.toml --conditions tests/cases/loop/conditions.toml``. The reference document reads 102 dB with the third harmonic 102.3 dB below the tone for the ideal loop (section C) and 98.4 dB with kT/C noise in CppSim (Plotting Time-Domain Results, section B). Over eight seeds at 300 K the model reads 97.85 dB on average, 97.48 dB to 98.90 dB (``pytest -s tests/test_model.py -k ktc_against``), against the 97.9 dB that 102 dB and the 100 dB of kT/C give together. In the ideal loop |x1| exceeds 0.71 in 37.0 % of the clocks and 1.1 in 9.6 % (``test_ideal_states``). The ideal loop and kT/C leave the 98 dB stretch row of sndr no margin.
 
+The residual table is held on three model integrators (``pytest -s tests/test_model_v2.py``, finding V2 of the design review). Each is walked through the sndr bench's plan of clocks (``humsig.benches.sndr.walk``) and its table is built over its gain curve alone (``humsig.benches.sndr.table``). The loop then runs the curve with the table against the integrator stepped directly, with no noise, and the two must agree within 0.5 dB. All have 0.35 pF on the summing node. The slewing integrator settles with 27 ns to 0.73 V, rising along a straight line to 43 ns at 1.46 V, and slews at 2.9 V/us, so a 0.83 V step into 1.46 V settles to 0.1 % in 458.7 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integrator
+     - directly (dB)
+     - through its table (dB)
+     - hd3 directly and through the table (dBc)
+   * - flat 60 dB
+     - 101.93
+     - 101.93
+     - -102.1, -102.1
+   * - 84 dB falling to 51 dB at +/-1.46 V
+     - 97.77
+     - 97.77
+     - -97.9, -97.9
+   * - flat 84 dB, slewing, 27 ns to 43 ns
+     - 89.47
+     - 91.62, a listed miss
+     - -89.4, -91.6
+
+The tables of the two finite-gain integrators hold nothing, since the curve explains the whole clock. The slewing integrator's table holds 504 uV at the edge cells of the largest step and 32 uV at the next step, and its straight lines between those steps, and between the ends of 1.1 V and 1.46 V, miss the error's exponential rise, so the loop reads 2.15 dB high through it. The ideal end of 1 to 4 clocks of each run lies a few hundred uV past 1.46 V and takes the outermost cells.
+
 Hand calculations
 -----------------
 
@@ -156,9 +197,12 @@ Each nonideality is compared at one point with a hand calculation, close enough 
    * - OTA noise
      - 1 mV rms a clock: 2.04e-9 V2 in band against 1e-6/500 = 2.00e-9 V2, eight seeds, limit 10 %.
      - ``test_ota_noise_hand_calculation``
-   * - transfer table
-     - An ideal integrator clipped at 1.5 V, just past the loop's 1.46 V, reads 101.82 dB through the table, the ideal loop's figure (limit 0.5 dB). Clipped at 1.4 V it reads 70.9 dB.
-     - ``test_ideal_integrator_through_the_table``
+   * - settling curve
+     - 27 ns to 0.73 V rising to 43 ns at 1.46 V, 2.9 V/us. A 0.83 V step into 1.46 V slews for 243.2 ns and leaves 124.7 mV exp(-5.507) = 0.506 mV, within 0.2 %. Each clock reads the fixed time constant of its settled end, 27 ns, 35 ns and 43 ns, and 43 ns past the edge.
+     - ``test_settling_curve_hand_value``, ``test_settling_curve_at_the_settled_end``
+   * - residual table
+     - One clock from 0 V with a flat 60 dB curve and a table of end x step x 1e-3, which straight lines read exactly: the curve's own end plus step^2 x 1e-3, within 1e-12 V. An ideal integrator clipped at 1.5 V reads the ideal loop's 101.82 dB through its table (limit 0.5 dB).
+     - ``test_table_adds_to_the_gain_curve``, ``test_ideal_integrator_through_the_table``
 
 ``tests/test_benchmark.py`` also steps every nonideality in a plain Python loop, one run and one clock at a time, and requires the same bitstream as the batched model over 4 000 clocks and three runs.
 

@@ -484,6 +484,19 @@ def run(batch):
     return Run(bits.T.copy(), states_first.T / vref, states_second.T / vref, clocks_outside)
 
 
+def first_end(design, caps, integrator, phase_s=None):
+    """End of one p2 of the first integrator as the loop steps it, a function of start, input and decision."""
+    if not isinstance(integrator, Integrator):
+        raise ModelError("the first integrator must be an Integrator")
+    a1, b1, _, _ = (float(_per_run(value, 1, name)[0]) for value, name in zip(coefficients(caps), ("a1", "b1", "c1", "a2")))
+    stage = Stage(integrator, a1, 1, 0.48 / design.fs_hz if phase_s is None else phase_s)
+    vref = design.full_scale_v
+
+    def end(start_v, u_v, v):
+        return float(stage.step(np.array([float(start_v)]), np.array([b1 * u_v - a1 * v * vref]))[0])
+    return end
+
+
 @dataclass(frozen=True)
 class LoopFigures:
     sndr_psd_db: float

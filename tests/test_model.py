@@ -257,6 +257,23 @@ def test_loop_figures_broken_periods(short, sized):
         model.loop_figures(replace(short, record_clocks=10001), sized)
 
 
+def test_first_end_is_the_loops_own_clock(reference, sized):
+    # one clock of the loop from 0 V with u = 0.3 V and v = +1, ideal and on a flat 60 dB curve
+    a1 = sized.cin_f / sized.c1f_f
+    assert model.first_end(reference, sized, model.Integrator())(0.2, 0.3, -1) == pytest.approx(0.2 + a1 * 1.3,
+                                                                                                  abs=1e-15)
+    integrator = model.Integrator(gain=model.GainCurve.flat(60.0), parasitic_ratio=0.1, tau_s=40e-9)
+    run = model.simulate(reference, sized, np.full((1, 1), 0.3), model.Conditions(first=integrator))
+    assert model.first_end(reference, sized, integrator)(0.0, 0.3, 1) == run.x1[0, 0]
+
+
+def test_first_end_refusals(reference, sized):
+    with pytest.raises(model.ModelError, match="must be an Integrator"):
+        model.first_end(reference, sized, model.GainCurve.flat(60.0))
+    with pytest.raises(model.ModelError, match="2 values for 1 runs"):
+        model.first_end(reference, scaled(sized, 1.0, 2), model.Integrator())
+
+
 # one point of each nonideality against a hand calculation
 
 def stage(integrator, input_ratio=0.4852):
