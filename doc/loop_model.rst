@@ -87,7 +87,7 @@ The first integrator's settling time constant can also follow the output (``mode
 Figures of one run
 ------------------
 
-``model.loop_figures`` runs the design's own tone once with a fixed seed, drops the start-up clocks and returns ``sndr_psd_db``, ``sndr_fit_db``, ``hd3_dbc``, the fitted ``dc``, the peak |x1| over the kept clocks in volts and the count of clocks outside the table. A record that is not a whole number of input periods is refused before the run. On one core of this machine a run of 102 000 clocks took 1.8 s for the ideal loop, 3.5 s with a gain curve and 8.0 s with a gain curve, a residual table, kT/C, OTA noise and the switch resistance.
+``model.loop_figures`` runs the design's own tone once with a fixed seed, drops the start-up clocks and returns ``sndr_psd_db``, ``sndr_fit_db``, ``hd3_dbc``, the fitted ``dc``, the peak |x1| over the kept clocks in volts and the count of clocks outside the table. A record that is not a whole number of input periods is refused before the run. On one core of this machine a run of 102 000 clocks took 1.2 s of processor time for the ideal loop, 3.0 s with the 51 dB edge curve and 4.3 s with that curve, a residual table, kT/C, OTA noise and the switch resistance (2.0 s, 5.2 s and 8.7 s of wall-clock time on a core shared with other runs). A single run reads its table in plain floats, which gives exactly the batch's values at a fraction of the cost.
 
 Record and SNDR
 ---------------

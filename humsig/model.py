@@ -1,3 +1,4 @@
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -358,11 +359,18 @@ class Tables:
         self.cells = np.concatenate([np.asarray(each.residual_v, dtype=float).ravel() for each in tables])
         size = len(self.ends_v) * len(self.steps_v)
         self.base = np.arange(runs) * size if len(tables) == runs else np.zeros(runs, dtype=np.int64)
+        # a single run is read in plain floats, in the same order of operations as the batch
+        self.single = runs == 1
+        self.ends_list = self.ends_v.tolist()
+        self.steps_list = self.steps_v.tolist()
+        self.cells_list = self.cells.tolist()
 
     def outside(self, end):
         return (end < self.ends_v[0]) | (end > self.ends_v[-1])
 
     def residual(self, end, step):
+        if self.single:
+            return np.array([self._one(float(end[0]), float(step[0]))])
         i, u = _segment(self.ends_v, end)
         j, w = _segment(self.steps_v, step)
         columns = len(self.steps_v)
@@ -370,6 +378,22 @@ class Tables:
         cells = self.cells
         return ((1 - u) * (1 - w) * cells.take(corner) + u * (1 - w) * cells.take(corner + columns)
                 + (1 - u) * w * cells.take(corner + 1) + u * w * cells.take(corner + columns + 1))
+
+
+    def _one(self, end, step):
+        i, u = _plain_segment(self.ends_list, end)
+        j, w = _plain_segment(self.steps_list, step)
+        columns = len(self.steps_list)
+        corner = i * columns + j
+        cells = self.cells_list
+        return ((1 - u) * (1 - w) * cells[corner] + u * (1 - w) * cells[corner + columns]
+                + (1 - u) * w * cells[corner + 1] + u * w * cells[corner + columns + 1])
+
+
+def _plain_segment(axis, value):
+    index = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, min(max(fraction, 0.0), 1.0)
 
 
 def _segment(axis, value):

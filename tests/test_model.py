@@ -180,9 +180,12 @@ def test_batch_reads_the_tables_by_their_own_rule():
     steps = np.concatenate([rng.uniform(-1.2, 1.2, 200), STEPS + (0.0,)])
     for order in (tables, tables[::-1]):
         stack = model.Tables(order, 2)
+        alone = [model.Tables(table, 1) for table in order]
         for end, step in zip(ends, steps):
             read = stack.residual(np.array([end, end]), np.array([step, step]))
             assert read == pytest.approx([order[0].residual(end, step), order[1].residual(end, step)], abs=1e-15)
+            # a single run reads in plain floats and must give exactly the batch's value
+            assert [table.residual(np.array([end]), np.array([step]))[0] for table in alone] == read.tolist()
 
 
 def test_tables_of_a_batch_share_their_axes():
