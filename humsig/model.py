@@ -148,6 +148,8 @@ class Conditions:
     ota_noise_v: object = 0.0
     switch_ohm: object = None
     table: object = None
+    # x1 moves by this much times the previous clock's decision, as the sndr walk measures it
+    memory_v: object = 0.0
 
 
 @dataclass(frozen=True)
@@ -416,6 +418,7 @@ class Batch:
     offset: np.ndarray
     half_band: np.ndarray
     sampling: object
+    memory: np.ndarray
     noise_first: np.ndarray
     noise_second: np.ndarray
 
@@ -457,6 +460,7 @@ def prepare(design, caps, u, conditions=None, seeds=None, phase_s=None):
         offset=_per_run(comparator.offset_v, runs, "comparator offset"),
         half_band=_per_run(comparator.hysteresis_v, runs, "comparator hysteresis", low=0.0) / 2,
         sampling=sampling,
+        memory=_per_run(conditions.memory_v, runs, "decision memory"),
         noise_first=noise_first,
         noise_second=noise_second,
     )
@@ -470,7 +474,8 @@ def run(batch):
     runs, clocks = batch.u.shape
     vref, a1, b1, c1, a2 = batch.vref, batch.a1, batch.b1, batch.c1, batch.a2
     first, second, table, sampling = batch.first, batch.second, batch.table, batch.sampling
-    offset, half_band = batch.offset, batch.half_band
+    offset, half_band, memory = batch.offset, batch.half_band, batch.memory
+    remembers = bool(np.any(memory != 0))
     inputs = np.ascontiguousarray(batch.u.T)
     noise_first = np.ascontiguousarray(batch.noise_first.T)
     noise_second = np.ascontiguousarray(batch.noise_second.T)
@@ -489,6 +494,7 @@ def run(batch):
             sampled = sampled + (v * vref - sampled) * sampling
         sampled = sampled + noise_first[n]
 
+        previous = v
         v = decide(x2 - offset, v, half_band)
 
         charge = b1 * sampled - a1 * v * vref
@@ -500,6 +506,8 @@ def run(batch):
             end = x1 + step
             clocks_outside += table.outside(end)
             x1 = first.step(x1, charge) + table.residual(end, step)
+        if remembers:
+            x1 = x1 + memory * previous
         x2 = second.step(x2, c1 * x1 - a2 * v * vref + noise_second[n])
 
         bits[n] = v

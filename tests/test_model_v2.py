@@ -16,6 +16,7 @@ SETTLING = model.SettlingCurve((0.0, 0.73, 1.46), (27e-9, 27e-9, 43e-9))
 SLEW_V_PER_S = 2.9e6
 
 CASES = ("flat 60 dB", "51 dB edge", "slewing")
+A1_REFERENCE = 33 / 68
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +50,7 @@ def walked_table(reference, sized, true, curve_only):
         end = true_end(x1, clock.u_v, clock.v)
         measured.append(table.Measured(clock, x1, end, clock.index % 2))
         x1 = end
-    return table.analyse(measured, plan, a1, model.first_end(reference, sized, curve_only)).table
+    return table.analyse(measured, plan, a1, model.first_end(reference, sized, curve_only))
 
 
 def batch_of(sized, runs):
@@ -76,7 +77,8 @@ def v2(reference, sized):
     direct_figures += sndr(reference, model.simulate(reference, sized, model.sine(reference, clocks),
                                                      model.Conditions(first=direct["slewing"])))
     tabled = model.Conditions(first=model.Integrator(gain=[curves[name] for name in CASES], parasitic_ratio=parasitic),
-                              table=[tables[name] for name in CASES])
+                              table=[tables[name].table for name in CASES],
+                              memory_v=[tables[name].memory_v for name in CASES])
     run = model.simulate(reference, batch_of(sized, 3), model.sine(reference, clocks, runs=3), tabled)
     results = {name: (direct_figures[index], sndr(reference, run)[index], tables[name], int(run.outside[index]))
                for index, name in enumerate(CASES)}
@@ -97,7 +99,8 @@ def compare(v2, name):
 @pytest.mark.parametrize("name", CASES[:2])
 def test_finite_gain_through_its_residual_table(v2, name):
     # the walk over the integrator's own curve leaves nothing for the table
-    assert np.max(np.abs(v2[name][2].residual_v)) < 1e-12
+    assert np.max(np.abs(v2[name][2].table.residual_v)) < 1e-12
+    assert abs(v2[name][2].memory_v) < 1e-12
     compare(v2, name)
 
 
@@ -110,10 +113,16 @@ def test_slewing_integrator_through_its_residual_table(v2):
 
 
 def test_slewing_integrator_table_holds_its_edge_error(v2):
-    # 0.83 V into 1.46 V leaves 0.506 mV (the hand value of the settling curve), a small step at mid-swing almost nothing
-    residuals = v2["slewing"][2]
-    print(residuals.residual_v * 1e6)
-    edge = residuals.residual(1.46, max(residuals.steps_v))
+    # 0.83 V into 1.46 V leaves 0.506 mV (the hand value of the settling curve), a small step at mid-swing almost nothing;
+    # the decision-memory fit takes a share of the edge error, so the cell and that share are read together
+    analysis = v2["slewing"][2]
+    residuals = analysis.table
+    plan = walk.plan(A1_REFERENCE)
+    cells = {(value.end_v, round(value.step_v, 9)): value for value in analysis.cells}
+    edge_value = cells[(1.46, round(max(residuals.steps_v), 9))]
+    previous = plan[edge_value.clocks[0] - 1].v
+    edge = edge_value.residual_v + analysis.memory_v * previous
     middle = residuals.residual(0.0, min(abs(step) for step in residuals.steps_v))
     assert edge == pytest.approx(-0.506e-3, rel=0.05)
-    assert abs(middle) < 1e-6
+    assert abs(middle) < 1e-5
+    assert abs(analysis.memory_v) < 50e-6

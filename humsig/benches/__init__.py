@@ -32,7 +32,7 @@ def read_input(name):
     return path, text
 
 
-def run_ngspice(deck, log):
+def run_ngspice(deck, log, timeout=TIME_LIMIT_S):
     # ngspice takes its thread count from OpenMP as well as from num_threads in the deck
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -43,12 +43,12 @@ def run_ngspice(deck, log):
             capture_output=True,
             text=True,
             errors="replace",
-            timeout=TIME_LIMIT_S,
+            timeout=timeout,
         )
     except FileNotFoundError:
         raise BenchError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {deck} within {TIME_LIMIT_S} s") from None
+        raise BenchError(f"ngspice did not finish {deck} within {timeout} s") from None
     log.write_text(result.stdout + result.stderr)
 
     problems = [line.strip() for line in (result.stdout + result.stderr).splitlines() if _PROBLEM.search(line)]

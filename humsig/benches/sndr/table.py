@@ -43,6 +43,9 @@ class Analysis:
     offset_v: float
     nonlinear_ppm: float
     hand: Measured
+    # x1 moves by memory_v times the previous clock's decision, fitted over every clock
+    memory_v: float = 0.0
+    memory_fit_rms_v: float = 0.0
 
 
 def _finite(value, what):
@@ -82,13 +85,32 @@ def _least_squares(columns, values, what):
     return solution, np.asarray(values) - matrix @ solution
 
 
-def analyse(measured, plan, a1, model_end):
+def decision_memory(measured, raw, first_previous_v):
+    """Share of the previous decision in each clock's end, beside input, decision, chopper and start."""
+    previous = np.array([first_previous_v] + [clock.clock.v for clock in measured[:-1]], dtype=float)
+    columns = (np.ones(len(measured)), np.array([clock.clock.u_v for clock in measured]),
+               np.array([clock.clock.v for clock in measured], dtype=float), previous,
+               np.array([clock.chopper for clock in measured], dtype=float),
+               np.array([clock.start_v for clock in measured]))
+    solution, leftover = _least_squares(columns, raw, "decision memory")
+    return float(solution[3]), previous, float(np.sqrt(np.mean(leftover ** 2)))
+
+
+def analyse(measured, plan, a1, model_end, first_previous_v=1):
     """Residual table, off-cell check and fitted figures of one walk."""
     a1 = _finite(a1, "a1")
     if a1 <= 0:
         raise BenchError(f"a1 must be positive, got {a1:g}")
+    if first_previous_v not in (-1, 1):
+        raise BenchError(f"the decision before the walk must be +1 or -1, not {first_previous_v!r}")
     measured = list(measured)
     _check_against_plan(measured, plan)
+
+    # the previous decision's share, which no cell of end and step can hold
+    raw = np.array([clock.end_v - _model_end(model_end, clock) for clock in measured])
+    memory, previous, memory_rms = decision_memory(measured, raw, first_previous_v)
+    left = {clock.clock.index: raw[number] - memory * previous[number] for number, clock in enumerate(measured)}
+    remembered = {clock.clock.index: memory * previous[number] for number, clock in enumerate(measured)}
 
     # cells
     visits = {}
@@ -106,7 +128,7 @@ def analyse(measured, plan, a1, model_end):
             raise BenchError(f"clock {walked.index}: the ideal end {ideal_end:+.4f} V lies more than "
                              f"{DRIFT_LIMIT_V * 1e3:g} mV from the cell's {end:+.4f} V, so the walk drifted off the cell")
         expected = _model_end(model_end, clock)
-        visits.setdefault((end, walked.u_v, walked.v), []).append((clock, clock.end_v - expected, expected - ideal_end))
+        visits.setdefault((end, walked.u_v, walked.v), []).append((clock, left[walked.index], expected - ideal_end))
 
     steps = sorted(a1 * (u - v) for u in INPUTS_V for v in DECISIONS)
     grid = np.full((len(ENDS_V), len(steps)), np.nan)
@@ -132,7 +154,8 @@ def analyse(measured, plan, a1, model_end):
         if walked.kind == "cell":
             continue
         step = a1 * (walked.u_v - walked.v)
-        predicted = _model_end(model_end, clock) + table.residual(clock.start_v + step, step)
+        predicted = (_model_end(model_end, clock) + remembered[walked.index]
+                     + table.residual(clock.start_v + step, step))
         offcell.append((walked.index, clock.end_v - predicted))
     if not offcell:
         raise BenchError("the walk holds no clock off the cells to check the table with")
@@ -156,7 +179,7 @@ def analyse(measured, plan, a1, model_end):
     if len(hand) != 1:
         raise BenchError(f"the walk holds {len(hand)} hand clocks, not one")
     return Analysis(a1, table, tuple(values), tuple(offcell), 1 - pole, 1 - gain, offset,
-                    float(np.max(np.abs(deviation))) / full_step * 1e6, hand[0])
+                    float(np.max(np.abs(deviation))) / full_step * 1e6, hand[0], memory, memory_rms)
 
 
 def worst(pairs):
@@ -202,6 +225,8 @@ def figures(analysis, cin_f, c1f_f, csum_f, gain_v_per_v):
         ("offset_uv", analysis.offset_v * 1e6),
         ("nonlinear_ppm", analysis.nonlinear_ppm),
         ("chop_worst_uv", abs(chop) * 1e6),
+        ("memory_uv", analysis.memory_v * 1e6),
+        ("memory_fit_rms_uv", analysis.memory_fit_rms_v * 1e6),
         ("hand_end_v", expected),
         ("hand_start_uv", analysis.hand.start_v * 1e6),
         ("hand_difference_uv", (analysis.hand.end_v - expected) * 1e6),

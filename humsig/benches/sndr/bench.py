@@ -1,0 +1,172 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from ... import capacitors, design, model
+from ...noise import kelvin
+from .. import BenchError, print_figures, read_input, read_values, run_ngspice, setting
+from ..clocks import RESET_CLOCKS
+from ..merge import MergeError, merge_file
+from ..ota_gain import step_gains
+from . import array, deck, table, walk
+
+DESIGN = "designs/reference.toml"
+PHASE_S = 480e-9
+RUN_LIMIT_S = 3600
+
+# input-referred thermal noise of the OTA, sampled at the end of p2: 2 kT gamma (1 + rho) beta / Cc,
+# with gamma = 1 and the load devices' noise equal to the pair's (rho = 1)
+NOISE_GAMMA = 1.0
+NOISE_LOAD_SHARE = 1.0
+COMPENSATION_F = 586e-15
+
+
+@dataclass(frozen=True)
+class Setup:
+    netlist: Path
+    text: str
+    header: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp_c: float
+
+
+def number(name):
+    word = setting(name)
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{name} = {word} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {word} is not a number")
+    return value
+
+
+def setup():
+    netlist, text = read_input("SIGNOFF_NETLIST")
+    header, _ = read_input("SIGNOFF_HEADER")
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    return Setup(netlist, text, header, folder, os.environ.get("SIGNOFF_CORNER", ""), number("SIGNOFF_VDD"),
+                 number("SIGNOFF_TEMP"))
+
+
+def unit_capacitance(where, shape):
+    deck_path = where.folder / "unit.sp"
+    deck_path.write_text(array.UNIT_DECK.format(header=where.header, mim=array.MIM, w=shape[0], l=shape[1]))
+    output = run_ngspice(deck_path, where.folder / "unit.log")
+    value = read_values(output, ("unit_f",))["unit_f"]
+    if not 1e-15 < value < 1e-12:
+        raise BenchError(f"one MIM unit of {shape[0]:g} x {shape[1]:g} um reads {value:g} F")
+    return value
+
+
+def gain_curve(stairs, values, read="hold_clock"):
+    """The staircase's incremental gain against output, held flat out to the outermost levels."""
+    levels = [stair.level_v for stair in stairs]
+    x1 = [values[f"x1_{getattr(stair, read):04d}"] for stair in stairs]
+    summing = [values[f"vs_{getattr(stair, read):04d}"] for stair in stairs]
+    # the first level only carries x1 out to the bottom of the staircase
+    steps = step_gains(levels[1:], x1[1:], summing[1:])
+    senses = {step.change_out_v * step.change_in_v > 0 for step in steps}
+    if len(senses) != 1 or any(step.change_in_v == 0 for step in steps):
+        raise BenchError("the summing nodes do not move against the output in one sense over the whole staircase")
+    vout = [x1[1]] + [(step.start_v + step.end_v) / 2 for step in steps] + [x1[-1]]
+    gain = [steps[0].gain_db] + [step.gain_db for step in steps] + [steps[-1].gain_db]
+    return model.GainCurve(tuple(vout), tuple(gain)), steps
+
+
+def measured_clocks(plan, values):
+    # the chopper turns in every clock, so its state follows the clock's parity
+    records = []
+    for step in plan:
+        clock = RESET_CLOCKS + step.index
+        records.append(table.Measured(step, values[f"x1_{clock - 1:04d}"], values[f"x1_{clock:04d}"], clock % 2))
+    return records
+
+
+def ota_noise_v(temp_c, beta):
+    return math.sqrt(2 * capacitors.BOLTZMANN * kelvin(temp_c) * NOISE_GAMMA * (1 + NOISE_LOAD_SHARE) * beta
+                     / COMPENSATION_F)
+
+
+def run(where):
+    reference = design.load(DESIGN)
+    cells = array.read(where.text)
+    unit_f = unit_capacitance(where, (cells.unit_w_um, cells.unit_l_um))
+    a1 = cells.a1(unit_f)
+    cin, c1f, summing = cells.cin_f(unit_f), cells.c1f_f(unit_f), cells.summing_f()
+    plan = walk.plan(cells.sides["p"].cin_units / cells.sides["p"].c1f_units)
+
+    # fingers merged, which is exact on a netlist with coupling capacitors only
+    merged = where.folder / "integrator1.merged.spice"
+    try:
+        result = merge_file(where.netlist, merged)
+    except MergeError as error:
+        raise BenchError(f"{where.netlist}: {error}") from None
+    text, clocks, stairs, reads = deck.deck(plan, a1, where.header, merged, f"sndr walk of integrator1 {where.corner}")
+    deck_path = where.folder / "walk.sp"
+    deck_path.write_text(text)
+    output = run_ngspice(deck_path, where.folder / "walk.log", timeout=RUN_LIMIT_S)
+    values = read_values(output, [read.name for read in reads])
+    (where.folder / "reads.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+    # gain curve, then the residual table over it
+    curve, steps = gain_curve(stairs, values)
+    parasitic = summing / c1f
+    stage = model.Stage(model.Integrator(gain=curve, parasitic_ratio=parasitic), a1, 1, PHASE_S)
+
+    def model_end(start_v, u_v, v):
+        return float(stage.step(np.array([start_v]), np.array([a1 * (u_v - v)]))[0])
+
+    analysis = table.analyse(measured_clocks(plan, values), plan, a1, model_end)
+    hand_gain = 10 ** (np.interp(plan[0].end_v, curve.vout_v, curve.gain_db) / 20)
+    # the same staircase read at the end of each step's own clock, for the hold clock's share
+    stepped, _ = gain_curve(stairs, values, read="step_clock")
+
+    # the loop
+    beta = c1f / (c1f + cin + summing)
+    noise = ota_noise_v(where.temp_c, beta)
+    sized = capacitors.size(reference)
+    caps = SimpleNamespace(cin_f=cin, c1f_f=c1f, c2in_f=sized.c2in_f, c2f_f=sized.c2f_f, c2dac_f=sized.c2dac_f)
+    conditions = model.Conditions(first=model.Integrator(gain=curve, parasitic_ratio=parasitic),
+                                  table=analysis.table, temp_k=kelvin(where.temp_c), ota_noise_v=noise,
+                                  memory_v=analysis.memory_v)
+    loop = model.loop_figures(reference, caps, conditions)
+
+    figures = [
+        ("sndr_psd_db", loop.sndr_psd_db),
+        ("sndr_fit_db", loop.sndr_fit_db),
+        ("hd3_dbc", loop.hd3_dbc),
+        ("dc", loop.dc),
+        ("x1_peak_v", loop.peak_x1_v),
+        ("outside_clocks", loop.outside),
+        ("a1", a1),
+        ("cin_ff", cin * 1e15),
+        ("c1f_ff", c1f * 1e15),
+        ("summing_ff", summing * 1e15),
+        ("ota_noise_uv", noise * 1e6),
+        ("gain_min_db", min(step.gain_db for step in steps)),
+        ("gain_edge_db", min(steps[0].gain_db, steps[-1].gain_db)),
+        ("gain_step_read_db", max(abs(a - b) for a, b in zip(curve.gain_db, stepped.gain_db))),
+        ("instances_before", result.before),
+        ("instances_after", result.after),
+    ]
+    figures += table.figures(analysis, cin, c1f, summing, hand_gain)
+    (where.folder / "residual_table.txt").write_text(table.text_table(analysis))
+    return figures
+
+
+def main():
+    try:
+        figures = run(setup())
+    except (BenchError, model.ModelError, design.DesignError, OSError) as error:
+        print(f"sndr bench: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
