@@ -91,7 +91,7 @@ ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q -rx --durations=20 tests
+	$(PYTHON) -m pytest -q -rx --durations=20 -n 2 --dist loadfile tests
 
 signoff: gds switches ota gates integrator
 	signoff run signoff/integrator1.toml

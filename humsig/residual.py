@@ -36,8 +36,9 @@ class ResidualTable:
     """Measured end of one p2 less the model's end from the gain curve, over ideal end and step.
 
     Cells beyond the reach that were not measured take the value of the nearest measured cell
-    of the same end, by step. Where two measured cells are equally near, the one with the
-    smaller step size is taken, and between steps of equal size the negative one.
+    of the same step, by end, so that the outermost measured end of each step is held beyond
+    it. Where two measured cells are equally near, the one with the smaller end is taken, and
+    between ends of equal size the negative one.
     """
 
     def __init__(self, ends_v, steps_v, residual_v, reach_v):
@@ -64,20 +65,20 @@ class ResidualTable:
             raise _refusal(f"residual table misses {len(names)} cell(s) within the {reach:g} V reach: "
                            + "; ".join(names))
 
-        # source[i, j] is the step index whose value cell (i, j) holds
-        self.source = np.tile(np.arange(shape[1]), (shape[0], 1))
-        for i in range(shape[0]):
-            columns = np.flatnonzero(self.measured[i])
-            if len(columns) == 0:
-                raise _refusal(f"residual table row at end {self.ends_v[i]:+.4f} V holds no measured cell")
-            for j in np.flatnonzero(~self.measured[i]):
-                steps = self.steps_v[columns]
+        # source[i, j] is the end index whose value cell (i, j) holds
+        self.source = np.tile(np.arange(shape[0])[:, None], (1, shape[1]))
+        for j in range(shape[1]):
+            rows = np.flatnonzero(self.measured[:, j])
+            if len(rows) == 0:
+                raise _refusal(f"residual table column at step {self.steps_v[j]:+.4f} V holds no measured cell")
+            for i in np.flatnonzero(~self.measured[:, j]):
+                ends = self.ends_v[rows]
                 # distances rounded to the slack, so that a tie is not broken by float rounding
-                distance = np.round(np.abs(steps - self.steps_v[j]) / REACH_SLACK_V)
-                order = np.lexsort((steps, np.abs(steps), distance))
-                self.source[i, j] = columns[order[0]]
+                distance = np.round(np.abs(ends - self.ends_v[i]) / REACH_SLACK_V)
+                order = np.lexsort((ends, np.abs(ends), distance))
+                self.source[i, j] = rows[order[0]]
         self.filled = ~self.measured
-        self.residual_v = np.take_along_axis(residual, self.source, axis=1)
+        self.residual_v = np.take_along_axis(residual, self.source, axis=0)
 
     def residual(self, end, step):
         """Bilinear in end and step, with the outermost cells held beyond the axes."""
@@ -93,8 +94,8 @@ class ResidualTable:
         return float(value) if value.ndim == 0 else value
 
     def filled_cells(self):
-        """(end, step, source step) of every filled cell."""
-        return [(self.ends_v[i], self.steps_v[j], self.steps_v[self.source[i, j]])
+        """(end, step, source end) of every filled cell."""
+        return [(self.ends_v[i], self.steps_v[j], self.ends_v[self.source[i, j]])
                 for i, j in np.argwhere(self.filled)]
 
 

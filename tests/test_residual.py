@@ -27,35 +27,48 @@ def test_thirty_cells_within_reach():
     assert list(mask.sum(axis=1)) == [3, 4, 5, 6, 5, 4, 3]
 
 
-def test_filled_from_the_nearest_step_of_the_same_end():
+def test_filled_from_the_nearest_end_of_the_same_step():
     table = ResidualTable(ENDS, STEPS, measured_grid(), 1.46)
     assert table.filled.sum() == 12
     assert not np.any(table.filled & table.reachable)
-    sources = {(round(end, 2), round(step, 3)): round(source, 3) for end, step, source in table.filled_cells()}
-    assert sources[(1.46, -0.83)] == sources[(1.46, -0.485)] == sources[(1.46, -0.141)] == 0.141
-    assert sources[(1.1, -0.83)] == sources[(1.1, -0.485)] == -0.141
-    assert sources[(-0.73, 0.83)] == 0.485
+    sources = {(round(end, 2), round(step, 3)): round(source, 2) for end, step, source in table.filled_cells()}
+    # each step's outermost measured end is held beyond it
+    assert sources[(1.46, -0.83)] == sources[(1.1, -0.83)] == 0.0
+    assert sources[(1.46, -0.485)] == sources[(1.1, -0.485)] == 0.73
+    assert sources[(1.46, -0.141)] == 1.1
+    assert sources[(-1.46, 0.83)] == sources[(-1.1, 0.83)] == 0.0
     top = ENDS.index(1.46)
-    assert table.residual_v[top, 0] == table.residual_v[top, 3]
+    assert table.residual_v[top, 0] == table.residual_v[ENDS.index(0.0), 0]
 
 
-def test_fill_tie_takes_the_smaller_step_in_both_orders():
-    # every cell lies beyond the reach; the middle one is 0.3 V from both measured steps
-    for steps, expected in (((-0.2, 0.1, 0.4), 1.0), ((-0.4, -0.1, 0.2), 2.0)):
-        grid = np.array([[1.0, np.nan, 2.0]] * 2)
-        table = ResidualTable((5.0, 5.5), steps, grid, 1.0)
-        assert table.filled_cells()[0][2] == (steps[0] if expected == 1.0 else steps[2])
-        assert table.residual(5.0, steps[1]) == expected
+def test_a_step_held_beyond_its_outermost_end():
+    # a residual that follows the step alone is read unchanged wherever the loop can go
+    table = ResidualTable(ENDS, STEPS, measured_grid(lambda end, step: 1e-4 * step), 1.46)
+    for end in np.linspace(-1.5, 1.5, 31):
+        for step in np.linspace(STEPS[0], STEPS[-1], 17):
+            assert table.residual(end, step) == pytest.approx(1e-4 * step, abs=1e-15)
 
 
-def test_fill_tie_between_steps_of_equal_size_takes_the_negative():
-    # step 0 beyond reach, -1 and +1 measured off the reach: both are 1 V away and of one size
-    grid = np.array([[3.0, np.nan, 5.0], [3.0, np.nan, 5.0]])
-    table = ResidualTable((4.0, 4.5), (-1.0, 0.0, 1.0), grid, 3.4)
-    assert table.residual(4.0, 0.0) == 3.0
-    grid = np.array([[5.0, np.nan, 3.0], [5.0, np.nan, 3.0]])
-    table = ResidualTable((4.0, 4.5), (-1.0, 0.0, 1.0), grid, 3.4)
-    assert table.residual(4.0, 0.0) == 5.0
+def test_fill_tie_takes_the_smaller_end_in_both_orders():
+    # every cell lies beyond the reach; the middle end is 0.3 V from both measured ends
+    for ends, expected in (((5.0, 5.3, 5.6), 1.0), ((5.6, 5.9, 6.2), 1.0)):
+        grid = np.array([[1.0, 1.0], [np.nan, np.nan], [2.0, 2.0]])
+        table = ResidualTable(ends, (-0.5, 0.5), grid, 1.0)
+        assert table.filled_cells()[0][2] == ends[0]
+        assert table.residual(ends[1], -0.5) == expected
+    grid = np.array([[2.0, 2.0], [np.nan, np.nan], [1.0, 1.0]])
+    table = ResidualTable((5.0, 5.3, 5.6), (-0.5, 0.5), grid, 1.0)
+    assert table.residual(5.3, 0.5) == 2.0
+
+
+def test_fill_tie_between_ends_of_equal_size_takes_the_negative():
+    # end 0 beyond reach, -1 and +1 measured off the reach: both are 1 V away and of one size
+    grid = np.array([[3.0, 3.0], [np.nan, np.nan], [5.0, 5.0]])
+    table = ResidualTable((-1.0, 0.0, 1.0), (4.0, 4.5), grid, 3.4)
+    assert table.residual(0.0, 4.0) == 3.0
+    grid = np.array([[5.0, 5.0], [np.nan, np.nan], [3.0, 3.0]])
+    table = ResidualTable((-1.0, 0.0, 1.0), (4.0, 4.5), grid, 3.4)
+    assert table.residual(0.0, 4.0) == 5.0
 
 
 def test_measured_cells_beyond_reach_are_kept():
@@ -129,7 +142,7 @@ def test_a_plane_is_reproduced_between_measured_cells():
     ((0.0, 1.0), (0.0, 1.0), [[0.0, math.inf], [0.0, 0.0]], 5.0, r"end \+0.0000 V, step \+1.0000 V is not a finite"),
     ((0.0, 1.0), (0.0, 1.0), [[0.0, -math.inf], [0.0, 0.0]], 5.0, "is not a finite"),
     ((0.0, 1.0), (0.0, 1.0), [[0.0, 0.0], [math.nan, 0.0]], 5.0, r"misses 1 cell.*end \+1.0000 V, step \+0.0000 V"),
-    ((4.0, 5.0), (0.0, 1.0), [[0.0, 0.0], [math.nan, math.nan]], 1.0, r"end \+5.0000 V holds no measured cell"),
+    ((4.0, 5.0), (0.0, 1.0), [[0.0, math.nan], [0.0, math.nan]], 1.0, r"step \+1.0000 V holds no measured cell"),
     ((0.0, 1.0), (0.0, 1.0), [[0.0, 0.0], [0.0, 0.0]], 0.0, "positive number"),
     ((0.0, 1.0), (0.0, 1.0), [[0.0, 0.0], [0.0, 0.0]], math.nan, "positive number"),
     ((0.0, 1.0), (0.0, 1.0), [["a", 0.0], [0.0, 0.0]], 5.0, None),

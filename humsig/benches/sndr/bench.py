@@ -90,6 +90,13 @@ def measured_clocks(plan, values):
     return records
 
 
+def dc_limit_db(dc, amplitude):
+    # the PSD's doubled one-sided sum reads a DC of d as (5/3) d^2
+    if dc == 0:
+        return math.inf
+    return 10 * math.log10((amplitude ** 2 / 2) / (5 / 3 * dc ** 2))
+
+
 def ota_noise_v(temp_c, beta):
     return math.sqrt(2 * capacitors.BOLTZMANN * kelvin(temp_c) * NOISE_GAMMA * (1 + NOISE_LOAD_SHARE) * beta
                      / COMPENSATION_F)
@@ -144,6 +151,8 @@ def run(where):
         ("sndr_fit_db", loop.sndr_fit_db),
         ("hd3_dbc", loop.hd3_dbc),
         ("dc", loop.dc),
+        # the SNDR that the fitted DC alone leaves, since DC counts as in-band noise
+        ("dc_limit_db", dc_limit_db(loop.dc, reference.input_amplitude)),
         ("x1_peak_v", loop.peak_x1_v),
         ("outside_clocks", loop.outside),
         ("a1", a1),
