@@ -150,10 +150,10 @@ The residual table is held on three model integrators (``pytest -s tests/test_mo
      - -97.9, -97.9
    * - flat 84 dB, slewing, 27 ns to 43 ns
      - 89.47
-     - 91.62, a listed miss
-     - -89.4, -91.6
+     - 91.73, a listed miss
+     - -89.4, -91.7
 
-The tables of the two finite-gain integrators hold nothing, since the curve explains the whole clock. The slewing integrator's table holds 504 uV at the edge cells of the largest step and 32 uV at the next step, and its straight lines between those steps, and between the ends of 1.1 V and 1.46 V, miss the error's exponential rise, so the loop reads 2.15 dB high through it. The ideal end of 1 to 4 clocks of each run lies a few hundred uV past 1.46 V and takes the outermost cells.
+The tables of the two finite-gain integrators hold nothing, since the curve explains the whole clock. The slewing integrator's table holds 504 uV at the edge cells of the largest step and 32 uV at the next step, and its straight lines between those steps, and between the ends of 1.1 V and 1.46 V, miss the error's exponential rise, so the loop reads 2.26 dB high through it. The ideal end of 1 to 4 clocks of each run lies a few hundred uV past 1.46 V and takes the outermost cells.
 
 Hand calculations
 -----------------

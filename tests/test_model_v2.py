@@ -16,7 +16,6 @@ SETTLING = model.SettlingCurve((0.0, 0.73, 1.46), (27e-9, 27e-9, 43e-9))
 SLEW_V_PER_S = 2.9e6
 
 CASES = ("flat 60 dB", "51 dB edge", "slewing")
-A1_REFERENCE = 33 / 68
 
 
 @pytest.fixture(scope="module")
@@ -100,12 +99,21 @@ def compare(v2, name):
 def test_finite_gain_through_its_residual_table(v2, name):
     # the walk over the integrator's own curve leaves nothing for the table
     assert np.max(np.abs(v2[name][2].table.residual_v)) < 1e-12
-    assert abs(v2[name][2].memory_v) < 1e-12
     compare(v2, name)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="finding V2 of the design review: the slewing integrator reads 91.62 dB "
-                                       "through its 30-cell residual table against 89.47 dB directly, 2.15 dB off. "
+@pytest.mark.parametrize("name", CASES[:2] + (pytest.param(CASES[2], marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason="the slewing integrator reads a memory of 0.035 uV and a chopper "
+    "part of 0.0008 uV. The two visits of a cell start up to 1.4 mV apart after the open walk drifts, and its settling "
+    "error follows the start")),))
+def test_a_model_integrator_without_memory_reads_none(v2, name):
+    analysis = v2[name][2]
+    assert abs(analysis.memory_v) < 1e-12
+    assert abs(analysis.chop_v) < 1e-12
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="finding V2 of the design review: the slewing integrator reads 91.73 dB "
+                                       "through its 30-cell residual table against 89.47 dB directly, 2.26 dB off. "
                                        "Straight lines between the steps of 0.49 V and 0.83 V and between the ends "
                                        "of 1.1 V and 1.46 V miss the error's exponential rise with step and end")
 def test_slewing_integrator_through_its_residual_table(v2):
@@ -113,16 +121,9 @@ def test_slewing_integrator_through_its_residual_table(v2):
 
 
 def test_slewing_integrator_table_holds_its_edge_error(v2):
-    # 0.83 V into 1.46 V leaves 0.506 mV (the hand value of the settling curve), a small step at mid-swing almost nothing;
-    # the decision-memory fit takes a share of the edge error, so the cell and that share are read together
-    analysis = v2["slewing"][2]
-    residuals = analysis.table
-    plan = walk.plan(A1_REFERENCE)
-    cells = {(value.end_v, round(value.step_v, 9)): value for value in analysis.cells}
-    edge_value = cells[(1.46, round(max(residuals.steps_v), 9))]
-    previous = plan[edge_value.clocks[0] - 1].v
-    edge = edge_value.residual_v + analysis.memory_v * previous
+    # 0.83 V into 1.46 V leaves 0.506 mV (the hand value of the settling curve), a small step at mid-swing almost nothing
+    residuals = v2["slewing"][2].table
+    edge = residuals.residual(1.46, max(residuals.steps_v))
     middle = residuals.residual(0.0, min(abs(step) for step in residuals.steps_v))
     assert edge == pytest.approx(-0.506e-3, rel=0.05)
     assert abs(middle) < 1e-5
-    assert abs(analysis.memory_v) < 50e-6

@@ -130,7 +130,10 @@ def test_the_chopper_part_is_split_from_the_residual():
     result = analyse(walk_through(integrator, chop_v=40e-6), PLAN, A1, integrator)
     pairs = hand_figures(result)
     assert figure(pairs, "chop_worst_uv") == pytest.approx(40.0, abs=1e-6)
+    assert figure(pairs, "chop_uv") == pytest.approx(40.0, abs=1e-6)
+    assert abs(figure(pairs, "memory_uv")) < 1e-6
     assert figure(pairs, "residual_worst_uv") < 1e-6
+    assert figure(pairs, "offcell_worst_uv") < 1e-6
     assert all(value.chop_v == pytest.approx(40e-6, abs=1e-12) for value in result.cells)
 
 
@@ -142,8 +145,7 @@ def test_the_worst_off_cell_clock_in_both_orders(first, second):
     integrator = finite_gain(1e3)
     measured = walk_through(integrator, extra={moves[3]: first, moves[40]: -second})
     pairs = hand_figures(analyse(measured, PLAN, A1, integrator))
-    # the decision-memory fit takes a few uV of the planted errors
-    assert figure(pairs, "offcell_worst_uv") == pytest.approx(80.0, abs=3.0)
+    assert figure(pairs, "offcell_worst_uv") == pytest.approx(80.0, abs=1e-6)
     assert figure(pairs, "offcell_worst_clock") == (moves[3] if first > second else moves[40])
 
 
@@ -154,7 +156,7 @@ def test_the_worst_residual_in_both_orders(first, second):
     extra = {clock.index: (first if clock.cell == chosen[0] else second) for clock in cells if clock.cell in chosen}
     integrator = finite_gain(1e3)
     pairs = hand_figures(analyse(walk_through(integrator, extra=extra), PLAN, A1, integrator))
-    assert figure(pairs, "residual_worst_uv") == pytest.approx(70.0, abs=3.0)
+    assert figure(pairs, "residual_worst_uv") == pytest.approx(70.0, abs=1e-6)
     name = "residual_uv_{}_{}".format(*(level_name(level) for level in (chosen[0] if first < 0 else chosen[1])))
     assert figure(pairs, name) == pytest.approx(-70.0, abs=1e-6)
 
@@ -196,7 +198,7 @@ def test_a1_just_inside_and_just_past_the_step_limit():
 # missing or garbled input
 
 def test_a_short_clock_list_fails():
-    with pytest.raises(BenchError, match="120 measured clocks for a walk of 121"):
+    with pytest.raises(BenchError, match="129 measured clocks for a walk of 130"):
         analyse(walk_through(ideal)[:-1], PLAN, A1, ideal)
 
 
@@ -252,7 +254,9 @@ def test_a1_that_is_not_a_ratio_fails(a1):
 
 
 def test_a_fit_without_enough_distinct_clocks_fails():
-    with pytest.raises(BenchError, match="too few distinct clocks"):
+    with pytest.raises(BenchError, match="the test fit"):
+        table._least_squares((np.ones(4), np.ones(4)), np.zeros(4), "test")
+    with pytest.raises(BenchError, match="too few distinct points"):
         table._least_squares((np.ones(4), np.ones(4)), np.zeros(4), "test")
 
 
@@ -320,38 +324,75 @@ def test_the_text_table():
 
 # memory of the previous decision
 
-def remembering(integrator, memory_v):
-    def walked(clocks=PLAN):
-        measured, level, previous = [], 0.0, 1
-        for clock in clocks:
-            end = integrator(level, clock.u_v, clock.v) + memory_v * previous
-            measured.append(Measured(clock, level, end, clock.index % 2))
-            level, previous = end, clock.v
-        return measured
-    return walked
+def remembering(integrator, memory_v, chop_v=0.0, clocks=PLAN):
+    measured, level, previous = [], 0.0, 1
+    for clock in clocks:
+        chopper = clock.index % 2
+        end = integrator(level, clock.u_v, clock.v) + memory_v * previous + (chop_v if chopper else -chop_v)
+        measured.append(Measured(clock, level, end, chopper))
+        level, previous = end, clock.v
+    return measured
 
 
 @pytest.mark.parametrize("memory_v", (240e-6, -240e-6))
-def test_the_previous_decision_is_fitted_and_kept_out_of_the_table(memory_v):
+def test_a_planted_memory_comes_back_and_stays_out_of_the_table(memory_v):
     integrator = finite_gain(1e3)
-    result = analyse(remembering(integrator, memory_v)(), PLAN, A1, integrator)
-    pairs = hand_figures(result)
+    pairs = hand_figures(analyse(remembering(integrator, memory_v), PLAN, A1, integrator))
     assert figure(pairs, "memory_uv") == pytest.approx(memory_v * 1e6, abs=1e-6)
+    assert abs(figure(pairs, "chop_uv")) < 1e-6
+    assert figure(pairs, "memory_fit_worst_uv") < 1e-6
+    assert figure(pairs, "chop_worst_uv") == pytest.approx(240.0, abs=1e-6)
     assert figure(pairs, "residual_worst_uv") < 1e-6
     assert figure(pairs, "offcell_worst_uv") < 1e-6
 
 
-def test_a_memory_left_in_the_cells_would_read_as_a_residual():
+@pytest.mark.parametrize("memory_v, chop_v", ((240e-6, 45e-6), (240e-6, -45e-6), (-240e-6, 45e-6)))
+def test_memory_and_chopper_part_together(memory_v, chop_v):
     integrator = finite_gain(1e3)
-    measured = remembering(integrator, 240e-6)()
-    table_only = analyse(measured, PLAN, A1, integrator)
-    assert table_only.memory_fit_rms_v < 1e-9
-    # the decision before the walk counts as well
-    shifted = analyse(measured, PLAN, A1, integrator, first_previous_v=-1)
-    assert shifted.memory_fit_rms_v > 1e-6
+    result = analyse(remembering(integrator, memory_v, chop_v), PLAN, A1, integrator)
+    pairs = hand_figures(result)
+    assert figure(pairs, "memory_uv") == pytest.approx(memory_v * 1e6, abs=1e-6)
+    assert figure(pairs, "chop_uv") == pytest.approx(chop_v * 1e6, abs=1e-6)
+    assert figure(pairs, "memory_fit_worst_uv") < 1e-6
+    assert figure(pairs, "chop_worst_uv") == pytest.approx(285.0, abs=1e-6)
+    assert figure(pairs, "residual_worst_uv") < 1e-6
+    assert figure(pairs, "offcell_worst_uv") < 1e-6
 
 
-@pytest.mark.parametrize("previous", (0, 2, None, "1"))
+def test_a_model_integrator_without_memory_reads_exactly_none():
+    integrator = finite_gain(1e3)
+    result = analyse(walk_through(integrator), PLAN, A1, integrator)
+    assert result.memory_v == 0.0 and result.chop_v == 0.0 and result.memory_fit_worst_v == 0.0
+
+
+def test_a_cell_error_that_differs_between_visits_is_left_over():
+    cells = [clock for clock in PLAN if clock.kind == "cell"]
+    integrator = finite_gain(1e3)
+    pairs = hand_figures(analyse(walk_through(integrator, extra={cells[4].index: 100e-6}), PLAN, A1, integrator))
+    assert 10 < figure(pairs, "memory_fit_worst_uv") < 50
+    assert figure(pairs, "chop_worst_uv") == pytest.approx(50.0, abs=1e-6)
+
+
+def test_a_wrong_decision_before_the_walk_shows_on_the_hand_clock():
+    integrator = finite_gain(1e3)
+    measured = remembering(integrator, 240e-6)
+    shifted = hand_figures(analyse(measured, PLAN, A1, integrator, first_previous_v=-1))
+    assert figure(shifted, "memory_uv") == pytest.approx(240.0, abs=1e-6)
+    assert figure(shifted, "offcell_worst_clock") == 0
+    assert figure(shifted, "offcell_worst_uv") == pytest.approx(480.0, abs=1e-6)
+
+
+def test_visits_after_one_decision_only_fail():
+    # every cell clock after a decision of +1 leaves the memory without a column of its own
+    integrator = finite_gain(1e3)
+    measured = walk_through(integrator)
+    clocks = [replace(clock.clock, v=1) if clock.clock.kind != "cell" else clock.clock for clock in measured]
+    measured = [replace(clock, clock=walked) for clock, walked in zip(measured, clocks)]
+    with pytest.raises(BenchError, match="memory and chopper fit has too few distinct points"):
+        analyse(measured, clocks, A1, integrator)
+
+
+@pytest.mark.parametrize("previous", (0, 2, None, "1", True))
 def test_a_garbled_decision_before_the_walk_fails(previous):
     integrator = finite_gain(1e3)
     with pytest.raises(BenchError, match="decision before the walk"):

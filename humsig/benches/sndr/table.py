@@ -5,7 +5,7 @@ import numpy as np
 
 from ...residual import ResidualTable
 from .. import BenchError
-from .walk import ENDS_V, INPUTS_V, DECISIONS, REACH_V
+from .walk import ENDS_V, INPUTS_V, DECISIONS, REACH_V, RESET_DECISION, previous_decisions
 
 # a cell clock whose ideal end or step lies further than this from the cell's own is off the cell
 DRIFT_LIMIT_V = 0.025
@@ -43,9 +43,10 @@ class Analysis:
     offset_v: float
     nonlinear_ppm: float
     hand: Measured
-    # x1 moves by memory_v times the previous clock's decision, fitted over every clock
-    memory_v: float = 0.0
-    memory_fit_rms_v: float = 0.0
+    # x1 moves by memory_v times the previous clock's decision and by chop_v, positive in chopper state 1
+    memory_v: float
+    chop_v: float
+    memory_fit_worst_v: float
 
 
 def _finite(value, what):
@@ -80,41 +81,25 @@ def _model_end(model_end, clock):
 def _least_squares(columns, values, what):
     matrix = np.column_stack(columns)
     if len(values) < matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise BenchError(f"the {what} fit has too few distinct clocks ({len(values)})")
+        raise BenchError(f"the {what} fit has too few distinct points ({len(values)})")
     solution, *_ = np.linalg.lstsq(matrix, np.asarray(values), rcond=None)
     return solution, np.asarray(values) - matrix @ solution
 
 
-def decision_memory(measured, raw, first_previous_v):
-    """Share of the previous decision in each clock's end, beside input, decision, chopper and start."""
-    previous = np.array([first_previous_v] + [clock.clock.v for clock in measured[:-1]], dtype=float)
-    columns = (np.ones(len(measured)), np.array([clock.clock.u_v for clock in measured]),
-               np.array([clock.clock.v for clock in measured], dtype=float), previous,
-               np.array([clock.chopper for clock in measured], dtype=float),
-               np.array([clock.start_v for clock in measured]))
-    solution, leftover = _least_squares(columns, raw, "decision memory")
-    return float(solution[3]), previous, float(np.sqrt(np.mean(leftover ** 2)))
-
-
-def analyse(measured, plan, a1, model_end, first_previous_v=1):
+def analyse(measured, plan, a1, model_end, first_previous_v=RESET_DECISION):
     """Residual table, off-cell check and fitted figures of one walk."""
     a1 = _finite(a1, "a1")
     if a1 <= 0:
         raise BenchError(f"a1 must be positive, got {a1:g}")
-    if first_previous_v not in (-1, 1):
+    if first_previous_v not in DECISIONS or isinstance(first_previous_v, bool):
         raise BenchError(f"the decision before the walk must be +1 or -1, not {first_previous_v!r}")
     measured = list(measured)
     _check_against_plan(measured, plan)
-
-    # the previous decision's share, which no cell of end and step can hold
-    raw = np.array([clock.end_v - _model_end(model_end, clock) for clock in measured])
-    memory, previous, memory_rms = decision_memory(measured, raw, first_previous_v)
-    left = {clock.clock.index: raw[number] - memory * previous[number] for number, clock in enumerate(measured)}
-    remembered = {clock.clock.index: memory * previous[number] for number, clock in enumerate(measured)}
+    previous = previous_decisions([clock.clock for clock in measured], first_previous_v)
 
     # cells
     visits = {}
-    for clock in measured:
+    for number, clock in enumerate(measured):
         walked = clock.clock
         if walked.kind != "cell":
             continue
@@ -128,33 +113,44 @@ def analyse(measured, plan, a1, model_end, first_previous_v=1):
             raise BenchError(f"clock {walked.index}: the ideal end {ideal_end:+.4f} V lies more than "
                              f"{DRIFT_LIMIT_V * 1e3:g} mV from the cell's {end:+.4f} V, so the walk drifted off the cell")
         expected = _model_end(model_end, clock)
-        visits.setdefault((end, walked.u_v, walked.v), []).append((clock, left[walked.index], expected - ideal_end))
+        visits.setdefault((end, walked.u_v, walked.v), []).append(
+            (clock, clock.end_v - expected, previous[number], expected - ideal_end))
+    for (end, u, v), seen in sorted(visits.items()):
+        if len(seen) != 2 or {clock.chopper for clock, *_ in seen} != set(CHOPPER_STATES):
+            raise BenchError(f"cell at end {end:+.2f} V, u {u:+.2f} V, v {v:+d} needs two visits, one in each "
+                             f"chopper state, and has {[clock.chopper for clock, *_ in seen]}")
+        if end not in ENDS_V:
+            raise BenchError(f"cell end {end:+.4f} V is not one of the table's ends")
+        seen.sort(key=lambda visit: visit[0].chopper)
+
+    # chopper part and memory from the half differences within the cells, state 1 less state 0
+    keys = sorted(visits)
+    halves = np.array([(visits[key][1][1] - visits[key][0][1]) / 2 for key in keys])
+    decision_halves = np.array([(visits[key][1][2] - visits[key][0][2]) / 2 for key in keys], dtype=float)
+    (chop, memory), leftover = _least_squares((np.ones(len(keys)), decision_halves), halves, "memory and chopper")
 
     steps = sorted(a1 * (u - v) for u in INPUTS_V for v in DECISIONS)
     grid = np.full((len(ENDS_V), len(steps)), np.nan)
     values = []
-    for (end, u, v), seen in sorted(visits.items()):
-        if len(seen) != 2 or {clock.chopper for clock, _, _ in seen} != set(CHOPPER_STATES):
-            raise BenchError(f"cell at end {end:+.2f} V, u {u:+.2f} V, v {v:+d} needs two visits, one in each "
-                             f"chopper state, and has {[clock.chopper for clock, _, _ in seen]}")
-        if end not in ENDS_V:
-            raise BenchError(f"cell end {end:+.4f} V is not one of the table's ends")
-        seen.sort(key=lambda visit: visit[0].chopper)
-        residual = (seen[0][1] + seen[1][1]) / 2
+    for key, half in zip(keys, halves):
+        end, u, v = key
+        seen = visits[key]
+        # the chopper part cancels in the mean, the memory too where the visits follow opposite decisions
+        residual = (seen[0][1] + seen[1][1]) / 2 - memory * (seen[0][2] + seen[1][2]) / 2
         step = a1 * (u - v)
         grid[ENDS_V.index(end), steps.index(step)] = residual
-        values.append(CellValue(end, step, residual, (seen[1][1] - seen[0][1]) / 2, (seen[0][2] + seen[1][2]) / 2,
-                                tuple(clock.clock.index for clock, _, _ in seen)))
+        values.append(CellValue(end, step, residual, half, (seen[0][3] + seen[1][3]) / 2,
+                                tuple(clock.clock.index for clock, *_ in seen)))
     table = ResidualTable(ENDS_V, steps, grid, REACH_V)
 
     # clocks on no cell
     offcell = []
-    for clock in measured:
+    for number, clock in enumerate(measured):
         walked = clock.clock
         if walked.kind == "cell":
             continue
         step = a1 * (walked.u_v - walked.v)
-        predicted = (_model_end(model_end, clock) + remembered[walked.index]
+        predicted = (_model_end(model_end, clock) + memory * previous[number] + (chop if clock.chopper else -chop)
                      + table.residual(clock.start_v + step, step))
         offcell.append((walked.index, clock.end_v - predicted))
     if not offcell:
@@ -179,7 +175,8 @@ def analyse(measured, plan, a1, model_end, first_previous_v=1):
     if len(hand) != 1:
         raise BenchError(f"the walk holds {len(hand)} hand clocks, not one")
     return Analysis(a1, table, tuple(values), tuple(offcell), 1 - pole, 1 - gain, offset,
-                    float(np.max(np.abs(deviation))) / full_step * 1e6, hand[0], memory, memory_rms)
+                    float(np.max(np.abs(deviation))) / full_step * 1e6, hand[0], float(memory), float(chop),
+                    float(np.max(np.abs(leftover))))
 
 
 def worst(pairs):
@@ -225,8 +222,9 @@ def figures(analysis, cin_f, c1f_f, csum_f, gain_v_per_v):
         ("offset_uv", analysis.offset_v * 1e6),
         ("nonlinear_ppm", analysis.nonlinear_ppm),
         ("chop_worst_uv", abs(chop) * 1e6),
+        ("chop_uv", analysis.chop_v * 1e6),
         ("memory_uv", analysis.memory_v * 1e6),
-        ("memory_fit_rms_uv", analysis.memory_fit_rms_v * 1e6),
+        ("memory_fit_worst_uv", analysis.memory_fit_worst_v * 1e6),
         ("hand_end_v", expected),
         ("hand_start_uv", analysis.hand.start_v * 1e6),
         ("hand_difference_uv", (analysis.hand.end_v - expected) * 1e6),

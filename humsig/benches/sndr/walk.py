@@ -19,9 +19,10 @@ REACH_V = 1.46
 INPUT_LIMIT_V = 0.71
 HAND_INPUT_V = 0.71
 HAND_DECISION = -1
+# decision of the last reset clock, the one before the hand clock
+RESET_DECISION = 1
 MOST_MOVES = 6
-# depth-first search for the cell order, counted in cells placed
-SEARCH_LIMIT = 200_000
+BALANCE_LIMIT = 3
 
 
 @dataclass(frozen=True)
@@ -89,16 +90,33 @@ def _one_move_from(intervals, small, large):
     return _merge([(max(low, -REACH_V), min(high, REACH_V)) for low, high in grown])
 
 
-def route(start_v, end_v, moves, a1):
-    """Levels after each of exactly `moves` clocks from start to end, or None where none exists."""
-    if max(abs(start_v), abs(end_v)) > REACH_V + REACH_SLACK_V:
+def _levels_before(end_v, moves, a1, decision=None):
+    """Levels from which x1 reaches the end in k clocks, for k up to `moves`; decision fixes the last clock's."""
+    small, large = _move_sizes(a1)
+    last = []
+    if decision in (None, 1):
+        last.append((end_v + small, end_v + large))
+    if decision in (None, -1):
+        last.append((end_v - large, end_v - small))
+    feasible = [[(end_v, end_v)], _merge([(max(low, -REACH_V), min(high, REACH_V)) for low, high in last])]
+    for _ in range(moves - 1):
+        feasible.append(_one_move_from(feasible[-1], small, large))
+    return feasible
+
+
+def _within(level, intervals):
+    return any(low - REACH_SLACK_V <= level <= high + REACH_SLACK_V for low, high in intervals)
+
+
+def route(start_v, end_v, moves, a1, decision=None):
+    """Levels after each of exactly `moves` clocks from start to end, or None where none exists.
+
+    With a decision given, the last clock moves x1 in the sense that this decision sets."""
+    if max(abs(start_v), abs(end_v)) > REACH_V + REACH_SLACK_V or moves < 1:
         return None
     small, large = _move_sizes(a1)
-    # feasible[k] holds the levels from which the end is reached in k clocks
-    feasible = [[(end_v, end_v)]]
-    for _ in range(moves):
-        feasible.append(_one_move_from(feasible[-1], small, large))
-    if not any(low - REACH_SLACK_V <= start_v <= high + REACH_SLACK_V for low, high in feasible[moves]):
+    feasible = _levels_before(end_v, moves, a1, decision)
+    if not _within(start_v, feasible[moves]):
         return None
 
     levels = []
@@ -132,68 +150,92 @@ def _move(index, start_v, end_v, a1):
     return Clock(index, "move", level, decision, start_v, end_v)
 
 
-# order of the cells
+# visits of the cells
 
-def order(a1, entry_v):
-    """Cells in an order in which each is reached from the one before in a single clock."""
-    todo = cells(a1)
-    successors = {}
-    for cell in todo:
-        successors[cell] = [other for other in todo if other != cell and moves_needed(cell.end_v, other.start_v, a1) == 1]
-    # a cell that starts where the entry leaves x1 needs no move before it
-    first = [cell for cell in todo if abs(cell.start_v - entry_v) <= REACH_SLACK_V]
-    first = first or [cell for cell in todo if moves_needed(entry_v, cell.start_v, a1) == 1]
-    placed = []
-    budget = [SEARCH_LIMIT]
+def decisions_before(cell, a1):
+    """Decisions the clock before a cell can take: +1 moves x1 down onto its start, -1 up."""
+    return tuple(decision for decision in DECISIONS if _levels_before(cell.start_v, 1, a1, decision)[1])
 
-    def extend(candidates):
-        if len(placed) == len(todo):
-            return True
-        free = [cell for cell in candidates if cell not in placed]
-        # fewest onward choices first, so that the cells with few neighbours are not stranded
-        free.sort(key=lambda cell: (sum(other not in placed for other in successors[cell]), ENDS_V.index(cell.end_v),
-                                    cell.step_v))
-        for cell in free:
-            budget[0] -= 1
-            if budget[0] < 0:
-                return False
-            placed.append(cell)
-            if extend(successors[cell]):
-                return True
-            placed.pop()
-        return False
 
-    if not extend(first):
-        raise BenchError(f"no order of the {len(todo)} cells for a1 = {a1:.6f} reaches each from the one before "
-                         "in one clock")
-    return placed
+def previous_decisions(clocks, first=RESET_DECISION):
+    return [first] + [clock.v for clock in clocks[:-1]]
 
 
 def plan(a1):
-    """Clocks of the walk from reset: the hand clock, then every cell on an even and on an odd clock."""
+    """Clocks of the walk from reset: the hand clock, then two visits of every cell.
+
+    The two visits of a cell fall on clocks of opposite parity and follow opposite decisions,
+    except where the reach leaves the clock before the cell one sense only."""
     if not (math.isfinite(a1) and a1 > 0):
         raise BenchError(f"a1 must be a positive number, got {a1}")
     hand_end = a1 * (HAND_INPUT_V - HAND_DECISION)
     clocks = [Clock(0, "hand", HAND_INPUT_V, HAND_DECISION, 0.0, hand_end)]
-    sequence = order(a1, hand_end)
+    todo = cells(a1)
+    ways = {cell: decisions_before(cell, a1) for cell in todo}
+    before = {(cell, decision): _levels_before(cell.start_v, MOST_MOVES, a1, decision)
+              for cell in todo for decision in ways[cell]}
 
-    def travel(target, moves):
-        if moves == 0:
-            return
-        levels = route(clocks[-1].end_v, target, moves, a1)
-        if levels is None:
-            raise BenchError(f"x1 cannot be carried from {clocks[-1].end_v:+.4f} V to {target:+.4f} V "
-                             f"in {moves} clocks")
-        for level in levels:
-            clocks.append(_move(len(clocks), clocks[-1].end_v, level, a1))
+    def arrival(cell, decision, parity):
+        # fewest moves that end on the cell's start with the decision before it, on a clock of that parity
+        last = clocks[-1]
+        for moves in range(MOST_MOVES + 1):
+            if parity is not None and (last.index + moves + 1) % 2 != parity:
+                continue
+            if moves == 0:
+                if abs(last.end_v - cell.start_v) <= REACH_SLACK_V and last.v == decision:
+                    return 0
+            elif _within(last.end_v, before[cell, decision][moves]):
+                return moves
+        return None
 
-    # two moves between the rounds turn every cell of the second round onto the other parity
-    entry = 0 if abs(sequence[0].start_v - hand_end) <= REACH_SLACK_V else 1
-    for moves_in in (entry, 2):
-        for number, cell in enumerate(sequence):
-            travel(cell.start_v, moves_in if number == 0 else 1)
-            clocks.append(Clock(len(clocks), "cell", cell.u_v, cell.v, clocks[-1].end_v, cell.end_v,
-                                (cell.end_v, cell.step_v)))
+    # first visit of each cell as (parity, decision before it)
+    first = {}
+    finished = set()
+    # cells whose even visit follows +1, less those whose even visit follows -1
+    balance = 0
+    # the integrator's leak turns the sum of x1 over the walk into drift, so among routes of equal
+    # length the cell that brings this sum back towards 0 goes first
+    held = hand_end
+    while len(finished) < len(todo):
+        choices = []
+        for number, cell in enumerate(todo):
+            if cell in finished:
+                continue
+            if cell in first:
+                parity, decision = first[cell]
+                if len(ways[cell]) == 2:
+                    decision = -decision
+                moves = arrival(cell, decision, 1 - parity)
+                if moves is not None:
+                    choices.append((False, moves, abs(held + cell.end_v), 0, number, decision))
+                continue
+            for decision in ways[cell]:
+                moves = arrival(cell, decision, None)
+                if moves is None:
+                    continue
+                even = decision if (clocks[-1].index + moves + 1) % 2 == 0 else -decision
+                # a first visit that would take the two pairings more than BALANCE_LIMIT apart waits
+                apart = len(ways[cell]) == 2 and abs(balance + even) > BALANCE_LIMIT
+                choices.append((apart, moves, abs(held + cell.end_v), 1, number, decision))
+        if not choices:
+            raise BenchError(f"for a1 = {a1:.6f} no cell left can be reached in {MOST_MOVES} clocks "
+                             f"on the parity and decision that it needs")
+        _, moves, _, _, number, decision = min(choices)
+        cell = todo[number]
+
+        if moves:
+            levels = route(clocks[-1].end_v, cell.start_v, moves, a1, decision)
+            for level in levels:
+                clocks.append(_move(len(clocks), clocks[-1].end_v, level, a1))
+        clocks.append(Clock(len(clocks), "cell", cell.u_v, cell.v, clocks[-1].end_v, cell.end_v,
+                            (cell.end_v, cell.step_v)))
+        held = sum(clock.end_v for clock in clocks)
+        if cell in first:
+            finished.add(cell)
+        else:
+            first[cell] = (clocks[-1].index % 2, decision)
+            if len(ways[cell]) == 2:
+                balance += decision if clocks[-1].index % 2 == 0 else -decision
     return clocks
 
 
