@@ -538,6 +538,8 @@ class LoopFigures:
     peak_x1_v: float
     # None without a residual table
     outside: object
+    # the kept decisions, for the PSD plot
+    bits: tuple = ()
 
 
 def loop_figures(design, caps, conditions=None, seed=None):
@@ -565,4 +567,5 @@ def loop_figures(design, caps, conditions=None, seed=None):
         dc=figures.dc,
         peak_x1_v=float(np.max(np.abs(run.x1[0, design.start_clocks:]))) * design.full_scale_v,
         outside=None if run.outside is None else int(run.outside[0]),
+        bits=tuple(int(value) for value in kept),
     )

@@ -32,6 +32,41 @@ def psd(path, traces, fs_hz, osr, title):
     pyplot.close(figure)
 
 
+def psd_panels(path, panels, fs_hz, osr):
+    """One PSD panel a (title, bitstream), two panels a row, written as PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    rows = (len(panels) + 1) // 2
+    figure, axes = pyplot.subplots(rows, 2, figsize=(10, 3.4 * rows), dpi=110, squeeze=False)
+    for axis, (title, bits) in zip(axes.flat, panels):
+        power = spectrum.psd(bits)
+        frequency = np.arange(len(power)) * fs_hz / len(bits)
+        with np.errstate(divide="ignore"):
+            axis.semilogx(frequency[1:], 10 * np.log10(power[1:]), linewidth=0.6)
+        axis.axvline(fs_hz / (2 * osr), color="gray", linestyle=":", linewidth=0.8)
+        axis.set_xlim(fs_hz / len(bits), fs_hz / 2)
+        axis.set_ylim(-200, 10)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("dBFS/NBW")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+    for axis in list(axes.flat)[len(panels):]:
+        axis.set_visible(False)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def read_bits(path):
+    text = Path(path).read_text().strip()
+    if not text or set(text) - {"+", "-"}:
+        raise ValueError(f"{path} is not a record of + and - decisions")
+    return np.array([1.0 if bit == "+" else -1.0 for bit in text])
+
+
 def gain_curves(path, curves, title):
     """Step gain against the step's mid output, one trace a (label, steps) from humsig.benches.ota_gain."""
     import matplotlib
@@ -86,6 +121,10 @@ def main(argv=None):
     gain.add_argument("folders", nargs="+", help="run folders that hold ota_gain.txt, labelled by their names")
     gain.add_argument("--title", default="int1_ota, quasi-static staircase at 1.6 V")
     gain.add_argument("--out", required=True)
+    sndr = commands.add_parser("sndr", help="PSD of the sndr bench's loop, one panel a run folder")
+    sndr.add_argument("folders", nargs="+", help="sndr run folders that hold bits.txt and command.log")
+    sndr.add_argument("--design", default="designs/reference.toml")
+    sndr.add_argument("--out", required=True)
     picture = commands.add_parser("layout", help="picture of a cell")
     picture.add_argument("gds")
     picture.add_argument("cell")
@@ -94,6 +133,23 @@ def main(argv=None):
 
     if args.command == "layout":
         layout_picture(args.gds, args.cell, args.out)
+        return 0
+    if args.command == "sndr":
+        from . import design
+
+        reference = design.load(args.design)
+        panels = []
+        try:
+            for folder in map(Path, args.folders):
+                bits = read_bits(folder / "bits.txt")
+                figures = spectrum.sndr(bits, reference.input_hz, reference.fs_hz, reference.osr)
+                panels.append((f"{folder.name}: SNDR {figures.sndr_psd_db:.1f} dB (PSD), {figures.sndr_fit_db:.1f} dB "
+                               f"(fit), DC {figures.dc:+.2e}", bits))
+        except (OSError, ValueError, spectrum.SpectrumError) as error:
+            print(f"plot: {error}", file=sys.stderr)
+            return 1
+        psd_panels(args.out, panels, reference.fs_hz, reference.osr)
+        print(f"psd plot {args.out}")
         return 0
     curves = []
     try:

@@ -168,6 +168,7 @@ def run(where):
     ]
     figures += table.figures(analysis, cin, c1f, summing, hand_gain)
     (where.folder / "residual_table.txt").write_text(table.text_table(analysis))
+    (where.folder / "bits.txt").write_text("".join("+" if bit > 0 else "-" for bit in loop.bits) + "\n")
     return figures
 
 
