@@ -10,8 +10,15 @@ VNTOL = 1e-7
 ABSTOL = 1e-13
 MAX_STEP_NS = 1
 
-# the gain bench's staircase: out to -1.5 V in two steps, then up to +1.5 V in 0.1 V steps
+# clocks that hold x1 at 0 V after reset, so that the walk starts from a settled operating point
+SETTLE_CLOCKS = 8
+FIRST_WALK_CLOCK = RESET_CLOCKS + SETTLE_CLOCKS
+
+# the gain bench's staircase from -1.5 V to +1.5 V in 0.1 V steps; x1 is carried to -0.75 V and then
+# down to the bottom level in smaller steps, whose last is one staircase step, and the bottom level is held
+# a clock longer than the others
 STAIR_FIRST_V = -0.75
+STAIR_APPROACH_V = (-1.0, -1.2, -1.4)
 STAIR_LOW_V = -1.5
 STAIR_STEP_V = 0.1
 STAIR_COUNT = 31
@@ -33,12 +40,15 @@ class Read:
 
 
 def stair_levels():
-    return [STAIR_FIRST_V] + [round(STAIR_LOW_V + STAIR_STEP_V * k, 6) for k in range(STAIR_COUNT)]
+    return [round(STAIR_LOW_V + STAIR_STEP_V * k, 6) for k in range(STAIR_COUNT)]
 
 
 def sequence(walk):
-    """Reset, the walk's clocks, then the staircase with the chopper held, each level held a second clock."""
+    """Reset, settling clocks, the walk's clocks, then the staircase with the chopper held, each level held a
+    second clock."""
     clocks = [Clock(0.0, reset=True) for _ in range(RESET_CLOCKS)]
+    # the settling clocks' decision is the one that the walk takes for the clock before its first
+    clocks += [Clock(0.0, decision=1, u=1.0) for _ in range(SETTLE_CLOCKS)]
     for step in walk:
         if step.v not in (-1, 1):
             raise BenchError(f"walk clock {step.index} has the decision {step.v}, not +1 or -1")
@@ -48,19 +58,21 @@ def sequence(walk):
     while abs(STAIR_FIRST_V - level) > STAIR_MOVE_V:
         level += STAIR_MOVE_V if STAIR_FIRST_V > level else -STAIR_MOVE_V
         clocks.append(Clock(round(level, 6), held_chopper=True))
+    clocks += [Clock(level, held_chopper=True) for level in (STAIR_FIRST_V, *STAIR_APPROACH_V)]
     stairs = []
-    for level in stair_levels():
-        clocks.append(Clock(level, held_chopper=True))
-        clocks.append(Clock(level, held_chopper=True))
-        stairs.append(Stair(len(clocks) - 2, len(clocks) - 1, level))
+    for number, level in enumerate(stair_levels()):
+        first = len(clocks)
+        clocks += [Clock(level, held_chopper=True)] * (3 if number == 0 else 2)
+        stairs.append(Stair(first, len(clocks) - 1, level))
     return clocks, stairs
 
 
 def reads(walk, a1):
-    """x1 at the end of every p2 from the last reset clock on, and the summing nodes on the staircase."""
+    """x1 at the end of every p2 from the last settling clock on, and the summing nodes on the staircase."""
     clocks, stairs = sequence(walk)
     line = timeline(clocks, a1)
-    found = [Read(clock, f"x1_{clock:04d}", line.reads_ns[clock]) for clock in range(RESET_CLOCKS - 1, len(clocks))]
+    found = [Read(clock, f"x1_{clock:04d}", line.reads_ns[clock])
+             for clock in range(FIRST_WALK_CLOCK - 1, len(clocks))]
     found += [Read(clock, f"vs_{clock:04d}", line.reads_ns[clock])
               for stair in stairs for clock in (stair.step_clock, stair.hold_clock)]
     return clocks, stairs, line, found
