@@ -428,6 +428,24 @@ def test_incomplete_sampling(reference, sized):
         previous = decisions[clock]
 
 
+@pytest.mark.parametrize("memory_v", (240e-6, -240e-6))
+def test_memory_of_the_previous_decision(reference, sized, memory_v):
+    # x1 moves by the memory times the decision of the clock before, +1 before the first clock
+    run = model.simulate(reference, sized, np.full((1, 4), 0.3), model.Conditions(memory_v=memory_v))
+    decisions = run.v[0]
+    x1, previous = 0.0, 1.0
+    for clock in range(4):
+        x1 += reference.a[0] * (0.3 - decisions[clock]) + memory_v * previous
+        assert run.x1[0, clock] == pytest.approx(x1, rel=1e-9)
+        previous = decisions[clock]
+
+
+@pytest.mark.parametrize("memory_v", (math.nan, math.inf, "a"))
+def test_a_garbled_memory_is_refused(reference, sized, memory_v):
+    with pytest.raises((model.ModelError, ValueError)):
+        model.simulate(reference, sized, np.full((1, 4), 0.3), model.Conditions(memory_v=memory_v))
+
+
 def test_mismatch_follows_the_abcd_matrix(reference, sized):
     # Cin 1 % high and C2dac 2 % low: each ideal clock must follow the ABCD matrix of the realised coefficients
     caps = SimpleNamespace(cin_f=sized.cin_f * 1.01, c1f_f=sized.c1f_f, c2in_f=sized.c2in_f, c2f_f=sized.c2f_f,

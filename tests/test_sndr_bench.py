@@ -247,6 +247,8 @@ def test_analysis_reads_an_offset_as_dc(analysed):
     assert figures["dc"] * 1e6 == pytest.approx(-37 / 0.5, rel=0.05)
     assert figures["sndr_psd_db"] == pytest.approx(figures["dc_limit_db"], abs=1.5)
     assert figures["sndr_psd_db"] < 80
+    # with the record's mean taken out the figure comes back to that of the plain integrator
+    assert figures["sndr_less_dc_db"] == pytest.approx(analysed["plain"][0]["sndr_psd_db"], abs=0.5)
 
 
 def test_analysis_with_a_read_missing(tmp_path):

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from ... import capacitors, design, model
+from ... import capacitors, design, model, spectrum
 from ...noise import kelvin
 from .. import BenchError, print_figures, read_input, read_values, run_ngspice, setting
 from ..merge import MergeError, merge_file
@@ -196,6 +196,11 @@ def analyse(walked, folder):
                                   table=analysis.table, temp_k=kelvin(walked.temp_c), ota_noise_v=noise,
                                   memory_v=analysis.memory_v)
     loop = model.loop_figures(reference, caps, conditions)
+    # the same record less its Hann-weighted mean, which shows what the DC leaves of the figure
+    record = np.array(loop.bits, dtype=float)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(record)) / len(record))
+    less_dc = spectrum.sndr(record - np.sum(window * record) / np.sum(window), reference.input_hz, reference.fs_hz,
+                            reference.osr)
 
     figures = [
         ("sndr_psd_db", loop.sndr_psd_db),
@@ -204,6 +209,7 @@ def analyse(walked, folder):
         ("dc", loop.dc),
         # the SNDR that the fitted DC alone leaves, since DC counts as in-band noise
         ("dc_limit_db", dc_limit_db(loop.dc, reference.input_amplitude)),
+        ("sndr_less_dc_db", less_dc.sndr_psd_db),
         ("x1_peak_v", loop.peak_x1_v),
         ("outside_clocks", loop.outside),
         ("a1", a1),
@@ -239,7 +245,7 @@ def main(argv=None):
             where = setup()
             walked, counts = simulate(where)
             figures = analyse(walked, where.folder) + counts
-    except (BenchError, model.ModelError, design.DesignError, OSError) as error:
+    except (BenchError, model.ModelError, spectrum.SpectrumError, design.DesignError, OSError) as error:
         print(f"sndr bench: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
