@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3, and the crossings run of the extracted OTA B4. A review of the assembled integrator1, from the requirements, the architecture and its extracted netlist, added I1 to I7, and its settling bench B5. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+The architecture of integrator1 went through a design review before design work began, worked from the requirements and the architecture alone, with concrete cases at the worst corner. A second reading of the architecture and the specification added cases S1 to S3, a review of the changed architecture added T1 to T5, building the capacitor array added B1 and B2, a review of the built behavioural loop, from the requirements, the architecture and its code, added M1 to M9, and a review of the sized OTA, from the requirements, the architecture and its netlist, added O1 to O5, with O6 to O9 from the check of their fixes. A review of the sized and drawn switches, from the requirements, the architecture, the sizes and the extracted cells, added W1 to W8, and a review of the drawn OTA in 4 um fingers, from the requirements, the architecture, the layout and its extracted netlist, added X1 to X5. Building the resistor generator added B3, and the crossings run of the extracted OTA B4. A review of the assembled integrator1, from the requirements, the architecture and its extracted netlist, added I1 to I7, and its settling bench B5. Building the sndr bench added B6 to B8, and a review of its method V6 to V11. Each finding below keeps its failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row of ``signoff/pending`` that keeps it open is named.
 
 Findings
 --------
@@ -127,7 +127,7 @@ Behavioural loop
      - A transfer table measured on the model's own finite-gain integrator does not read what that integrator reads directly: flat 60 dB reads 101.93 dB directly and 100.31 dB through its table, and the 51 dB edge curve 97.77 dB against 96.59 dB. A visited cell near the loop's reach takes a corner filled from the nearest measured end, and across a step cell the start moves by a1 times the step, where the gain curve bends.
      - high
      - A straight-line fill along the end axis was tried first, which reads flat gains exactly but moves the curved case further off on a denser end grid, so it was not taken. The deviation table (``model.TransferTable``) and its tests were then removed, because the residual table over the OTA's gain curve replaced it, and the model tests of finding V2 now cover the method.
-     - ``tests/test_model_v2.py``: ``test_finite_gain_through_its_residual_table`` reads 101.93 dB through the table and directly for flat 60 dB, and 97.77 dB both ways for the 51 dB edge curve. ``test_slewing_integrator_through_its_residual_table`` is a listed miss (xfail, strict): the slewing integrator reads 91.62 dB through its table against 89.47 dB directly. The reason of ``integrator1:spec:sndr``.
+     - ``tests/test_model_v2.py``: ``test_finite_gain_through_its_residual_table`` reads 101.93 dB through the table and directly for flat 60 dB, and 97.77 dB both ways for the 51 dB edge curve. ``test_slewing_integrator_through_its_residual_table`` is a listed miss (xfail, strict): the slewing integrator reads 91.45 dB through its table against 89.47 dB directly (finding V10). The reason of ``integrator1:spec:sndr``.
    * - M2
      - DC counts as in-band noise, as in Appendix B of the reference, and the doubled one-sided sum counts it 5/3 times. 12.2 uV referred to the input alone reads 90 dB, and the 50 uV of the chopped offset stretch row would cap the figure at 77.8 dB (a hand calculation, 0.25 V2 over 5/3 of (50 uV)^2).
      - high
@@ -386,6 +386,86 @@ The review of the assembled integrator1 worked the extracted netlist (``signoff 
      - medium
      - ``python -m humsig.benches.open_loop`` drives integrator1 open for 200 clocks from a recorded bitstream and compares x1 clock by clock within 83 uV. reltol 1e-5 with a 1 ns step passes against reltol 1e-6 (36.5 uV on the layout); reltol 1e-4 fails by 166 uV, because the open integrator sums a bias of 0.83 uV a clock. No run at a step below 1 ns finishes, and 0.1 ns edges change the switches' charge, so the step and the edges are not tightened.
      - ``tests/test_open_loop.py`` and ``doc/studies/clock_time.rst``.
+
+sndr bench
+----------
+
+V1, V2, V4 and V5 are the architecture's findings on the table of the first integrator, closed or measured here. Building the bench on the extracted integrator1 added B6 to B8. A review of the changed method, from the requirements, the architecture's sections on the model, verification and CI time, the changed design and the measured walks at the four CI corners (numpy scripts outside the project, no reading of the project's code, no signoff or ngspice run), added V6 to V11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - One p2 moves x1 by at most a1 x 2 V = 0.97 V, so a start of +1.46 V from reset needs 2.01 V of input. The edge pairs could not be run.
+     - high
+     - The walk starts from reset and reaches each cell's start through moving clocks with inputs within +/-0.71 V, two or more for starts near the edge. 130 clocks at the reference a1, 125 at 33/60 and 131 at 33/52.
+     - ``tests/test_sndr_walk.py``; the sndr bench's printed cells at the four CI corners (doc/integrator1.rst, section SNDR).
+   * - V2
+     - A linear gain error fits any odd step error at the pairs of the first plan. An integrator that slews and settles with 27 ns at mid-swing and 43 ns at the edge loses 521 uV on the steps that end at 1.46 V.
+     - high
+     - The residual table beyond the gain curve over the 30 cells, straight-line interpolation, each step's outermost measured end held beyond it. Two finite-gain integrators (flat 60 dB, 84 dB to 51 dB) read their direct figures exactly (101.93 dB and 97.77 dB). The slewing integrator (2.9 V/us) reads 91.45 dB through its table against 89.47 dB directly, 1.98 dB optimistic, because straight lines between the steps of 0.49 V and 0.83 V miss the error's rise (V10).
+     - ``tests/test_model_v2.py``, the slewing case a listed miss.
+   * - V4
+     - The trnoise sources of the transient runs put 77 uV rms a clock into the cells.
+     - medium
+     - The walk's deck has no trnoise source. kT/C of Cin and the OTA's noise enter the loop model on their own.
+     - The deck that the sndr bench writes (``humsig/benches/sndr/deck.py``).
+   * - V5
+     - A gain curve read twice too high, halved or flat passed the first plan's tolerance.
+     - medium
+     - The table absorbs a misread curve cell by cell, and the curve's own part is printed beside the residual at the six edge cells. At tt it is +14.2 uV to -13.9 uV there, against residuals of +19.3 uV to -227.7 uV that follow the input and decision rather than the curve.
+     - ``tests/test_sndr_table.py`` (a curve read with the wrong sign shows as twice its size); curve_uv_* in the sndr bench's output.
+   * - B6
+     - Read at the very end of p2, x1 and the summing nodes still held the kick of p2e opening the top-plate switches. The staircase read 80 dB over most of its range and 44 dB at 1.45 V, against 105.8 dB and 88.4 dB on int1_ota.
+     - high
+     - The walk and the staircase are read 2 ns before p2e starts to fall, 472 ns into p2. The kick's charge reaches x1 in the next clock. The staircase then matches the gain bench on int1_ota at tt and 1.8 V within 0.2 dB.
+     - ``tests/test_sndr_bench.py`` (reads before p2e); the gain curve comparison in doc/integrator1.rst.
+   * - B7
+     - Each clock's end on the extracted integrator1 holds +239 uV times the previous clock's decision at tt (203 uV to 307 uV over the corners), which no cell of end and step can hold. With both visits of a cell after the same decision, the cells took +/-240 uV that the model then added on the wrong clocks, and the loop read 67 dB. A fit over all clocks took part of a slewing integrator's error for memory and read it 7 dB low.
+     - high
+     - Each cell is visited after both decisions, in opposite chopper states, half the cells each way round. The cell is the mean of its visits, and the memory and the chopper's alternating part are fitted to the 30 within-cell differences. The loop model adds the memory times the previous decision. Both finite-gain integrators give a memory of exactly 0. The cause in the circuit is not known. The review puts about 500 ppm of the reference charge arriving after the read.
+     - ``tests/test_sndr_table.py``, ``tests/test_model.py`` (memory), ``tests/test_sndr_bench.py``; memory_uv at each corner.
+   * - B8
+     - Cells beyond the reach were first filled from the nearest step of the same end, which crosses from one decision to the other. A residual of -174 uV per volt of input read 97.0 dB for 101.8 dB.
+     - medium
+     - Each step's outermost measured end is held beyond it.
+     - ``tests/test_residual.py`` (a residual that follows the step alone reads unchanged everywhere).
+   * - V6
+     - The DC of the bitstream counts as in-band noise (the reference document's Appendix B, a DC of d reads (5/3) d^2). The clocks' injected charge leaves -39 uV to -87 uV at the input, which alone limits the rows to 73.0 dB to 79.9 dB at the CI corners, while the same records less their DC read about 93 dB to 94 dB. The 90 dB row asks for 12.2 uV of offset or less, a quarter of the chopped-offset stretch row's 50 uV.
+     - high
+     - Open. The definition stays as the specification has it. The injected offset is design work: the balance of ch and chb on the input-gate nodes (I7) and the charge of p2's edges (the injection bench's p2 mean of -17 uV to -57 uV a clock on x1).
+     - ``integrator1:spec:sndr``, ``integrator1:spec:sndr_fit``; dc_limit_db and sndr_less_dc_db in the sndr bench's output.
+   * - V7
+     - The first cell visits fell inside the start-up after reset: at ss_cold clocks 1 to 8 left up to +89 uV over the fit, three cells took +12 uV to +22 uV, and the off-cell check read 85 uV at clock 4.
+     - medium
+     - Eight clocks that hold x1 at 0 V run between the reset and the walk.
+     - ``tests/test_sndr_bench.py``; offcell_worst_uv and memory_fit_worst_uv at ss_cold.
+   * - V8
+     - The staircase's bottom level was entered by a 0.75 V step and not settled at its first read: at ss_hot the -1.45 V step read 60.4 dB at its own clock and 77.6 dB at the next.
+     - low
+     - x1 is carried to -1.5 V through -1.0, -1.2 and -1.4 V, and the bottom level is held a clock longer. gain_step_read_db prints the largest difference between a level's first and last reads.
+     - ``tests/test_sndr_bench.py``; gain_step_read_db.
+   * - V9
+     - The OTA noise took Cc = 586 fF at every corner, though Cc is a MIM capacitor: 116 uV rms a clock at ff_cold instead of about 125 uV.
+     - low
+     - Cc follows the array's unit at the corner. The estimate 2 k T gamma (1 + rho) beta / Cc with gamma = 1 and rho = 1 has not been compared with a .noise run of the extracted OTA.
+     - ``tests/test_sndr_bench.py`` (hand value).
+   * - V10
+     - The slewing integrator's miss comes from the coarse step grid: the fill of the cells beyond the reach moves it by 0.17 dB only.
+     - low
+     - Open. More steps (+/-0.66 V and +/-0.75 V) would follow the error's rise. The measured integrator is linear in the step within 4 uV rms, so its tables are not affected.
+     - ``tests/test_model_v2.py`` (listed miss).
+   * - V11
+     - The hand check of the first clock carries the reset clock's decision memory and the chopper part (+184 uV predicted), so it could not be held tighter than some 250 uV.
+     - low
+     - hand_difference_less_memory_uv takes the start and the fitted memory out of the difference.
+     - ``tests/test_sndr_bench.py``; doc/integrator1.rst, section SNDR.
 
 Checked and found to close
 --------------------------

@@ -75,7 +75,13 @@ The sndr bench enters the first integrator as the OTA's measured gain curve toge
 
     x1[n+1] = step_curve(x1[n], b1 u[n] - a1 v[n]) + residual(x1[n] + a1 (u[n] - v[n]), a1 (u[n] - v[n]))
 
-The table is read along straight lines on both axes, and beyond the outermost ends and steps the outermost cell is held. The run counts the clocks whose ideal end fell outside the table's ends (``Run.outside``). Because the table stands for the settling and slewing of the first integrator, a settling time constant or a slew rate under ``first`` is refused beside it, while the gain curve is expected. A batch can take one table for every run or a list of one a run, and the tables of one batch must share their ends and steps. The batch reads their cells itself, by the same rule as ``ResidualTable.residual``, because a call of that method costs several clocks of the loop (``test_batch_reads_the_tables_by_their_own_rule``).
+The table is read along straight lines on both axes, and beyond the outermost ends and steps the outermost cell is held. Cells whose start lies beyond the reach of +/-1.46 V are not measured, and each takes the value of the nearest measured end of its own step, so that every step's outermost measured end is held beyond it (finding B8).
+
+The walk of the extracted integrator1 also finds a share of the previous clock's decision in each clock's end, which no cell of end and step can hold (finding B7). ``Conditions.memory_v`` adds it::
+
+    x1[n+1] = ... + memory v[n-1]
+
+with v = +1 before the first clock. The loop shapes it like a delayed part of the feedback, so it moves the SNDR little (``test_memory_of_the_previous_decision``). The run counts the clocks whose ideal end fell outside the table's ends (``Run.outside``). Because the table stands for the settling and slewing of the first integrator, a settling time constant or a slew rate under ``first`` is refused beside it, while the gain curve is expected. A batch can take one table for every run or a list of one a run, and the tables of one batch must share their ends and steps. The batch reads their cells itself, by the same rule as ``ResidualTable.residual``, because a call of that method costs several clocks of the loop (``test_batch_reads_the_tables_by_their_own_rule``).
 
 An ideal integrator clipped at 1.5 V, just past the loop's reach, reads the ideal loop's 101.82 dB through its table, and one clipped at 1.4 V reads 43.9 dB (``test_ideal_integrator_through_the_table``). The model tests of finding V2 of the design review hold the method on finite gain and on slewing, and are listed under Figures.
 
@@ -150,10 +156,10 @@ The residual table is held on three model integrators (``pytest -s tests/test_mo
      - -97.9, -97.9
    * - flat 84 dB, slewing, 27 ns to 43 ns
      - 89.47
-     - 91.73, a listed miss
-     - -89.4, -91.7
+     - 91.45, a listed miss
+     - -89.4, -91.5
 
-The tables of the two finite-gain integrators hold nothing, since the curve explains the whole clock. The slewing integrator's table holds 504 uV at the edge cells of the largest step and 32 uV at the next step, and its straight lines between those steps, and between the ends of 1.1 V and 1.46 V, miss the error's exponential rise, so the loop reads 2.26 dB high through it. The ideal end of 1 to 4 clocks of each run lies a few hundred uV past 1.46 V and takes the outermost cells.
+The tables of the two finite-gain integrators hold nothing, since the curve explains the whole clock. The slewing integrator's table holds 504 uV at the edge cells of the largest step and 32 uV at the next step, and its straight lines between those steps miss the error's exponential rise, so the loop reads 1.98 dB high through it (``pytest -s tests/test_model_v2.py``). The ideal end of 1 to 4 clocks of each run lies a few hundred uV past 1.46 V and takes the outermost cells.
 
 Hand calculations
 -----------------

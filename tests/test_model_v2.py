@@ -112,10 +112,10 @@ def test_a_model_integrator_without_memory_reads_none(v2, name):
     assert abs(analysis.chop_v) < 1e-12
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="finding V2 of the design review: the slewing integrator reads 91.73 dB "
-                                       "through its 30-cell residual table against 89.47 dB directly, 2.26 dB off. "
-                                       "Straight lines between the steps of 0.49 V and 0.83 V and between the ends "
-                                       "of 1.1 V and 1.46 V miss the error's exponential rise with step and end")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="findings V2 and V10 of the design review: the slewing integrator reads "
+                                       "91.45 dB through its 30-cell residual table against 89.47 dB directly, 1.98 dB "
+                                       "off. Straight lines between the steps of 0.49 V and 0.83 V miss the error's "
+                                       "exponential rise with the step")
 def test_slewing_integrator_through_its_residual_table(v2):
     compare(v2, "slewing")
 
