@@ -317,6 +317,219 @@ ff_cold   -6.8         +68.6          -56.7        -453.5         -2.25      +2.
 
 At tt the clocks move x1 by -39.8 uV a clock after the chopper, -0.11 fC of differential charge, and by +/-43 uV and +/-23 uV in the parts that the chopper alternates. The design review's hand estimate from the extracted capacitances of ch and chb to the input-gate nodes (0.070 fF of imbalance, at most 0.112 fC a clock, 39 uV a clock on x1, finding I7) is of the same size and sense. At ff_cold the p2 part alternates by +/-454 uV with the chopper, the integrated offset of the OTA at that corner (about 0.93 mV at the input pair, with no mismatch in the run), which the chopper cancels over two clocks. With only two clocks left for the operating point after reset (commit b5a57eb), the bench read +/-1.8 mV at ss_cold, decaying by about a third a clock, so the 16 settling clocks are needed. The summing-node common mode steps by about 2 mV in each phase and returns. What remains after the chopper, -67 uV to -131 uV at the input, already exceeds the +/-50 uV of the chopped-offset stretch row before any mismatch (``release:chopped_offset``).
 
+SNDR
+----
+
+The sndr bench (``python3 -m humsig.benches.sndr``, run by signoff at each corner with the extracted integrator1 as its cell) measures what integrator1 does in one p2 and feeds it to the loop model of the SNDR rows. It merges the netlist's parallel fingers (1044 device instances to 436, exact with parasitics = "c") and runs one transient on one thread: six clocks of reset and eight clocks that hold x1 at 0 V, the walk through the residual table's cells, and the gain bench's staircase. The deck has no trnoise source. Its settings are reltol 1e-4, vntol 0.1 uV, abstol 0.1 pA, a 1 ns largest step and 1 ns clock edges, with gear integration, which keep x1 of the open integrator within 8.5 uV of reltol 1e-5 over 200 clocks (study Clock time of integrator1) and the staircase's gains within 0.01 dB of reltol 1e-5 at tt. A corner takes about 6 minutes. The bench then reruns its analysis from its own reads with ``python3 -m humsig.benches.sndr --replay FOLDER``, without ngspice.
+
+x1 and the summing-node difference are read 2 ns before p2e starts to fall, 472 ns into each p2, because the charge of the top-plate switches opening still disturbs both for some 20 ns (finding B6). That charge reaches x1 before the next read, so it is counted in the next clock.
+
+Walk and residual table
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells are indexed by the ideal end (start plus step) and the step a1 (u - v). The steps are the loop's own, with u at -0.71 V, 0 and +0.71 V and v = +1 or -1 (+/-0.1407 V, +/-0.4852 V and +/-0.8297 V), and the ends are 0, +/-0.73 V, +/-1.1 V and +/-1.46 V, which give the 30 cells whose start lies within +/-1.46 V. The walk (``python3 -m humsig.benches.sndr.walk designs/reference.toml --out benches/sndr_walk.csv``, generated from the design's a1 and committed) starts with the hand clock from 0 V (u = +0.71 V, v = -1) and visits each cell twice, on an even and an odd clock, so that the chopper is in both states, and after moves of opposite decisions, half the cells each way round. Moving clocks carry x1 between cells with inputs within +/-0.71 V, so a start near the edge takes two or more clocks (finding V1). The walk is 130 clocks at the reference a1.
+
+Each clock's residual is its measured end less the end that the model gives from its measured start with the gain curve alone. The cell is the mean of its two visits. Half their difference holds the chopper's alternating part and the memory of the previous decision, which a cell of end and step cannot hold (finding B7), and both are fitted to the 30 cells' half differences. The loop model adds the memory times the previous decision to each clock. The other clocks of the walk are predicted from the table, the memory and the chopper part, and the worst difference is printed as the check of the interpolation. Cells beyond the reach hold the outermost measured end of their step (finding B8).
+
+Gain curve
+~~~~~~~~~~
+
+The staircase is the gain bench's: x1 is carried to -1.5 V through -0.75, -1.0, -1.2 and -1.4 V, then up to +1.5 V in 0.1 V steps, each level held a second clock (the bottom level a third) with the chopper held. The gain of each step is the change of x1 over the change of the summing-node difference at the last clock of each level. signoff gives a command bench its own cell's netlist only, so the curve is that of the OTA inside the extracted integrator1 at the corner's own supply. At tt and 1.8 V it matches the gain bench on the extracted int1_ota (``signoff sim signoff/integrator1.toml ota_gain --corner tt --at vdd=1.8``, commit 6095f8f) within 0.2 dB at every step: 105.82 dB and 105.8 dB in the middle, 88.36 dB and 88.6 dB at -1.45 V, 97.15 dB and 97.3 dB at -1.35 V.
+
+Loop model
+~~~~~~~~~~
+
+The loop runs the design's tone (300 Hz at -3 dBFS) for 100 000 clocks after 2 000 start-up clocks, one run with the design's fixed seed. It takes a1 = b1 from the extracted array, Cin and C1f each as its units at the corner's MIM value plus the wiring beside them, and the summing node's other wiring as the parasitic of the gain curve's charge balance. The gain curve and the residual table come from the walk, and kT/C of Cin at the corner's temperature and the OTA's input noise enter as noise at the integrator's input. The OTA noise is an estimate, 2 k T (1 + rho) gamma beta / Cc with gamma = 1, rho = 1 and Cc = 586 fF following the MIM corner, not a .noise run (finding V9). The input gate's on-resistance is not entered on its own: the walk's ends already hold the real gate's sampling, and a gate that left part of the previous level would show in the memory term. Its own figure (0.5 ns with Cin at tt in the switch bench, 39.5 ns at worst in the switch sizing) leaves at most 5 ppm of the step after 480 ns. The second integrator and the comparator are ideal.
+
+Results
+~~~~~~~
+
+At the four CI corners (``signoff sim signoff/integrator1.toml sndr --corner tt,ss_hot,ss_cold,ff_cold`` at commit 284a6db, the figure sndr_less_dc_db added by ``--replay`` on the same reads at commit 4b26a07), the rows read:
+
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+corner   sndr_psd_db  sndr_fit_db  hd3_dbc  DC at the input (uV)  dc_limit_db  sndr_less_dc_db  peak x1 (V)
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+tt       73.87        73.87        -101.2   -78.0                 73.92        95.06            1.467      
+ss_hot   75.08        75.08        -102.7   -67.7                 75.15        95.08            1.456      
+ss_cold  78.71        78.71        -100.9   -44.4                 78.82        95.85            1.467      
+ff_cold  72.93        72.93        -99.8    -86.9                 72.98        94.60            1.461      
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+
+Both rows are missed at every corner by 11 dB to 17 dB. The spectrum counts the DC of the bitstream as in-band noise, as the reference document's Appendix B does (a DC of d reads (5/3) d^2), and the DC that the loop settles to is the input-referred offset of integrator1: the charge that its clocks inject and the chopper does not remove (finding I7, and the injection bench above, -82 uV at tt). dc_limit_db is the figure that this DC alone leaves, and it lies within 0.11 dB of the rows' figures. The same record less its Hann-weighted mean reads 94.6 dB to 95.9 dB. HD3 stays at -99.8 dBc or below and x1 peaks at 1.456 V to 1.467 V, inside the gain curve's measured 1.5 V. The rows stay open (``integrator1:spec:sndr``, ``integrator1:spec:sndr_fit``) until the offset comes below about 10 uV at the input at every corner (finding V6). The 98 dB stretch row reads the same figures.
+
+.. figure:: sndr_psd.png
+
+   PSD of the loop's record at each CI corner (``python -m humsig.plot sndr tt ss_hot ss_cold ff_cold --out doc/sndr_psd.png`` in the folder of the ``--replay`` runs above). The DC itself sits in bin 0, off the logarithmic axis, and its window skirt is the rise below 20 Hz.
+
+The loop's inputs from the walk:
+
+=======  =======  ========  ========  =================  ==============  ===============  ==============================
+corner   a1       Cin (fF)  C1f (fF)  summing node (fF)  OTA noise (uV)  least gain (dB)  first and last read apart (dB)
+=======  =======  ========  ========  =================  ==============  ===============  ==============================
+tt       0.48518  1397.9    2881.2    340.0              132.8           87.88            0.18                          
+ss_hot   0.48519  1614.3    3327.2    340.0              142.6           76.86            9.13                          
+ss_cold  0.48519  1614.3    3327.2    340.0              109.1           86.68            0.13                          
+ff_cold  0.48516  1201.9    2477.4    340.0              126.0           90.90            0.21                          
+=======  =======  ========  ========  =================  ==============  ===============  ==============================
+
+Least gain is the staircase's least step gain over +/-1.45 V. The last column is the largest difference between a level's first and last reads. At ss_hot the step into +1.5 V reads 9.1 dB apart, so the top of the curve at that corner rests on the level's second clock.
+
+The residual tables in uV (rows are steps, columns ideal ends; the empty cells start beyond +/-1.46 V):
+
+tt::
+
+    step \ end      -1.46    -1.10    -0.73    +0.00    +0.73    +1.10    +1.46
+    -0.8297 V        18.8     21.0     18.6     22.3
+    -0.4852 V      -102.6   -101.8   -102.1   -104.3   -104.1
+    -0.1407 V      -227.8   -224.4   -225.5   -228.9   -227.6   -228.4
+    +0.1407 V                154.4    156.4    152.7    151.9    151.6    148.4
+    +0.4852 V                          30.1     30.3     26.5     28.1     26.8
+    +0.8297 V                                  -89.9    -96.1    -98.1    -97.2
+
+ss_hot::
+
+    step \ end      -1.46    -1.10    -0.73    +0.00    +0.73    +1.10    +1.46
+    -0.8297 V        24.5     15.7     16.4     16.8
+    -0.4852 V       -83.0    -89.5    -87.7    -89.2    -91.8
+    -0.1407 V      -191.7   -193.6   -193.7   -193.8   -195.4   -196.6
+    +0.1407 V                130.6    131.2    131.5    129.8    129.1    126.0
+    +0.4852 V                          24.7     25.6     25.5     24.9     19.9
+    +0.8297 V                                  -78.9    -79.4    -79.5    -88.0
+
+ss_cold::
+
+    step \ end      -1.46    -1.10    -0.73    +0.00    +0.73    +1.10    +1.46
+    -0.8297 V        36.4     38.5     35.9     37.1
+    -0.4852 V       -81.7    -79.6    -78.6    -82.1    -82.4
+    -0.1407 V      -195.4   -187.9   -186.8   -188.5   -193.0   -189.3
+    +0.1407 V                148.3    153.7    152.1    147.4    149.8    152.2
+    +0.4852 V                          32.3     36.4     32.6     29.7     32.6
+    +0.8297 V                                  -71.6    -75.3    -75.9    -75.2
+
+ff_cold::
+
+    step \ end      -1.46    -1.10    -0.73    +0.00    +0.73    +1.10    +1.46
+    -0.8296 V        35.6     30.0     29.1     34.2
+    -0.4852 V      -114.1   -113.6   -117.6   -122.4   -120.0
+    -0.1407 V      -269.5   -262.6   -266.6   -273.6   -268.0   -273.6
+    +0.1407 V                191.6    195.6    182.9    183.1    182.1    180.7
+    +0.4852 V                          39.1     40.0     26.5     30.9     30.5
+    +0.8296 V                                 -107.1   -121.0   -124.6   -124.7
+
+Each row is nearly flat along the ends, and the rows follow the input and the decision: at tt a cell holds about -37 uV, -65 uV times v and -175 uV times u (a b1 about 360 ppm below a1). The gain curve's own share is small beside them.
+
+Fitted figures (the memory and the chopper part from the cells' half differences; the pole error, gain error and offset from a least-squares fit of end = (1 - p) start + (1 - g) step + offset over the cells that end within +/-0.73 V; the nonlinear part is the worst distance of the cells' change of x1 from a straight line in the step, in ppm of the largest step of 0.83 V):
+
+=======  ===========  ============  =====================  ===========  ================  ================  ===============  ===================  ===================
+corner   memory (uV)  chopper (uV)  memory fit worst (uV)  offset (uV)  pole error (ppm)  gain error (ppm)  nonlinear (ppm)  worst residual (uV)  worst off-cell (uV)
+=======  ===========  ============  =====================  ===========  ================  ================  ===============  ===================  ===================
+tt       +239.5       -45.1         4.1                    -36.9        30.5              -9.9              574              228.9                13.7               
+ss_hot   +203.2       -36.4         2.8                    -31.8        26.3              -6.1              487              196.6                8.1                
+ss_cold  +215.6       -29.8         2.1                    -20.7        27.9              -4.7              506              195.4                38.8               
+ff_cold  +307.3       -52.6         4.0                    -41.7        38.8              -7.2              718              273.6                12.8               
+=======  ===========  ============  =====================  ===========  ================  ================  ===============  ===================  ===================
+
+The offset of -20.7 uV to -41.7 uV a clock on x1 is the DC above, divided by a1. The memory is 0.04 % to 0.06 % of the full reference charge a1 x 1 V and follows the previous decision, not the previous step. Its cause in the circuit is not known (finding B7). The nonlinear part comes from the jump between the two decisions' rows, which a straight line in the step cannot follow, not from a curvature within either decision. At ss_cold the off-cell check reads 38.8 uV at the start of the walk.
+
+At the six edge cells the gain curve's own part (the model's end with the curve less the ideal end) stands beside the residual (finding V5). A curve read with the wrong sign or twice too large would show as a residual of its own size and opposite sign.
+
+=======  ================  ===============  =============
+corner   cell (end, step)  curve part (uV)  residual (uV)
+=======  ================  ===============  =============
+tt       -1.46 V, -0.14 V  +9.1             -227.8
+tt       -1.46 V, -0.49 V  +12.0            -102.6
+tt       -1.46 V, -0.83 V  +14.3            +18.8
+tt       +1.46 V, +0.14 V  -8.7             +148.4
+tt       +1.46 V, +0.49 V  -11.6            +26.8
+tt       +1.46 V, +0.83 V  -13.9            -97.2
+ss_hot   -1.46 V, -0.14 V  +21.1            -191.7
+ss_hot   -1.46 V, -0.49 V  +26.0            -83.0
+ss_hot   -1.46 V, -0.83 V  +29.2            +24.5
+ss_hot   +1.46 V, +0.14 V  -21.9            +126.0
+ss_hot   +1.46 V, +0.49 V  -26.6            +19.9
+ss_hot   +1.46 V, +0.83 V  -29.8            -88.0
+ss_cold  -1.46 V, -0.14 V  +8.3             -195.4
+ss_cold  -1.46 V, -0.49 V  +10.6            -81.7
+ss_cold  -1.46 V, -0.83 V  +12.3            +36.4
+ss_cold  +1.46 V, +0.14 V  -8.1             +152.2
+ss_cold  +1.46 V, +0.49 V  -10.4            +32.6
+ss_cold  +1.46 V, +0.83 V  -12.1            -75.2
+ff_cold  -1.46 V, -0.14 V  +7.3             -269.5
+ff_cold  -1.46 V, -0.49 V  +9.8             -114.1
+ff_cold  -1.46 V, -0.83 V  +11.9            +35.6
+ff_cold  +1.46 V, +0.14 V  -7.0             +180.7
+ff_cold  +1.46 V, +0.49 V  -9.5             +30.5
+ff_cold  +1.46 V, +0.83 V  -11.6            -124.7
+=======  ================  ===============  =============
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The first clock of the walk starts at 0 V after the settling clocks and steps +0.83 V (u = +0.71 V, v = -1). With Cin and C1f from the array, the summing node's 340 fF and the curve's gain A at the end, its end is a1 (u - v) / (1 + (1 + (Cin + Csum)/C1f)/A). At tt: a1 = 1397.9/2881.2 = 0.48518, a1 x 1.71 V = 0.829653 V, A = 104.7 dB (1.7e5) and 1 + (1397.9 + 340.0)/2881.2 = 1.603, so the end is 0.829653/(1 + 9.3e-6) = 0.829645 V, the bench's hand_end_v. The measured end lies -54.4 uV from it. Less the start after the settling clocks (-245.3 uV) and the memory of the previous decision (+239.5 uV), -48.6 uV remain, which the cells of the same step (-89.9 uV to -98.1 uV) and the chopper part (45.1 uV) account for. A factor of 2 in a1 or a swapped sense would move the end by 0.41 V or 1.66 V.
+
+=======  ============  ======================  =======================  ==========================
+corner   hand end (V)  start after reset (uV)  measured less hand (uV)  less start and memory (uV)
+=======  ============  ======================  =======================  ==========================
+tt       0.829645      -245.3                  -54.4                    -48.6                     
+ss_hot   0.829669      -211.1                  -49.1                    -41.2                     
+ss_cold  0.829673      +185.0                  +363.3                   -37.3                     
+ff_cold  0.829613      -126.4                  +118.5                   -62.4                     
+=======  ============  ======================  =======================  ==========================
+
+The crossing where the summing-node switches leak most
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 125 C and 1.6 V (``signoff sim signoff/characterise.toml sndr --corner ff_hot_1v6``, commit 284a6db) the residual table in fC, the residual times C1f (2881.2 fF):
+
+::
+
+    step \ end      -1.46    -1.10    -0.73    +0.00    +0.73    +1.10    +1.46
+    -0.8297 V       0.070    0.064    0.063    0.061
+    -0.4852 V      -0.295   -0.292   -0.289   -0.294   -0.302
+    -0.1407 V      -0.650   -0.640   -0.642   -0.642   -0.650   -0.655
+    +0.1407 V                0.433    0.436    0.437    0.431    0.428    0.423
+    +0.4852 V                         0.079    0.084    0.085    0.079    0.080
+    +0.8297 V                                 -0.267   -0.268   -0.271   -0.279
+
+The charge lost at each cell changes by at most 0.016 fC along the ends of one step, which is what a leak that grows with the summing-node or output level would show. The rows differ by the input and the decision, as at the CI corners. SNDR there reads 73.91 dB, 94.76 dB less the DC.
+
+Crossings
+~~~~~~~~~
+
+The sndr bench at the crossings of ``signoff/characterise.toml`` (``signoff sim signoff/characterise.toml sndr --corner ff_hot_1v6,fs_hot_1v6,fs_hot_1v95,sf_cold_1v6,fs_cold_1v6,sf_room_1v6,fs_room_1v6,ss_hot_low_passives,ff_cold_high_passives`` at commit 284a6db, sndr_less_dc_db by ``--replay`` at commit 4b26a07):
+
+=====================  ===========  ===========  =======  ====================  ===============  ===============  ===========  ===================
+crossing               sndr_psd_db  sndr_fit_db  hd3_dbc  DC at the input (uV)  sndr_less_dc_db  least gain (dB)  memory (uV)  worst off-cell (uV)
+=====================  ===========  ===========  =======  ====================  ===============  ===============  ===========  ===================
+ff_hot_1v6             73.91        73.91        -102.8   -77.5                 94.76            74.42            +234.2       6.0                
+fs_hot_1v6             73.33        73.33        -102.5   -82.9                 94.62            74.92            +235.9       9.4                
+fs_hot_1v95            71.82        71.82        -102.7   -98.9                 94.63            79.41            +236.3       22.2               
+sf_cold_1v6            79.23        79.23        -96.9    -41.5                 94.13            85.57            +289.4       40.1               
+fs_cold_1v6            75.61        75.61        -102.1   -63.8                 96.13            85.57            +235.8       9.3                
+sf_room_1v6            77.22        77.22        -99.4    -52.7                 94.72            80.32            +244.3       21.3               
+fs_room_1v6            74.01        74.01        -102.2   -76.8                 95.55            80.80            +234.1       3.9                
+ss_hot_low_passives    72.03        72.03        -101.8   -96.4                 93.82            71.14            +274.3       11.5               
+ff_cold_high_passives  79.75        79.75        -99.5    -39.2                 95.92            86.93            +225.4       29.1               
+=====================  ===========  ===========  =======  ====================  ===============  ===============  ===========  ===================
+
+Every crossing misses the row by its DC in the same way, and less the DC every crossing reads 93.8 dB or more. The least gain over the staircase, 71.1 dB at ss_hot_low_passives, stays above the 60 dB that the architecture asks for at +/-1.46 V.
+
+C1f units dropped
+~~~~~~~~~~~~~~~~~
+
+The fault dropped_c1f_units (``tests/faults/dropped_c1f_units.patch``: the array compiler places 52 of the 68 C1f units on each side, in schematic and layout alike, so a1 = b1 = 0.634) was run outside CI on a copy with the patch, rebuilt with ``make gds integrator`` and walked with ``signoff sim signoff/integrator1.toml sndr --corner tt,ss_hot,ss_cold,ff_cold`` (commit 284a6db):
+
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+corner   sndr_psd_db  sndr_fit_db  hd3_dbc  DC at the input (uV)  dc_limit_db  sndr_less_dc_db  peak x1 (V)
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+tt       70.09        70.09        -77.8    -99.6                 71.79        75.16            1.564      
+ss_hot   69.95        69.95        -75.4    -90.8                 72.60        73.44            1.559      
+ss_cold  74.11        74.11        -77.9    -47.5                 78.23        76.31            1.558      
+ff_cold  70.76        70.75        -79.6    -101.2                71.66        78.14            1.564      
+=======  ===========  ===========  =======  ====================  ===========  ===============  ===========
+
+The walk follows the patched array (131 clocks at a1 = 33/52). x1 reaches 1.564 V, past the gain curve's measured 1.5 V, about 1 400 clocks of each run end past the table's 1.46 V, and HD3 rises to -75 dBc to -80 dBc. Less the DC the fault reads 73.4 dB to 78.1 dB against 94.6 dB to 95.9 dB without it. Without the fault spec:sndr does not pass, so no [[fault]] entry can hold the catch yet (``release:fault_dropped_c1f_units``). The count of 16 comes from the loop model with the measured gain curves of the first walk at ss_hot, ss_cold and ff_cold, without the residual table, which reads 94.1 dB to 96.1 dB with no unit dropped, 85.5 dB to 90.4 dB with 12, 80.1 dB to 80.3 dB with 14 and 73.3 dB to 75.4 dB with 16, the first count that fails the row by 14 dB or more at each of those corners (a scratch run of ``model.loop_figures``, not kept in the project).
+
 Clock time
 ----------
 
@@ -325,4 +538,4 @@ The clock time of the extracted integrator1 and the settings that hold it are in
 Not run
 -------
 
-Mismatch, noise and the SNDR walk of the extracted integrator1 are not run. The injection bench ran at the CI corners only, and with the input and reference common modes equal. The settling bench ran with 10 fF standing in for the second integrator's sampling capacitor.
+Mismatch and noise of the extracted integrator1 are not run. The OTA's input noise in the loop model is an estimate, not a .noise run, and the sndr bench's memory of the previous decision has no cause found in the circuit yet. The injection bench ran at the CI corners only, and with the input and reference common modes equal. The settling bench ran with 10 fF standing in for the second integrator's sampling capacitor.
