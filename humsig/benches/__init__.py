@@ -21,6 +21,18 @@ def setting(name):
     return value
 
 
+def number(name):
+    """A setting that must be a finite number."""
+    word = setting(name)
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{name} = {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {word!r} is not a number")
+    return value
+
+
 def read_input(name):
     path = Path(setting(name)).resolve()
     try:
@@ -56,6 +68,19 @@ def run_ngspice(deck, log, timeout=TIME_LIMIT_S):
         cause = "; ".join(problems[:3]) if problems else f"exit status {result.returncode}"
         raise BenchError(f"ngspice failed on {deck}: {cause} (log in {log})")
     return result.stdout
+
+
+def read_rows(path, columns):
+    """Rows of a comma-separated file whose first line, after '#' comments, names the columns."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path} ({error.strerror})") from None
+    rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0].split(",")) != tuple(columns):
+        raise BenchError(f"{path} must begin with the columns {','.join(columns)}")
+    return rows[1:]
 
 
 def read_values(output, names):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .. import capacitors, design, kit, noise
-from . import BenchError, print_figures, read_input, read_values, run_ngspice, setting
+from . import BenchError, number, print_figures, read_input, read_values, run_ngspice, setting
 from .ratio import subckt_ports
 
 CELL = "int1_sw_in"
@@ -91,17 +91,6 @@ wrdata {held} v(bot)
 .endc
 .end
 """
-
-
-def number(name):
-    word = setting(name)
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{name} = {word} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {word} is not a number")
-    return value
 
 
 def seed():

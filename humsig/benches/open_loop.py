@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import capacitors, design, kit, model
-from . import BenchError
+from . import BenchError, read_rows
 from .merge import MergeError, merge_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -85,15 +85,9 @@ def write_record(path, stimulus, command):
 
 def read_record(path, clocks=CLOCKS, full_scale_v=1.0):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path} ({error.strerror})") from None
-    rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not rows or tuple(rows[0].split(",")) != COLUMNS:
-        raise BenchError(f"{path} must begin with the columns {','.join(COLUMNS)}")
+    rows = read_rows(path, COLUMNS)
     u, v = [], []
-    for number, row in enumerate(rows[1:]):
+    for number, row in enumerate(rows):
         words = row.split(",")
         try:
             clock, level, decision = int(words[0]), float(words[1]), int(words[2])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import switches
 from ..switches import resistance
-from . import BenchError, print_figures, read_input, read_values, run_ngspice, setting
+from . import BenchError, number, print_figures, read_input, read_values, run_ngspice, setting
 from .ratio import subckt_ports
 
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "reference.toml"
@@ -15,17 +15,6 @@ DIPS_V = (0.2, 0.3)
 def levels_of(cell, targets):
     low, high = targets.passed(cell)
     return [low] if low == high else resistance.grid(low, high)
-
-
-def _number(name):
-    word = setting(name)
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{name} = {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {word!r} is not a number")
-    return value
 
 
 def _signal_ports(cell):
@@ -105,8 +94,8 @@ def measure(name):
     netlist_path, netlist = read_input("SIGNOFF_NETLIST")
     header_path, _ = read_input("SIGNOFF_HEADER")
     folder = Path(setting("SIGNOFF_DIR")).resolve()
-    vdd = _number("SIGNOFF_VDD")
-    temp = _number("SIGNOFF_TEMP")
+    vdd = number("SIGNOFF_VDD")
+    temp = number("SIGNOFF_TEMP")
     corner = setting("SIGNOFF_CORNER")
 
     # netlist

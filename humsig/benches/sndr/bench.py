@@ -10,7 +10,7 @@ import numpy as np
 
 from ... import capacitors, design, model, spectrum
 from ...noise import kelvin
-from .. import BenchError, print_figures, read_input, read_values, run_ngspice, setting
+from .. import BenchError, number, print_figures, read_input, read_values, run_ngspice, setting
 from ..merge import MergeError, merge_file
 from ..ota_gain import step_gains
 from . import array, deck, table, walk
@@ -36,17 +36,6 @@ class Setup:
     corner: str
     vdd: float
     temp_c: float
-
-
-def number(name):
-    word = setting(name)
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{name} = {word} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {word} is not a number")
-    return value
 
 
 def setup():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ... import capacitors, design, model
 from ...residual import REACH_SLACK_V, reachable
-from .. import BenchError
+from .. import BenchError, read_rows
 
 ROOT = Path(__file__).resolve().parents[3]
 PLAN = ROOT / "benches" / "sndr_walk.csv"
@@ -257,15 +257,9 @@ def write_plan(path, clocks, command):
 
 def read_plan(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path} ({error.strerror})") from None
-    rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not rows or tuple(rows[0].split(",")) != COLUMNS:
-        raise BenchError(f"{path} must begin with the columns {','.join(COLUMNS)}")
+    rows = read_rows(path, COLUMNS)
     clocks = []
-    for number, row in enumerate(rows[1:]):
+    for number, row in enumerate(rows):
         words = row.split(",")
         try:
             if len(words) != len(COLUMNS):
