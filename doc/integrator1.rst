@@ -429,7 +429,7 @@ ss_cold  +215.6       -29.8         2.1                    -20.7        27.9    
 ff_cold  +307.3       -52.6         4.0                    -41.7        38.8              -7.2              718              273.6                12.8               
 =======  ===========  ============  =====================  ===========  ================  ================  ===============  ===================  ===================
 
-The offset of -20.7 uV to -41.7 uV a clock on x1 is the DC above, divided by a1. The memory is 0.04 % to 0.06 % of the full reference charge a1 x 1 V and follows the previous decision, not the previous step. Its cause in the circuit is not known (finding B7). The nonlinear part comes from the jump between the two decisions' rows, which a straight line in the step cannot follow, not from a curvature within either decision. At ss_cold the off-cell check reads 38.8 uV at the start of the walk.
+The offset of -20.7 uV to -41.7 uV a clock on x1 is the DC above, divided by a1. The memory is 0.04 % to 0.06 % of the full reference charge a1 x 1 V and follows the previous decision, not the previous step. Its cause in the circuit is not known (finding B7). The nonlinear part comes from the jump between the two decisions' rows, which a straight line in the step cannot follow, not from a curvature within either decision. The off-cell check reads 8.1 uV to 13.7 uV at three corners and 38.8 uV at ss_cold, at walk clock 110, a move from 0.943 V to 0.489 V whose step of -0.454 V lies between the table's steps. Before the eight settling clocks the walk's first clocks at ss_cold read up to 85 uV (finding V7).
 
 At the six edge cells the gain curve's own part (the model's end with the curve less the ideal end) stands beside the residual (finding V5). A curve read with the wrong sign or twice too large would show as a residual of its own size and opposite sign.
 
