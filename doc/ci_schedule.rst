@@ -6,25 +6,25 @@ CI runs ``.ci/run`` on a clean clone: it installs the Debian packages that the f
 Measured step times
 -------------------
 
-Two clean clones of commit 912a1c5 ran side by side with an empty HOME, one under ``taskset -c 6,7`` (two cores) and one under ``taskset -c 1-5`` (five cores), while a single-threaded ngspice run held core 0. The test step of that commit failed on one test (the gain bench's convergence on the OTA schematic, mended in commit 8d943b9), so ``make signoff`` was run in each clone straight after, on the same cores, for the signoff step's time.
+A clean clone of commit 81fc288 ran alone under ``taskset -c 0,1`` (two cores) with an empty HOME and no standard input, and passed in 2563 s, 42.7 minutes. The tests run in two processes (pytest-xdist, one test file a process), and signoff runs the spec benches two at a time.
 
-===========  ============  ============  ==================================================================
-step         two cores     five cores    what runs
-===========  ============  ============  ==================================================================
-setup        11 s          11 s          Python environment from requirements.txt
-switches     109 s         111 s         switch sizing sweeps at every corner and crossing, netlists, GDS
-ota          73 s          58 s          gm/ID tables at the CI corners, OTA sizing, netlist and layout
-gates        0 s           0 s           logic gate netlists and GDS
-integrator   3 s           3 s           integrator1 netlist and layout
-ringcheck    1 s           0 s           dummy ring of int1_caps
-tests        805 s         799 s         pytest, one process, one ngspice thread at a time
-signoff      997 s         416 s         drc 15 s, lvs 18 s, pex 18 s, spec 984 s, faults 11 s (two cores)
-total        1999 s        1398 s        33.3 min and 23.3 min
-===========  ============  ============  ==================================================================
+===========  ============  ==================================================================
+step         two cores     what runs
+===========  ============  ==================================================================
+setup        11 s          Python environment from requirements.txt
+switches     111 s         switch sizing sweeps at every corner and crossing, netlists, GDS
+ota          80 s          gm/ID tables at the CI corners, OTA sizing, netlist and layout
+gates        0 s           logic gate netlists and GDS
+integrator   5 s           integrator1 netlist and layout
+ringcheck    1 s           dummy ring of int1_caps
+tests        740 s         pytest in two processes, one ngspice thread each
+signoff      1615 s        drc 18 s, lvs and pex 390 s, spec 1603 s, faults 9 s
+total        2563 s        42.7 min
+===========  ============  ==================================================================
 
-The tests run one after the other, so they take the same time on any number of cores. The slowest are the settling bench's convergence test (234 s to 240 s, half the walk at tt on the schematic at two settings), the gain bench's convergence test on the extracted OTA (170 s, a listed miss) and on the schematic (96 s), and the stability deck at tt (54 s). signoff runs the spec benches side by side, so the spec step shrinks with cores: the gain bench takes about 5 minutes a corner and the settling bench about 100 s a corner on one thread.
+signoff reports lvs and pex each with the time until both were done, and they overlap the start of the spec benches, so the signoff step is about the spec step. The slowest tests are the gain bench's convergence test on the OTA schematic and on the extracted OTA (a listed miss), which share a file and so a process, and the settling bench's convergence test (345 s) in the other process. On one thread a corner of the gain bench took 354 s to 411 s, of the sndr bench 271 s to 297 s and of the settling bench 69 s to 84 s, so the gain and sndr benches set the spec step.
 
 Lines not yet in the schedule
 -----------------------------
 
-The settling bench on the "rc" extraction of integrator1 took 72 minutes at one corner on one thread, against 85 s on the "c" extraction (document integrator1, section Parasitic resistance), so CI extracts integrator1 with parasitics = "c". The sndr walk, the 40 mismatch samples, the loop_dc runs and the dropped_c1f_units fault are not built. The loop deck would take about 2.2 s to 2.7 s a simulated us (study Clock time of integrator1), so one 2000-clock run alone would take 73 to 89 minutes on one core, more than the whole budget. The architecture's plan of 27 core-minutes for the two loop runs holds only at 0.4 s a us.
+The settling bench on the "rc" extraction of integrator1 took 72 minutes at one corner on one thread, against 85 s on the "c" extraction (document integrator1, section Parasitic resistance), so CI extracts integrator1 with parasitics = "c". The 40 mismatch samples and the loop_dc runs are not built. The dropped_c1f_units fault has no [[fault]] entry while spec:sndr fails without it; its run would add a re-extraction of integrator1 and four sndr corners, about 10 minutes on two cores. The loop deck would take about 2.2 s to 2.7 s a simulated us (study Clock time of integrator1), so one 2000-clock run alone would take 73 to 89 minutes on one core, more than the whole budget. The architecture's plan of 27 core-minutes for the two loop runs holds only at 0.4 s a us.
