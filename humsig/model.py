@@ -6,7 +6,7 @@ import numpy as np
 
 from . import spectrum
 from .capacitors import BOLTZMANN
-from .residual import ResidualTable
+from .residual import ResidualTable, segment
 
 # kT/C of a fully differential integrator, sampled on both phases and both sides
 KTC_FACTOR = 4
@@ -373,14 +373,13 @@ class Tables:
     def residual(self, end, step):
         if self.single:
             return np.array([self._one(float(end[0]), float(step[0]))])
-        i, u = _segment(self.ends_v, end)
-        j, w = _segment(self.steps_v, step)
+        i, u = segment(self.ends_v, end)
+        j, w = segment(self.steps_v, step)
         columns = len(self.steps_v)
         corner = self.base + i * columns + j
         cells = self.cells
         return ((1 - u) * (1 - w) * cells.take(corner) + u * (1 - w) * cells.take(corner + columns)
                 + (1 - u) * w * cells.take(corner + 1) + u * w * cells.take(corner + columns + 1))
-
 
     def _one(self, end, step):
         i, u = _plain_segment(self.ends_list, end)
@@ -396,12 +395,6 @@ def _plain_segment(axis, value):
     index = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
     fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
     return index, min(max(fraction, 0.0), 1.0)
-
-
-def _segment(axis, value):
-    index = np.minimum(np.maximum(np.searchsorted(axis, value) - 1, 0), len(axis) - 2)
-    fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
-    return index, np.minimum(np.maximum(fraction, 0.0), 1.0)
 
 
 @dataclass

@@ -86,8 +86,8 @@ class ResidualTable:
         step = np.asarray(step, dtype=float)
         if not (np.all(np.isfinite(end)) and np.all(np.isfinite(step))):
             raise _refusal("a residual is asked for at an end or step that is not a finite number")
-        i, u = _segment(self.ends_v, end)
-        j, w = _segment(self.steps_v, step)
+        i, u = segment(self.ends_v, end)
+        j, w = segment(self.steps_v, step)
         table = self.residual_v
         value = ((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
                  + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
@@ -99,7 +99,8 @@ class ResidualTable:
                 for i, j in np.argwhere(self.filled)]
 
 
-def _segment(axis, value):
+def segment(axis, value):
+    """Index of the axis segment that holds each value and the fraction along it, clipped to the ends."""
     index = np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2)
     fraction = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
     return index, fraction

@@ -16,7 +16,6 @@ from ..ota_gain import step_gains
 from . import array, deck, table, walk
 
 DESIGN = "designs/reference.toml"
-PHASE_S = 480e-9
 RUN_LIMIT_S = 3600
 READS = "reads.txt"
 
@@ -163,13 +162,10 @@ def analyse(walked, folder):
 
     # gain curve, then the residual table over it
     curve, steps = gain_curve(stairs, values)
-    parasitic = summing / c1f
-    stage = model.Stage(model.Integrator(gain=curve, parasitic_ratio=parasitic), a1, 1, PHASE_S)
-
-    def model_end(start_v, u_v, v):
-        return float(stage.step(np.array([start_v]), np.array([a1 * (u_v - v)]))[0])
-
-    analysis = table.analyse(measured_clocks(plan, values), plan, a1, model_end)
+    sized = capacitors.size(reference)
+    caps = SimpleNamespace(cin_f=cin, c1f_f=c1f, c2in_f=sized.c2in_f, c2f_f=sized.c2f_f, c2dac_f=sized.c2dac_f)
+    first = model.Integrator(gain=curve, parasitic_ratio=summing / c1f)
+    analysis = table.analyse(measured_clocks(plan, values), plan, a1, model.first_end(reference, caps, first))
     hand_gain = 10 ** (np.interp(plan[0].end_v, curve.vout_v, curve.gain_db) / 20)
     # the same staircase read at the end of each step's own clock, for the hold clock's share
     stepped, _ = gain_curve(stairs, values, read="step_clock")
@@ -177,12 +173,9 @@ def analyse(walked, folder):
     # the loop
     beta = c1f / (c1f + cin + summing)
     # Cc is a MIM capacitor, so it follows the array's unit at the corner
-    nominal_unit_f = capacitors.choose_units(reference, capacitors.size(reference)).unit_f
+    nominal_unit_f = capacitors.choose_units(reference, sized).unit_f
     noise = ota_noise_v(walked.temp_c, beta, COMPENSATION_F * unit_f / nominal_unit_f)
-    sized = capacitors.size(reference)
-    caps = SimpleNamespace(cin_f=cin, c1f_f=c1f, c2in_f=sized.c2in_f, c2f_f=sized.c2f_f, c2dac_f=sized.c2dac_f)
-    conditions = model.Conditions(first=model.Integrator(gain=curve, parasitic_ratio=parasitic),
-                                  table=analysis.table, temp_k=kelvin(walked.temp_c), ota_noise_v=noise,
+    conditions = model.Conditions(first=first, table=analysis.table, temp_k=kelvin(walked.temp_c), ota_noise_v=noise,
                                   memory_v=analysis.memory_v)
     loop = model.loop_figures(reference, caps, conditions)
     # the same record less its Hann-weighted mean, which shows what the DC leaves of the figure
