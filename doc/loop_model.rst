@@ -1,7 +1,7 @@
 Behavioural loop
 ================
 
-The behavioural loop is the second-order CRFB modulator of the reference design, stepped clock by clock in numpy. It reads the SNDR that the sndr rows will hold once the measured figures of the extracted integrator1 are fed to it. ``humsig.loop`` builds the loop's ABCD matrix and transfer functions, ``humsig.model`` steps the state equations with the nonidealities of "DAISY: Delta-Sigma Analysis and Synthesis" (section 2.3), and ``humsig.spectrum`` computes the SNDR.
+The behavioural loop is the second-order CRFB modulator of the reference design, stepped clock by clock in numpy. The sndr rows read its SNDR, fed with the measured figures of the extracted integrator1, and miss 90 dB at every CI corner with 72.9 dB to 78.7 dB (the integrator1 datasheet, section SNDR). ``humsig.loop`` builds the loop's ABCD matrix and transfer functions, ``humsig.model`` steps the state equations with the nonidealities of "DAISY: Delta-Sigma Analysis and Synthesis" (section 2.3), and ``humsig.spectrum`` computes the SNDR.
 
 Loop
 ----
