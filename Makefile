@@ -90,8 +90,10 @@ $(INTEGRATOR_GDS): $(wildcard humsig/layout/integrator/*.py) $(INTEGRATOR) $(BUI
 ringcheck: $(BUILD)/gds/$(CELL).gds
 	$(PYTHON) -m humsig.ringcheck $< --cell $(CELL)
 
+# files go to the two processes in the order of their names: pytest-xdist would otherwise hand out
+# the files with most tests first and leave the two-case gain convergence file, the longest, to the end
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q -rx --durations=20 -n 2 --dist loadfile tests
+	$(PYTHON) -m pytest -q -rx --durations=20 -n 2 --dist loadfile --no-loadscope-reorder tests
 
 signoff: gds switches ota gates integrator
 	signoff run signoff/integrator1.toml

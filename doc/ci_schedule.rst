@@ -22,7 +22,12 @@ signoff      1615 s        drc 18 s, lvs and pex 390 s, spec 1603 s, faults 9 s
 total        2563 s        42.7 min
 ===========  ============  ==================================================================
 
-signoff reports lvs and pex each with the time until both were done, and they overlap the start of the spec benches, so the signoff step is about the spec step. The slowest tests are the gain bench's convergence test on the OTA schematic and on the extracted OTA (a listed miss), which share a file and so a process, and the settling bench's convergence test (345 s) in the other process. On one thread a corner of the gain bench took 354 s to 411 s, of the sndr bench 271 s to 297 s and of the settling bench 69 s to 84 s, so the gain and sndr benches set the spec step.
+signoff reports lvs and pex each with the time until both were done, and they overlap the start of the spec benches, so the signoff step is about the spec step. The slowest tests are the gain bench's convergence test on the OTA schematic and on the extracted OTA (a listed miss), which share a file and so a process, and the settling bench's convergence test (345 s). On one thread a corner of the gain bench took 354 s to 411 s, of the sndr bench 271 s to 297 s and of the settling bench 69 s to 84 s, so the gain and sndr benches set the spec step.
+
+Test order
+----------
+
+A clean clone of commit 1fa6be1 ran alone under ``taskset -c 0,1`` on 2026-12-24 and passed in 3611 s, 11 s over the hour: setup 15 s, switches 148 s, ota 92 s, integrator 3 s, tests 1100 s, signoff 2250 s (spec 2236 s). The host ran the same decks slower than in the run above: a corner of the gain bench took about 520 s and of the sndr bench about 400 s. pytest-xdist hands a process the files with most tests first, so the gain convergence file, with two tests and the longest, came last. The same tests on the same build, run with ``-v`` under ``taskset -c 2,3``, took 894 s, and the process that ran that file (621 s) had 891 s of tests against 505 s in the other. The test step now hands out the files in the order of their names (``--no-loadscope-reorder``), so that file starts among the first.
 
 Lines not yet in the schedule
 -----------------------------
